@@ -1,0 +1,47 @@
+# twinpump: `make` builds every cell, `make test` runs the tests and the sign-off
+
+PYTHON ?= python3
+MAGIC ?= magic
+export PDK = ihp-sg13g2
+MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+
+CELLS := $(basename $(notdir $(wildcard cells/*.yaml)))
+LIBRARY := $(wildcard twinpump/*.py twinpump/templates/*)
+
+.DELETE_ON_ERROR:
+.SECONDARY:
+.PHONY: all setup views klvs test clean
+
+all: setup $(CELLS:%=build/spice/%.spice) $(CELLS:%=build/gds/%.gds)
+
+views: setup $(CELLS:%=build/spice/%.spice)
+
+setup:
+	@test -n "$(PDK_ROOT)" || { echo "setup: PDK_ROOT is not set"; exit 1; }
+	@test -f "$(MAGICRC)" || { echo "setup: no Magic set-up for $(PDK) under PDK_ROOT"; exit 1; }
+	@for tool in $(MAGIC) ngspice netgen klayout signoff; do \
+	  command -v $$tool > /dev/null || { echo "setup: $$tool is not on PATH"; exit 1; }; done
+	@$(PYTHON) -c "import yaml, jinja2, pytest, klayout.db" || { echo "setup: install PyYAML, Jinja2, pytest and klayout"; exit 1; }
+
+build/spice/%.spice build/cdl/%.cdl build/magic/%.tcl: cells/%.yaml $(LIBRARY)
+	$(PYTHON) -m twinpump --out build $<
+
+build/gds/%.gds: build/magic/%.tcl
+	@mkdir -p build/log
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > build/log/$*.magic.txt 2>&1 \
+	  || { tail -20 build/log/$*.magic.txt; exit 1; }
+	mv build/gds/$*.part.gds $@
+
+klvs: all
+	$(PYTHON) -m twinpump.klvs $(CELLS)
+
+# every stage runs even after one fails, so that CI prints them all
+test: all
+	@status=0; \
+	  $(PYTHON) -m pytest -q tests || status=1; \
+	  $(PYTHON) -m twinpump.klvs $(CELLS) || status=1; \
+	  signoff run signoff/twinpump.toml || status=1; \
+	  echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,3 @@
+* a template that names a value its caller never passes
+.subckt {{ cell.name }} {{ ports | join(' ') }}
+.ends

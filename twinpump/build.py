@@ -1,0 +1,68 @@
+"""Build the views of cells from their YAML: SPICE subcircuit and Magic Tcl."""
+
+import os
+import sys
+from pathlib import Path
+
+from . import array, netlist
+from .records import BuildError, load
+from .rows import RowError
+
+GENERATORS = {"current_mirror": array.build}
+
+
+def views(path, out="build") -> dict[Path, str]:
+    """Every file of one cell, rendered in memory; raises BuildError on bad input."""
+    cell = load(path)
+    try:
+        built = GENERATORS[cell.primitive](cell)
+    except RowError as error:
+        raise BuildError(path, cell.name, str(error)) from None
+    labelled = {label.net for label in built.layout.labels}
+    missing = [port for port in cell.ports if port not in labelled]
+    if missing:
+        raise BuildError(path, cell.name, f"ports {', '.join(missing)} reach no metal that can carry a label")
+    out = Path(out)
+    script = out / "magic" / f"{cell.name}.tcl"
+    gds = out / "gds" / f"{cell.name}.part.gds"
+    return {
+        out / "spice" / f"{cell.name}.spice": netlist.spice(built),
+        out / "cdl" / f"{cell.name}.cdl": netlist.cdl(built),
+        script: netlist.magic(built, script=str(script), gds=str(gds)),
+    }
+
+
+def outputs(path, out="build") -> list[Path]:
+    name = Path(path).stem
+    out = Path(out)
+    return [out / "spice" / f"{name}.spice", out / "cdl" / f"{name}.cdl", out / "magic" / f"{name}.tcl",
+            out / "gds" / f"{name}.gds"]
+
+
+def write(files: dict[Path, str]):
+    """Write through temporary files, so that a file in build/ is either whole or absent."""
+    for target, text in files.items():
+        target.parent.mkdir(parents=True, exist_ok=True)
+        temporary = target.with_name(target.name + ".tmp")
+        temporary.write_text(text)
+        os.replace(temporary, target)
+
+
+def main(arguments: list[str]) -> int:
+    out = "build"
+    if arguments[:1] == ["--out"]:
+        out, arguments = arguments[1], arguments[2:]
+    if not arguments:
+        print("usage: python3 -m twinpump [--out DIR] CELL.yaml ...", file=sys.stderr)
+        return 2
+    for path in arguments:
+        try:
+            files = views(path, out)
+        except BuildError as error:
+            # a bad cell leaves none of its old views behind
+            for stale in outputs(path, out):
+                stale.unlink(missing_ok=True)
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        write(files)
+    return 0

@@ -1,0 +1,69 @@
+"""IHP SG13G2 devices and the layout rules that the row code draws to.
+
+Every length is an integer in nanometres on the 5 nm grid.
+"""
+
+from dataclasses import dataclass
+
+GRID = 5
+
+
+@dataclass(frozen=True)
+class DeviceKind:
+    model: str
+    polarity: str          # "n" or "p"
+    ring: str              # guard-ring kind drawn around it
+    diffusion: str         # Magic types
+    transistor: str
+    diffusion_contact: str
+    min_w: int
+    min_l: int
+
+
+DEVICES = {
+    "sg13_lv_nmos": DeviceKind("sg13_lv_nmos", "n", "ptap", "ndiff", "nfet", "ndc", 150, 130),
+    "sg13_lv_pmos": DeviceKind("sg13_lv_pmos", "p", "ntap", "pdiff", "pfet", "pdc", 150, 130),
+}
+
+RINGS = {
+    "ptap": {"diffusion": "psd", "contact": "psc", "well": None},
+    "ntap": {"diffusion": "nsd", "contact": "nsc", "well": "nwell"},
+}
+
+# contacts and diffusion
+CONT = 160                  # Cnt.a
+CONT_TO_GATE = 110          # Cnt.f
+CONT_IN_DIFF = 70           # Cnt.c
+SD_WIDTH = CONT_TO_GATE + CONT + CONT_TO_GATE   # contacted diffusion between gates
+M1_CONT_END = 50            # M1.c1
+
+# poly
+GATE_ENDCAP = 180           # Gat.c
+POLY_PAD = 300              # poly around a 160 nm contact with 70 nm each side
+PC_TO_DIFF = 200            # Cnt.e asks 140; kept wider so the pad metal clears the drain strips
+
+# metals and vias
+M1_STRIP = 260
+VIA = 200                   # Magic via1/via2 region
+VIA_END = 45                # V1.c1, M2.c1, V2.c1, M3.c1
+BUS = 400
+RAIL_BUS = 800
+BUS_SPACE = 300
+STRAP = 400                 # Metal3 straps across rows
+STRAP_PITCH = 1000
+
+# guard ring
+RING_WIDTH = 500
+RING_METAL = 300
+RING_CLEARANCE = 600        # array content to ring diffusion
+RING_CORNER_GAP = 400       # contacts stop short of each corner so that cut arrays never meet
+NWELL_OVER_TAP = 300        # NW.e asks 240
+
+
+def snap(value_nm: float) -> int:
+    """Round to the 5 nm grid."""
+    return int(round(value_nm / GRID)) * GRID
+
+
+def on_grid(value_nm: int) -> bool:
+    return value_nm % GRID == 0

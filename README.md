@@ -1,0 +1,77 @@
+# twinpump
+
+twinpump is a Python library of matched layout primitives for IHP SG13G2 1.2 V CMOS
+(sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd), and the differential charge pump that we build
+from it to close a time-domain op-amp. Each cell is one YAML entry under `cells/`. The library
+reads it into typed records, checks it, and renders the cell's views into `build/`: a SPICE
+subcircuit from a Jinja2 template, a Magic Tcl script drawn by our own row code, and the GDS that
+Magic writes from that script, plus an LVS netlist for the kit's KLayout deck. Matching is the point, so every matched device is split into
+units placed in common-centroid or interdigitated rows, every row ends in dummies, and every
+array sits in a tied guard ring.
+
+## Commands
+
+    make          # checks the tools and builds every cell into build/
+    make test     # pytest, the kit's KLayout LVS on every cell, the sign-off, then signoff/pending
+
+`make test` runs every stage and fails when any of them fails. `make klvs` runs the KLayout LVS
+alone. `.ci/run` installs what both commands use and runs them.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| Python 3.11 with PyYAML, Jinja2, pytest and klayout | the library, its tests, and the kit's KLayout LVS deck (`make klvs`) |
+| Magic with the kit's `ihp-sg13g2.magicrc` | drawing the GDS from each cell's Tcl |
+| `signoff` | the project's sign-off: the kit's KLayout DRC deck, LVS by Magic and netgen, RC extraction and the benches in ngspice |
+| ngspice, netgen, KLayout | run by `signoff` |
+| IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2` | models, Magic technology and DRC deck |
+
+`signoff run signoff/twinpump.toml` is the sign-off. Only a run whose last line is `SIGNOFF PASS`
+is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, the one
+list of what is not met or not built yet, which CI prints on every run.
+
+## Cells
+
+| Cell | Contents |
+|---|---|
+| mirror_p | VBP reference and one pump source, sg13_lv_pmos 75/2 um each, ABBA over two rows, ntap ring on VDD |
+| mirror_n | VBN diode and one pump sink, sg13_lv_nmos 40/3 um each, ABBA over two rows, ptap ring on VSS |
+
+A new cell is a new YAML file. For example, a mirror with its rows written out:
+
+```yaml
+my_mirror:
+  primitive: current_mirror
+  device: sg13_lv_nmos
+  w: 5.0          # um, each finger
+  l: 3.0
+  fingers: 2      # each unit
+  gate: VBN
+  source: VSS
+  units:
+    A: {device: diode, drain: VBN, count: 4}
+    B: {device: sink, drain: OUT, count: 4}
+  pattern: [ABBA, BAAB]   # or a name: abba, interdigitated (with rows: N)
+  dummies: 1              # dummy fingers at each row end
+  dummy_net: VSS
+  ring: ptap
+  ring_net: VSS
+  matched:
+    mirror: [diode, sink]
+  ports: [VBN, OUT, VSS]
+```
+
+Rows are drawn exactly as written. A bad entry stops the build with one line that names the file
+and the entry, and leaves none of that cell's views in `build/`.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| `twinpump/` | records, patterns, row code, guard ring, arrays, templates |
+| `cells/` | one YAML file per cell |
+| `benches/` | ngspice decks run by `signoff` |
+| `signoff/` | `twinpump.toml`, the locked limits and `pending` |
+| `tests/` | pytest tests, with our own inputs in `tests/cases/` |
+| `doc/` | design notes and the design review |

@@ -8,11 +8,17 @@ MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := $(basename $(notdir $(wildcard cells/*.yaml)))
 LIBRARY := $(wildcard twinpump/*.py twinpump/templates/*)
 
+# composites have netlists only until their layout is drawn
+LAYOUT_CELLS := $(shell $(PYTHON) -m twinpump --layout-cells $(wildcard cells/*.yaml) || echo FAILED)
+ifneq ($(filter FAILED,$(LAYOUT_CELLS)),)
+$(error a cell YAML is bad, see the line above)
+endif
+
 .DELETE_ON_ERROR:
 .SECONDARY:
-.PHONY: all setup views klvs test clean
+.PHONY: all setup views klvs test mc clean
 
-all: setup $(CELLS:%=build/spice/%.spice) $(CELLS:%=build/gds/%.gds)
+all: setup $(CELLS:%=build/spice/%.spice) $(LAYOUT_CELLS:%=build/gds/%.gds)
 
 views: setup $(CELLS:%=build/spice/%.spice)
 
@@ -33,15 +39,21 @@ build/gds/%.gds: build/magic/%.tcl
 	mv build/gds/$*.part.gds $@
 
 klvs: all
-	$(PYTHON) -m twinpump.klvs $(CELLS)
+	$(PYTHON) -m twinpump.klvs $(LAYOUT_CELLS)
 
 # every stage runs even after one fails, so that CI prints them all
 test: all
 	@status=0; \
 	  $(PYTHON) -m pytest -q tests || status=1; \
-	  $(PYTHON) -m twinpump.klvs $(CELLS) || status=1; \
+	  $(PYTHON) -m twinpump.klvs $(LAYOUT_CELLS) || status=1; \
 	  signoff run signoff/twinpump.toml || status=1; \
 	  echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# 300 samples of branch_mc at the cold corners, on the schematic; CI runs 40 through signoff run
+MC_CORNERS = ss_cold ff_cold
+mc: all
+	@for corner in $(MC_CORNERS); do \
+	  signoff sim signoff/twinpump.toml branch_mc --schematic --samples 300 --corner $$corner || exit 1; done
 
 clean:
 	rm -rf build spec

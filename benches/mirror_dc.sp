@@ -3,15 +3,15 @@ mirror_dc: output current of mirror_n and mirror_p against OUT
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* NMOS mirror, diode fed with 50 uA
+* NMOS mirror, leg tied as the diode and fed with 50 uA
 Idiode vdd vbn 50u
 Vsink sink 0 0.6
-Xn vbn sink vss mirror_n
+Xn vbn sink vbn vss mirror_n
 
-* PMOS mirror, REF tied to VBP here because the pump sets VBP with an amplifier
+* PMOS mirror, reference and trim tied to VBP here because the pump sets VBP with an amplifier
 Ireference vbp vss 50u
 Vsource source 0 0.6
-Xp vbp source vbp vdd mirror_p
+Xp vbp source vbp vbp vdd mirror_p
 
 .control
 let reference = 50u

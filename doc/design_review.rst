@@ -13,10 +13,13 @@ round that found R10 to R14. Where the two rounds disagree, the second one
 stands. No limit or corner was eased to fix a finding.
 
 The project so far contains the YAML records, the placement patterns, the row
-code, the guard ring and the current-mirror primitive. Two cells are built from
-them (mirror_p and mirror_n), and both pass the kit's DRC, LVS with pins and
-sizes, and RC extraction in ``signoff run signoff/twinpump.toml``, and the
-kit's KLayout LVS deck in ``make klvs``. The last
+code, the guard ring and three row primitives (current mirror, steering pair
+and cascode stack). Four drawn cells are built from the first two (mirror_p, mirror_n,
+steer_p and steer_n), and all pass the kit's DRC, LVS with pins and sizes, and
+RC extraction in ``signoff run signoff/twinpump.toml``, and the kit's KLayout
+LVS deck in ``make klvs``. The pump cell cp_branch, its drive cp_drive and its
+bias cp_bias exist as netlists, and the branch benches run on them at every
+corner (doc/branch.rst). The last
 column says which part of this touches each finding. A finding that is not
 fully covered stays on signoff/pending, which CI prints, under the row named
 there.
@@ -46,10 +49,11 @@ there.
        amplifier holding its middle node at VCM. Branch currents are measured
        differentially as in cp_quad, and the single-ended figure goes to the
        stretch row branch_mismatch_single.
-     - Not built yet. It will be covered by the first sizing runs (branch_dc
-       and quad_dc at ss_hot and ff_cold with the outputs at 0.35 and 0.85 V)
-       and then by the rows branch_mismatch and quad_mismatch at every
-       corner. Pending row
+     - Partly covered. branch_dc on the schematic of cp_branch with cp_bias
+       gives 0.82 % at ss_hot and 0.02 % at ff_cold with the outputs at 0.35
+       and 0.85 V, and at most 0.82 % at any corner (doc/branch.rst, from
+       ``make test``). The row branch_mismatch/schematic now gates CI. quad_dc
+       and the extracted netlists are not built yet. Pending row
        ``unbuilt:review:R1``.
    * - R2
      - At tt with 1 pF on each side, a common-mode loop that drives the whole
@@ -87,14 +91,14 @@ there.
      - Size for 0.8 % or less at the cold corners with all four of the kit's
        mismatch terms. Reference legs are at full unit size, with gate areas
        of about 150 um2 (PMOS) and 120 um2 (NMOS).
-     - Not built yet. mirror_p (75/2 um) and mirror_n (40/3 um) are drawn at
-       these gate areas. A 40-sample run of the mirror_dc bench on their
-       schematics gave a pair sigma of 0.72 % (sink) and 0.28 % (source) at
-       ss_cold, and 0.75 % and 0.28 % at ff_cold (doc/mirrors.rst), so the
-       40/3 um sink alone takes almost all of the 0.8 % aim. It will be
-       covered by the rows branch_sigma and quad_sigma at every corner and by
-       ``make mc`` with 300 samples at ss_cold and ff_cold before layout, with
-       its run recorded in doc/ (pending row ``unbuilt:make:mc``). Pending row ``unbuilt:review:R4``.
+     - Partly covered. The first sinks (40/3 um) took almost all of the
+       0.8 % aim on their own, so the sink and the replica leg are now 30/6 um
+       in strong inversion and the source and reference 84/2 um. ``make mc``
+       (300 samples of branch_mc on the schematic) gives 0.48 % at ss_cold and
+       0.49 % at ff_cold, and the row branch_sigma/schematic (40 samples) gates
+       CI at every corner, with at most 0.65 % (doc/branch.rst). quad_sigma
+       with the shared arrays is not built yet. Pending row
+       ``unbuilt:review:R4``.
    * - R5
      - In a clean cp_quad the sinks sit in their own branches, tens of um from
        the VBN diode. The centroid check then either fails or looks only
@@ -117,13 +121,13 @@ there.
        arrays of R5. The area is rebudgeted at about 2850 um2. Since R13 and
        R14, decoupling is drawn as MOS capacitors and MIM is kept for the
        Miller and sense capacitors.
-     - Partly built. The areas of the drawn arrays are measured by the LVS
-       check of ``signoff run signoff/twinpump.toml``, which reported
-       791.32 um2 for mirror_p and 730.26 um2 for mirror_n on the current
-       build. The row pump_area
-       stays open until cp_quad is drawn. If the pump cannot fit, the row
-       stays open with its best figure and no sigma or headroom is given up.
-       Pending rows ``unbuilt:review:R6`` and ``twinpump:spec:pump_area``.
+     - Partly built. The LVS check of ``make test`` measured 1234.8 um2 for
+       mirror_p, 1165.4 um2 for mirror_n, 98.0 um2 for steer_p and 87.5 um2
+       for steer_n. An estimate from these densities puts cp_quad near
+       7800 um2 (doc/branch.rst), so the sizes that meet R1 and R4 do not fit
+       as drawn. The row pump_area stays open until cp_quad is drawn, and no
+       sigma or headroom is given up for it. Pending rows
+       ``unbuilt:review:R6`` and ``twinpump:spec:pump_area``.
    * - R7
      - At ss_cold and ff_hot the systematic charge errors of the four phases
        add up. The budget is 0.5 fC a phase (10 ps of UP/DN width difference),
@@ -133,9 +137,12 @@ there.
      - Both phases of every drive come from identical cross-coupled stages,
        and the drive levels are set so that each pair makes before it breaks.
        0.5 fC a phase is budgeted.
-     - Not built yet. It will be covered by the rows branch_charge and
-       quad_charge at every corner and by a run of the UP/DN width difference
-       of one drive stage at all seven corners before layout. Pending row ``unbuilt:review:R7``.
+     - Partly covered. benches/drive_width.sp was run at all seven corners.
+       The two cp_drive stages agree within 4.1 ps, and the crossing widths of
+       the two pairs differ by 7 to 11 ps, which is 0.34 to 0.55 fC and over
+       the budget at ss_cold. branch_charge/schematic gates CI and holds at
+       every corner with at most 0.99 fC (doc/branch.rst). quad_charge is not
+       built yet. Pending row ``unbuilt:review:R7``.
    * - R8
      - The AABB fault, written as a YAML patch, hits a YAML check that knows
        only abba and interdigitated. The build crashes instead of the centroid
@@ -175,8 +182,11 @@ there.
        outputs. The output resistance per side must be at least 0.7 Mohm at
        ss_hot. branch_dc nulls the idle differential current with a trim
        search before it measures, as the loop in cp_quad would.
-     - Not built yet. It will be covered by the rows quad_mismatch,
-       quad_charge and branch_mismatch at vd = ±0.5 V at every corner. Pending row ``unbuilt:review:R10``.
+     - Partly built. branch_dc repeats the trim null at every output voltage
+       and prints mismatch_nulled_pct (at most 3.3 %, at ss_hot), while the
+       gated mismatch_pct is taken with the trim gate on VBP (case C1). The
+       alternating idle sides and the rows of cp_quad are not built yet.
+       Pending row ``unbuilt:review:R10``.
    * - R11
      - At tt the replica amplifier drives about 8 pF of source gate on VBP,
        against a second pole at the replica's middle node. That leaves about
@@ -211,9 +221,14 @@ there.
        dynamic current from the branch VDD, and each rail is decoupled by at
        least 2 pF of MOS capacitance (about 15 fF/um2, ten times denser than
        MIM).
-     - Not built yet. It will be covered by a transient run of VLP and VHN
-       droop and pump current at 600 MHz at all seven corners, by the row
-       quad_charge and by the quad_gain bench. Note that quad_gain feeds only the stretch row gain_fit at tt,
+     - Partly built. cp_bias drives VLP and VHN through class-AB buffers
+       (an amplifier and a wide pass device each, 15 uA at rest) with 2.1 pF
+       of MOS capacitance on each rail. With the stack alone, an early draft of
+       cp_branch moved no charge in branch_charge. One branch at one pulse a
+       period still moves VLP by about 18 mV an edge (doc/branch.rst). It will
+       be covered by a transient run of VLP and VHN droop and pump current at
+       600 MHz at all seven corners, by the row quad_charge and by the
+       quad_gain bench. Note that quad_gain feeds only the stretch row gain_fit at tt,
        which gates nothing. Pending row ``unbuilt:review:R13``.
    * - R14
      - Counting the replica branch at full current, its amplifier, the CMFB
@@ -224,9 +239,10 @@ there.
      - CMFB tail 10 uA, replica amplifier 2 to 5 uA, VTP set directly from the
        CMFB load, class-AB rail buffers on the branch VDD, and decoupling as
        MOS capacitors. The bias budget is about 100 uA.
-     - Not built yet. It will be covered by the row bias_current at every
-       corner and by the area of each part, recorded in doc/ as it is
-       drawn. Pending row
+     - Partly built. cp_bias draws 49 to 57 uA besides IREF and the replica
+       leg, 30 uA of it in the rail buffers (doc/branch.rst). It will be
+       covered by the row bias_current at every corner once quad_dc and the
+       CMFB exist, and by the area of each part as it is drawn. Pending row
        ``unbuilt:review:R14``.
 
 Two remarks were recorded without a fix. Resistive sensing of the common mode
@@ -264,8 +280,19 @@ show it, and all four hold for the plan.
        shows any ratio error between source and sink, and once with the null
        repeated at each output voltage, which shows the output slope. The
        worse of the two is reported as mismatch_pct.
-     - Not built yet, because branch_dc comes with cp_branch. The rule is
-       carried in the reason of the pending row ``unbuilt:review:R10``.
+     - Fixed. branch_dc takes mismatch_pct with the trim gate tied to VBP at
+       every output voltage, so a ratio error between source and sink shows.
+       The nulled measurement is printed as mismatch_nulled_pct and gates
+       nothing, and a trim search that cannot reach the null prints
+       mismatch_pct = 100. With the sink fingers of a scratch copy of the
+       schematic cut by 10 %, branch_dc at tt read 11.8 % for mismatch_pct
+       and at most 0.94 % for the nulled figure, so the case holds and the
+       null alone would have passed the cut. The suggested worse-of-two figure was not taken,
+       because the nulled figure measures the output slope, which cp_quad's
+       rows judge, and it reads 3.3 % at ss_hot on a branch whose UP and DN
+       currents agree within 0.82 %. The fault dn_sink_cut, which will show
+       the cut, comes with the layout of cp_branch (pending row
+       ``unbuilt:fault:dn_sink_cut``).
    * - C2
      - quad_charge holds vd = 0.5 V for one 1.667 ns period, so 2 fC allows
        only 1.2 uA of static differential current. A pair of rppd sense
@@ -290,10 +317,11 @@ show it, and all four hold for the plan.
      - Redo the budget with the blocks of the second round before sizing,
        use long sinks that waste less diffusion, and look for room for the
        rail decoupling above the arrays.
-     - The drawn mirrors show the same trend. mirror_p puts 300 um2 of gate
-       in 791 um2 and mirror_n 240 um2 in 730 um2 (signoff lvs figures), so
-       ring, buses and clearance cost more than the gate. Still open, listed
-       under ``twinpump:spec:pump_area``.
+     - The drawn mirrors show the same trend. mirror_p puts 336 um2 of gate
+       in 1234.8 um2 and mirror_n 360 um2 in 1165.4 um2 (LVS figures of
+       ``make test``), so ring, buses and clearance cost more than the gate,
+       and the estimate for cp_quad is near 7800 um2. Still open, listed under
+       ``twinpump:spec:pump_area``.
    * - C4
      - The KLayout LVS check that the specification asks for ran only from a
        separate make target, so a cell that the kit's deck cannot recognise

@@ -24,6 +24,8 @@ def variant(tmp_path):
                 fields.pop(key, None)
             else:
                 fields[key] = value
+        # composites find the cells they place beside them
+        (tmp_path / "small_mirror.yaml").write_text((CASES / "small_mirror.yaml").read_text())
         path = tmp_path / f"{name}.yaml"
         path.write_text(yaml.safe_dump({name: fields}, sort_keys=False))
         return path

@@ -42,8 +42,9 @@ def test_explicit_aabb_is_drawn_as_written():
 
 
 def test_named_rows_are_drawn_as_expanded():
-    cell = load(ROOT / "cells" / "mirror_p.yaml")
+    cell = load(ROOT / "cells" / "mirror_n.yaml")
+    assert cell.pattern == "abba" and cell.rows == ("ABBA", "BAAB")
     built = array.build(cell)
-    for row, sequence in zip(built.rows, ("ABBA", "BAAB")):
+    for row, sequence in zip(built.rows, cell.rows):
         names = [cell.device(key).name for key in sequence for _ in range(cell.fingers)]
         assert [finger.device for finger in row.fingers if finger.device] == names

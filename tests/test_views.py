@@ -3,6 +3,7 @@ import pytest
 
 from conftest import CASES, ROOT, run_build
 from twinpump import netlist
+from twinpump.records import load
 
 
 def test_template_with_missing_key_raises():
@@ -29,17 +30,20 @@ def test_same_yaml_twice_gives_identical_views(tmp_path):
 
 
 def test_netlist_uses_kit_devices_and_no_multiplier(tmp_path):
-    assert run_build("--out", tmp_path, "cells/mirror_n.yaml").returncode == 0
-    lines = (tmp_path / "spice" / "mirror_n.spice").read_text().splitlines()
+    assert run_build("--out", tmp_path, CASES / "small_mirror.yaml").returncode == 0
+    lines = (tmp_path / "spice" / "small_mirror.spice").read_text().splitlines()
     devices = [line for line in lines if line.startswith("X")]
     assert devices and all(" sg13_lv_nmos " in line for line in devices)
     assert not any(" m=" in line for line in lines)
-    assert lines[1] == ".subckt mirror_n VBN OUT VSS"
+    assert lines[1] == ".subckt small_mirror VBN OUT VSS"
     assert "Xsink_0_1 OUT VBN VSS VSS sg13_lv_nmos w=10u l=3u ng=2" in lines
+    assert "* dummy_0_left0: dummy with every terminal on VSS, w=5u l=3u ng=1" in lines
 
 
 def test_every_port_is_labelled_on_metal(tmp_path):
-    assert run_build("--out", tmp_path, "cells/mirror_p.yaml").returncode == 0
-    script = (tmp_path / "magic" / "mirror_p.tcl").read_text()
-    for port in ("REF", "OUT", "VBP", "VDD"):
-        assert f"label {port} c m3" in script
+    for cell in ("mirror_p", "steer_n"):
+        assert run_build("--out", tmp_path, f"cells/{cell}.yaml").returncode == 0
+        script = (tmp_path / "magic" / f"{cell}.tcl").read_text()
+        ports = load(ROOT / "cells" / f"{cell}.yaml").ports
+        for port in ports:
+            assert f"label {port} c m3" in script or f"label {port} c m1" in script

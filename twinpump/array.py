@@ -18,11 +18,13 @@ class Array:
 
 
 def build(cell: Cell) -> Array:
-    gate_nets = list(dict.fromkeys(device.gate for device in cell.devices))
-    diffusion_nets = [cell.ring_net] if any(d.source == cell.ring_net for d in cell.devices) else []
-    diffusion_nets += [net for net in dict.fromkeys(
-        [device.source for device in cell.devices] + [device.drain for device in cell.devices]
-        + [cell.dummy_net]) if net not in diffusion_nets]
+    plans = [transistor_rows.plan(cell, index, sequence) for index, sequence in enumerate(cell.rows)]
+    gate_nets = list(dict.fromkeys(net for gates, _, _ in plans for device, net, _ in gates if device))
+    diffusion_nets = list(dict.fromkeys(net for _, diffusions, _ in plans for net in diffusions))
+    if cell.ring_net in diffusion_nets:
+        # the rail bus sits next to the diffusion, which keeps the source strips short
+        diffusion_nets.remove(cell.ring_net)
+        diffusion_nets.insert(0, cell.ring_net)
 
     drawn = [transistor_rows.draw(cell, index, sequence, gate_nets, diffusion_nets)
              for index, sequence in enumerate(cell.rows)]
@@ -37,6 +39,23 @@ def build(cell: Cell) -> Array:
         offsets.append((dx, y))
         layout.extend(row.layout, dx, y)
         y += row.height + kit.BUS_SPACE
+    rows_box = layout.bbox()
+
+    # one Metal3 strap for each net, centred on the rows
+    nets = [net for net in cell.nets if any(net == bus[0] for row in drawn for bus in row.buses)]
+    centre = (rows_box[0] + rows_box[2]) // 2
+    straps = {}
+    for number, net in enumerate(nets):
+        x = centre + ((2 * number - (len(nets) - 1)) * kit.STRAP_PITCH) // 2
+        straps[net] = (x // kit.GRID) * kit.GRID
+
+    # buses reach past the outer straps, so that no via lands on a bus end
+    reach_x0 = min(straps.values()) - kit.STRAP // 2 - kit.VIA_END
+    reach_x1 = max(straps.values()) + kit.STRAP // 2 + kit.VIA_END
+    for row, (dx, dy) in zip(drawn, offsets):
+        for net, y0, y1 in row.buses:
+            if reach_x0 < dx or reach_x1 > dx + row.width:
+                layout.add("m2", min(reach_x0, dx), dy + y0, max(reach_x1, dx + row.width), dy + y1)
     content = layout.bbox()
 
     ring_layout, ring = guard_ring.draw(cell.ring, cell.ring_net, content)
@@ -53,14 +72,10 @@ def build(cell: Cell) -> Array:
                 layout.add("via1", x - kit.VIA // 2, dy + y0 + kit.VIA_END + kit.GRID,
                            x + kit.VIA // 2, dy + y1 - kit.VIA_END - kit.GRID)
 
-    # one Metal3 strap for each net, from the lowest bus to the ring's outer edge
-    nets = [net for net in cell.nets if any(net == bus[0] for row in drawn for bus in row.buses)]
-    centre = (content[0] + content[2]) // 2
+    # straps run from the lowest bus to the ring's outer edge, with a via on every bus of their net
     bottom = content[1]
     top = ring.outer[3]
-    for number, net in enumerate(nets):
-        x = centre + ((2 * number - (len(nets) - 1)) * kit.STRAP_PITCH) // 2
-        x = (x // kit.GRID) * kit.GRID
+    for net, x in straps.items():
         layout.add("m3", x - kit.STRAP // 2, bottom, x + kit.STRAP // 2, top)
         for row, (dx, dy) in zip(drawn, offsets):
             for bus_net, y0, y1 in row.buses:
@@ -69,6 +84,14 @@ def build(cell: Cell) -> Array:
                     layout.add("via2", x - kit.VIA // 2, middle - kit.VIA // 2, x + kit.VIA // 2, middle + kit.VIA // 2)
         if net in cell.ports:
             layout.labels.append(Label(net, "m3", x - kit.STRAP // 2, top - kit.STRAP, x + kit.STRAP // 2, top))
+
+    # a ring net with no bus of its own is labelled on the ring's top side
+    labelled = {label.net for label in layout.labels}
+    if cell.ring_net in cell.ports and cell.ring_net not in labelled:
+        x0, _, x1, y1 = ring.metal
+        middle = (x0 + x1) // 2
+        layout.labels.append(Label(cell.ring_net, "m1", middle - kit.STRAP // 2, y1 - kit.RING_METAL,
+                                   middle + kit.STRAP // 2, y1))
 
     instances = [instance for row in drawn for instance in row.instances]
     return Array(cell, layout, drawn, offsets, instances, ring)

@@ -5,15 +5,20 @@ import sys
 from pathlib import Path
 
 from . import array, netlist
-from .records import BuildError, load
+from .records import BuildError, Composite, load
 from .rows import RowError
 
-GENERATORS = {"current_mirror": array.build}
+GENERATORS = {"current_mirror": array.build, "steering_pair": array.build, "cascode_stack": array.build}
 
 
 def views(path, out="build") -> dict[Path, str]:
     """Every file of one cell, rendered in memory; raises BuildError on bad input."""
     cell = load(path)
+    out = Path(out)
+    if isinstance(cell, Composite):
+        # composites have no layout generator yet, only their netlists
+        return {out / "spice" / f"{cell.name}.spice": netlist.composite_spice(cell),
+                out / "cdl" / f"{cell.name}.cdl": netlist.composite_cdl(cell)}
     try:
         built = GENERATORS[cell.primitive](cell)
     except RowError as error:
@@ -22,7 +27,6 @@ def views(path, out="build") -> dict[Path, str]:
     missing = [port for port in cell.ports if port not in labelled]
     if missing:
         raise BuildError(path, cell.name, f"ports {', '.join(missing)} reach no metal that can carry a label")
-    out = Path(out)
     script = out / "magic" / f"{cell.name}.tcl"
     gds = out / "gds" / f"{cell.name}.part.gds"
     return {
@@ -48,7 +52,19 @@ def write(files: dict[Path, str]):
         os.replace(temporary, target)
 
 
+def layout_cells(paths) -> list[str]:
+    """Names of the cells that have a layout generator; raises BuildError on bad input."""
+    return [cell.name for cell in map(load, paths) if not isinstance(cell, Composite)]
+
+
 def main(arguments: list[str]) -> int:
+    if arguments[:1] == ["--layout-cells"]:
+        try:
+            print(" ".join(layout_cells(arguments[1:])))
+        except BuildError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        return 0
     out = "build"
     if arguments[:1] == ["--out"]:
         out, arguments = arguments[1], arguments[2:]

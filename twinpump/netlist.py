@@ -38,6 +38,14 @@ def cdl(array) -> str:
     return render("subckt.cdl.j2", cell=array.cell, devices=devices)
 
 
+def composite_spice(cell) -> str:
+    return render("composite.spice.j2", cell=cell)
+
+
+def composite_cdl(cell) -> str:
+    return render("composite.cdl.j2", cell=cell)
+
+
 def magic(array, script: str, gds: str) -> str:
     painted = [(layer, list(rects)) for layer, rects in groupby(array.layout.painted(), key=lambda r: r.layer)]
     return render("layout.tcl.j2", cell=array.cell, painted=painted, labels=array.layout.labels,

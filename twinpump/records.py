@@ -17,7 +17,8 @@ class BuildError(Exception):
 
 @dataclass(frozen=True)
 class Device:
-    key: str          # letter used in the unit sequences
+    """A device of a mirror or a steering pair, placed as `units` units of the cell's fingers."""
+    key: str
     name: str
     gate: str
     source: str
@@ -26,19 +27,29 @@ class Device:
 
 
 @dataclass(frozen=True)
+class Tier:
+    """One device of a cascode stack, from the source end up."""
+    name: str
+    gate: str
+    l: int
+
+
+@dataclass(frozen=True)
 class Cell:
     name: str
     path: str
     primitive: str
     kind: kit.DeviceKind
-    w: int            # nm, each finger
-    l: int            # nm
-    fingers: int      # each unit
+    w: int                      # nm, each finger
+    l: int                      # nm, every finger of a mirror or pair; 0 for a stack
+    fingers: int                # each unit
     devices: tuple[Device, ...]
-    pattern: str      # a pattern name, or "explicit"
+    tiers: tuple[Tier, ...]     # a stack's devices
+    chain: tuple[str, ...]      # a stack's diffusion nets, one more than its tiers
+    pattern: str
     rows: tuple[str, ...]
-    dummies: int      # dummy fingers at each row end
-    dummy_net: str
+    dummies: int
+    dummy_net: str              # dummy gates and outer diffusion at the row ends
     ring: str
     ring_net: str
     bulk: str
@@ -53,22 +64,79 @@ class Cell:
         names = []
         for device in self.devices:
             names += [device.gate, device.source, device.drain]
+        names += [tier.gate for tier in self.tiers] + list(self.chain)
         names += [self.dummy_net, self.ring_net, self.bulk]
         return list(dict.fromkeys(names))
 
 
-PRIMITIVES = {
+@dataclass(frozen=True)
+class Placed:
+    """An instance of another cell inside a composite."""
+    name: str
+    cell: str
+    nets: tuple[str, ...]       # in the order of that cell's ports
+
+
+@dataclass(frozen=True)
+class Loose:
+    """A kit device placed directly in a composite."""
+    name: str
+    model: str
+    terminals: tuple[str, ...]
+    w: int
+    l: int
+    ng: int
+
+
+@dataclass(frozen=True)
+class Composite:
+    name: str
+    path: str
+    primitive: str
+    ports: tuple[str, ...]
+    instances: tuple[Placed, ...]
+    devices: tuple[Loose, ...]
+    cells: tuple[str, ...]      # every cell used below, deepest first
+
+    @property
+    def nets(self) -> list[str]:
+        names = [net for placed in self.instances for net in placed.nets]
+        names += [net for device in self.devices for net in device.terminals]
+        return list(dict.fromkeys(names))
+
+
+ROW_FIELDS = {
     "current_mirror": {
         "required": ("primitive", "device", "w", "l", "fingers", "units", "pattern", "dummies",
                      "dummy_net", "ring", "ring_net", "matched", "ports"),
         "optional": ("rows", "gate", "source", "bulk"),
     },
+    "steering_pair": {
+        "required": ("primitive", "device", "w", "l", "fingers", "units", "pattern", "dummies",
+                     "dummy_net", "ring", "ring_net", "matched", "ports"),
+        "optional": ("rows", "gate", "source", "bulk"),
+    },
+    "cascode_stack": {
+        "required": ("primitive", "device", "w", "stack", "chain", "units", "dummies", "dummy_net",
+                     "ring", "ring_net", "ports"),
+        "optional": ("rows", "bulk"),
+    },
 }
-UNIT_REQUIRED = ("device", "drain", "count")
-UNIT_OPTIONAL = ("gate", "source")
+COMPOSITE_FIELDS = {"required": ("primitive", "ports"), "optional": ("instances", "devices")}
+UNIT_FIELDS = {"required": ("device", "drain", "count"), "optional": ("gate", "source")}
+TIER_FIELDS = {"required": ("device", "gate", "l"), "optional": ()}
+PRIMITIVES = tuple(ROW_FIELDS) + ("composite",)
+
+# kit devices that a composite may place directly, with their terminals
+LOOSE = {
+    "sg13_lv_nmos": ("d", "g", "s", "b"),
+    "sg13_lv_pmos": ("d", "g", "s", "b"),
+    "cap_cmim": ("plus", "minus"),
+}
+CMIM_MIN = 1140                 # kit minimum side of a cap_cmim
 
 
-def load(path) -> Cell:
+def load(path, _seen=()):
     path = Path(path)
     entry = path.stem
     try:
@@ -89,10 +157,15 @@ def load(path) -> Cell:
     if name != entry:
         raise BuildError(path, name, f"entry name must match the file name '{entry}'")
     try:
-        return _cell(path, name, fields)
-    except patterns.PatternError as error:
-        raise BuildError(path, name, str(error)) from None
-    except _FieldError as error:
+        if not isinstance(fields, dict):
+            raise _FieldError("entry must be a mapping of fields")
+        primitive = fields.get("primitive")
+        if primitive == "composite":
+            return _composite(path, name, fields, _seen + (name,))
+        if primitive in ROW_FIELDS:
+            return _row_cell(path, name, fields)
+        raise _FieldError(f"unknown primitive '{primitive}' (known: {', '.join(PRIMITIVES)})")
+    except (patterns.PatternError, _FieldError) as error:
         raise BuildError(path, name, str(error)) from None
 
 
@@ -100,41 +173,61 @@ class _FieldError(ValueError):
     pass
 
 
-def _cell(path: Path, name: str, fields) -> Cell:
-    if not isinstance(fields, dict):
-        raise _FieldError("entry must be a mapping of fields")
-    primitive = fields.get("primitive")
-    if primitive not in PRIMITIVES:
-        raise _FieldError(f"unknown primitive '{primitive}' (known: {', '.join(PRIMITIVES)})")
-    _check_keys(fields, PRIMITIVES[primitive], "")
+def _row_cell(path: Path, name: str, fields: dict) -> Cell:
+    primitive = fields["primitive"]
+    _check_keys(fields, ROW_FIELDS[primitive], "")
 
     model = _text(fields, "device")
     if model not in kit.DEVICES:
         raise _FieldError(f"unknown device '{model}' (known: {', '.join(kit.DEVICES)})")
     kind = kit.DEVICES[model]
-
-    w = _length(fields, "w")
-    l = _length(fields, "l")
-    if w < kind.min_w:
-        raise _FieldError(f"w {w / 1000} um is under the {kind.min_w / 1000} um minimum of {model}")
-    if l < kind.min_l:
-        raise _FieldError(f"l {l / 1000} um is under the {kind.min_l / 1000} um minimum of {model}")
-    fingers = _count(fields, "fingers", 1)
+    w = _length(fields, "w", kind.min_w, model)
     dummies = _count(fields, "dummies", 1)
-
     ring = _text(fields, "ring")
     if ring != kind.ring:
         raise _FieldError(f"ring '{ring}' does not suit {model}; it needs a {kind.ring} ring")
+    ring_net = _text(fields, "ring_net")
+    dummy_net = _text(fields, "dummy_net")
 
+    if primitive == "cascode_stack":
+        l, fingers, devices, groups = 0, 1, (), ()
+        tiers, chain, rows = _stack(fields, kind, model)
+        pattern = "stack"
+    else:
+        l = _length(fields, "l", kind.min_l, model)
+        fingers = _count(fields, "fingers", 1)
+        if fingers % 2:
+            # odd fingers end a unit on its drain, which its neighbour cannot share
+            raise _FieldError(f"fingers must be even so that neighbouring units share a source, not {fingers}")
+        tiers, chain = (), ()
+        devices, pattern, rows, groups = _units(fields, primitive)
+
+    cell = Cell(
+        name=name, path=str(path), primitive=primitive, kind=kind, w=w, l=l, fingers=fingers,
+        devices=devices, tiers=tiers, chain=chain, pattern=pattern, rows=tuple(rows), dummies=dummies,
+        dummy_net=dummy_net,
+        ring=ring, ring_net=ring_net, bulk=_text(fields, "bulk") if "bulk" in fields else ring_net,
+        ports=tuple(_ports(fields)), matched=groups)
+
+    missing = [port for port in cell.ports if port not in cell.nets]
+    if missing:
+        raise _FieldError(f"ports {', '.join(missing)} are on no net of the cell")
+    return cell
+
+
+def _units(fields: dict, primitive: str):
     units = fields["units"]
     if not isinstance(units, dict) or not units:
         raise _FieldError("units must map a unit key to its device")
-    devices = []
-    for key, unit in units.items():
-        devices.append(_device(str(key), unit, fields))
+    devices = tuple(_device(str(key), unit, fields) for key, unit in units.items())
     names = [device.name for device in devices]
     if len(set(names)) != len(names):
         raise _FieldError("two units name the same device")
+    if primitive == "steering_pair":
+        if len(devices) != 2:
+            raise _FieldError(f"a steering pair has two devices, not {len(devices)}")
+        if devices[0].source != devices[1].source or devices[0].gate == devices[1].gate:
+            raise _FieldError("a steering pair shares its source and drives its two gates apart")
     counts = {device.key: device.units for device in devices}
 
     pattern = fields["pattern"]
@@ -148,10 +241,6 @@ def _cell(path: Path, name: str, fields) -> Cell:
     else:
         raise _FieldError("pattern must be a pattern name or a list of unit sequences")
 
-    if fingers % 2:
-        # odd fingers end a unit on its drain, which its neighbour cannot share
-        raise _FieldError(f"fingers must be even so that neighbouring units share a source, not {fingers}")
-
     matched = fields["matched"]
     if not isinstance(matched, dict) or not matched:
         raise _FieldError("matched must map a group name to the devices it matches")
@@ -163,19 +252,102 @@ def _cell(path: Path, name: str, fields) -> Cell:
         if unknown:
             raise _FieldError(f"matched group '{group}' names unknown devices {', '.join(map(str, unknown))}")
         groups.append((str(group), tuple(members)))
+    return devices, pattern, rows, tuple(groups)
 
-    ring_net = _text(fields, "ring_net")
-    cell = Cell(
-        name=name, path=str(path), primitive=primitive, kind=kind, w=w, l=l, fingers=fingers,
-        devices=tuple(devices), pattern=pattern, rows=tuple(rows), dummies=dummies,
-        dummy_net=_text(fields, "dummy_net"), ring=ring, ring_net=ring_net,
-        bulk=_text(fields, "bulk") if "bulk" in fields else ring_net,
-        ports=tuple(_ports(fields)), matched=tuple(groups))
 
-    missing = [port for port in cell.ports if port not in cell.nets]
+def _stack(fields: dict, kind: kit.DeviceKind, model: str):
+    stack = fields["stack"]
+    if not isinstance(stack, list) or not stack:
+        raise _FieldError("stack must list its devices from the source end up")
+    tiers = []
+    for index, tier in enumerate(stack):
+        if not isinstance(tier, dict):
+            raise _FieldError(f"stack device {index} must be a mapping")
+        _check_keys(tier, TIER_FIELDS, f"stack device {index}: ")
+        tiers.append(Tier(_text(tier, "device"), _text(tier, "gate"), _length(tier, "l", kind.min_l, model)))
+    if len({tier.name for tier in tiers}) != len(tiers):
+        raise _FieldError("two stack devices have the same name")
+    chain = fields["chain"]
+    if not isinstance(chain, list) or len(chain) != len(tiers) + 1:
+        raise _FieldError(f"chain must list the {len(tiers) + 1} diffusion nets of the stack, bottom first")
+    chain = tuple(_text({"net": net}, "net") for net in chain)
+    units = _count(fields, "units", 1)
+    rows = _count(fields, "rows", 1, default=1)
+    if units % rows:
+        raise _FieldError(f"{units} stack units do not fill {rows} rows evenly")
+    return tuple(tiers), chain, ["S" * (units // rows)] * rows
+
+
+def _composite(path: Path, name: str, fields: dict, seen: tuple) -> Composite:
+    _check_keys(fields, COMPOSITE_FIELDS, "")
+    ports = tuple(_ports(fields))
+    instances, cells = [], []
+    for instance, spec in (fields.get("instances") or {}).items():
+        if not isinstance(spec, dict) or set(spec) != {"cell", "nets"}:
+            raise _FieldError(f"instance {instance} must give exactly its cell and its nets")
+        child_name = _text(spec, "cell")
+        if child_name in seen:
+            raise _FieldError(f"instance {instance} places {child_name}, which contains this cell")
+        child_path = path.parent / f"{child_name}.yaml"
+        if not child_path.is_file():
+            raise _FieldError(f"instance {instance} places {child_name}, which has no file {child_path}")
+        child = load(child_path, seen)
+        nets = spec["nets"]
+        if not isinstance(nets, dict):
+            raise _FieldError(f"instance {instance}: nets must map each port of {child_name} to a net")
+        unknown = [port for port in nets if port not in child.ports]
+        missing = [port for port in child.ports if port not in nets]
+        if unknown or missing:
+            raise _FieldError(f"instance {instance} of {child_name}: "
+                              + "; ".join(filter(None, [unknown and f"unknown ports {', '.join(map(str, unknown))}",
+                                                        missing and f"unconnected ports {', '.join(missing)}"])))
+        connected = tuple(_text({"net": nets[port]}, "net") for port in child.ports)
+        instances.append(Placed(_text({"instance": instance}, "instance"), child_name, connected))
+        if isinstance(child, Composite):
+            cells += [cell for cell in child.cells if cell not in cells]
+        if child_name not in cells:
+            cells.append(child_name)
+
+    devices = []
+    for device, spec in (fields.get("devices") or {}).items():
+        devices.append(_loose(_text({"device": device}, "device"), spec))
+    names = [placed.name for placed in instances] + [device.name for device in devices]
+    if len(set(names)) != len(names):
+        raise _FieldError("two instances or devices have the same name")
+    if not names:
+        raise _FieldError("a composite must place at least one instance or device")
+
+    composite = Composite(name=name, path=str(path), primitive="composite", ports=ports,
+                          instances=tuple(instances), devices=tuple(devices), cells=tuple(cells))
+    missing = [port for port in ports if port not in composite.nets]
     if missing:
         raise _FieldError(f"ports {', '.join(missing)} are on no net of the cell")
-    return cell
+    return composite
+
+
+def _loose(name: str, spec) -> Loose:
+    if not isinstance(spec, dict):
+        raise _FieldError(f"device {name} must be a mapping")
+    model = spec.get("device")
+    if model not in LOOSE:
+        raise _FieldError(f"device {name}: unknown device '{model}' (known: {', '.join(LOOSE)})")
+    terminals = LOOSE[model]
+    mos = model in kit.DEVICES
+    known = {"required": ("device",) + terminals + ("w", "l") + (("ng",) if mos else ()), "optional": ()}
+    _check_keys(spec, known, f"device {name}: ")
+    nets = tuple(_text(spec, terminal) for terminal in terminals)
+    if mos:
+        kind = kit.DEVICES[model]
+        ng = _count(spec, "ng", 1)
+        w = _length(spec, "w", kind.min_w * ng, model)
+        l = _length(spec, "l", kind.min_l, model)
+        if (w // ng) % kit.GRID:
+            raise _FieldError(f"device {name}: w / ng is off the {kit.GRID} nm grid")
+    else:
+        ng = 1
+        w = _length(spec, "w", CMIM_MIN, model)
+        l = _length(spec, "l", CMIM_MIN, model)
+    return Loose(name, model, nets, w, l, ng)
 
 
 def _device(key: str, unit, fields) -> Device:
@@ -183,7 +355,7 @@ def _device(key: str, unit, fields) -> Device:
         raise _FieldError(f"unit key '{key}' must be one letter or digit")
     if not isinstance(unit, dict):
         raise _FieldError(f"unit {key} must be a mapping")
-    _check_keys(unit, {"required": UNIT_REQUIRED, "optional": UNIT_OPTIONAL}, f"unit {key}: ")
+    _check_keys(unit, UNIT_FIELDS, f"unit {key}: ")
     nets = {}
     for terminal in ("gate", "source"):
         if terminal in unit:
@@ -221,14 +393,17 @@ def _count(fields: dict, field: str, least: int, default=None) -> int:
     return value
 
 
-def _length(fields: dict, field: str) -> int:
+def _length(fields: dict, field: str, least: int, model: str) -> int:
     value = fields[field]
     if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
         raise _FieldError(f"field '{field}' must be a positive length in um, not {value!r}")
     nanometres = value * 1000
     if abs(nanometres - kit.snap(nanometres)) > 1e-6:
         raise _FieldError(f"field '{field}' = {value} um is off the {kit.GRID} nm grid")
-    return kit.snap(nanometres)
+    nanometres = kit.snap(nanometres)
+    if nanometres < least:
+        raise _FieldError(f"{field} {value} um is under the {least / 1000} um minimum of {model}")
+    return nanometres
 
 
 def _ports(fields: dict) -> list[str]:

@@ -53,30 +53,60 @@ def bus_height(net: str, rail: str) -> int:
     return kit.RAIL_BUS if net == rail else kit.BUS
 
 
+def plan(cell: Cell, index: int, sequence: str):
+    """Gates (device, net, length), the net of every diffusion, and the netlist of one row."""
+    gates, diffusions, instances = [], [], []
+    if cell.tiers:
+        for place in range(len(sequence)):
+            forward = place % 2 == 0
+            tiers = cell.tiers if forward else cell.tiers[::-1]
+            chain = cell.chain if forward else cell.chain[::-1]
+            if diffusions and diffusions[-1] != chain[0]:
+                raise RowError(f"row {index}: stack units {place - 1} and {place} meet on different nets")
+            diffusions += list(chain[1:]) if diffusions else list(chain)
+            gates += [(tier.name, tier.gate, tier.l) for tier in tiers]
+            for level, tier in enumerate(cell.tiers):
+                instances.append(Instance(f"{tier.name}_{index}_{place}", cell.chain[level + 1], tier.gate,
+                                          cell.chain[level], cell.bulk, cell.kind.model, cell.w, tier.l, 1))
+    else:
+        previous = None
+        for place, key in enumerate(sequence):
+            device = cell.device(key)
+            if previous is not None and previous.source != device.source:
+                raise RowError(f"row {index}: units {previous.name} and {device.name} would share a diffusion"
+                               f" on different nets ({previous.source}, {device.source})")
+            for finger in range(cell.fingers):
+                diffusions.append(device.source if finger % 2 == 0 else device.drain)
+                gates.append((device.name, device.gate, cell.l))
+            instances.append(Instance(f"{device.name}_{index}_{place}", device.drain, device.gate, device.source,
+                                      cell.bulk, cell.kind.model, cell.w * cell.fingers, cell.l, cell.fingers))
+            previous = device
+        diffusions.append(previous.source)
+
+    # dummies at both ends, as long as the finger beside them
+    left = [("", cell.dummy_net, gates[0][2])] * cell.dummies
+    right = [("", cell.dummy_net, gates[-1][2])] * cell.dummies
+    inner_left, inner_right = diffusions[0], diffusions[-1]
+    diffusions = [cell.dummy_net] * cell.dummies + diffusions + [cell.dummy_net] * cell.dummies
+    gates = left + gates + right
+    for number in range(cell.dummies):
+        outer = number < cell.dummies - 1
+        instances.append(Instance(f"dummy_{index}_left{number}", cell.dummy_net, cell.dummy_net,
+                                  cell.dummy_net if outer else inner_left, cell.bulk, cell.kind.model,
+                                  cell.w, left[number][2], 1))
+        instances.append(Instance(f"dummy_{index}_right{number}", cell.dummy_net, cell.dummy_net,
+                                  cell.dummy_net if outer else inner_right, cell.bulk, cell.kind.model,
+                                  cell.w, right[number][2], 1))
+    return gates, diffusions, instances
+
+
 def draw(cell: Cell, index: int, sequence: str, gate_nets: list[str], diffusion_nets: list[str]) -> Row:
     """Draw row `index` of `cell` from its unit sequence; buses follow the order of the net lists."""
     kind = cell.kind
-    w, l = cell.w, cell.l
-    pitch = l + kit.SD_WIDTH
+    w = cell.w
+    gates, diffusions, instances = plan(cell, index, sequence)
 
-    # fingers and the net of every diffusion between them
-    gates, diffusions = [], [cell.dummy_net] * cell.dummies
-    gates += [("", cell.dummy_net)] * cell.dummies
-    previous = None
-    for position, key in enumerate(sequence):
-        device = cell.device(key)
-        if previous is not None and previous.source != device.source:
-            raise RowError(f"row {index}: units {previous.name} and {device.name} would share a diffusion"
-                           f" on different nets ({previous.source}, {device.source})")
-        for finger in range(cell.fingers):
-            diffusions.append(device.source if finger % 2 == 0 else device.drain)
-            gates.append((device.name, device.gate))
-        previous = device
-    diffusions.append(previous.source)
-    diffusions += [cell.dummy_net] * cell.dummies
-    gates += [("", cell.dummy_net)] * cell.dummies
-
-    active_gates = [net for name, net in gates if name]
+    active_gates = [net for name, net, _ in gates if name]
     used_gate_nets = [net for net in gate_nets if net in active_gates]
     used_diffusion_nets = [net for net in diffusion_nets if net in diffusions]
 
@@ -103,16 +133,23 @@ def draw(cell: Cell, index: int, sequence: str, gate_nets: list[str], diffusion_
             buses.append((net, y, y + height))
         y += height + kit.BUS_SPACE
     height = y - kit.BUS_SPACE
-    width = len(gates) * pitch + kit.SD_WIDTH
+
+    # horizontal plan: a contacted diffusion before every gate and after the last
+    edges = []
+    x = kit.SD_WIDTH
+    for _, _, length in gates:
+        edges.append((x, x + length))
+        x += length + kit.SD_WIDTH
+    width = x
+    centres = [kit.SD_WIDTH // 2] + [x1 + kit.SD_WIDTH // 2 for _, x1 in edges]
 
     layout.add(kind.diffusion, 0, diffusion_y0, width, diffusion_y1)
+    half = kit.M1_STRIP // 2
 
     # gates
     fingers = []
-    pad_extra = max(0, -(-(kit.POLY_PAD - l) // 2 // kit.GRID) * kit.GRID) if l < kit.POLY_PAD else 0
-    for number, (device, net) in enumerate(gates):
-        x0 = kit.SD_WIDTH + number * pitch
-        x1 = x0 + l
+    for (device, net, length), (x0, x1) in zip(gates, edges):
+        pad_extra = -(-(kit.POLY_PAD - length) // 2 // kit.GRID) * kit.GRID if length < kit.POLY_PAD else 0
         layout.add(kind.transistor, x0, diffusion_y0, x1, diffusion_y1)
         layout.add("poly", x0, diffusion_y1, x1, diffusion_y1 + kit.GATE_ENDCAP)
         layout.add("poly", x0, contact_y1 + kit.CONT_IN_DIFF, x1, diffusion_y0)
@@ -122,7 +159,6 @@ def draw(cell: Cell, index: int, sequence: str, gate_nets: list[str], diffusion_
         centre = contact_x0 + kit.CONT // 2
         layout.add("pc", contact_x0, contact_y0, contact_x0 + kit.CONT, contact_y1)
         fingers.append(Finger(device, net, x0, x1, centre))
-        half = kit.M1_STRIP // 2
         if device:
             bus_y0, _ = gate_bus[net]
             via_y0 = bus_y0 + (kit.BUS - kit.VIA) // 2
@@ -133,9 +169,7 @@ def draw(cell: Cell, index: int, sequence: str, gate_nets: list[str], diffusion_
 
     # contacted diffusion and its strip up to the bus
     strip_bottom = diffusion_y0 + kit.CONT_IN_DIFF - kit.M1_CONT_END
-    for number, net in enumerate(diffusions):
-        centre = number * pitch + kit.SD_WIDTH // 2
-        half = kit.M1_STRIP // 2
+    for number, (net, centre) in enumerate(zip(diffusions, centres)):
         layout.add(kind.diffusion_contact, centre - kit.CONT // 2, diffusion_y0 + kit.CONT_IN_DIFF,
                    centre + kit.CONT // 2, diffusion_y1 - kit.CONT_IN_DIFF)
         bus_y0, bus_y1 = diffusion_bus[net]
@@ -145,35 +179,12 @@ def draw(cell: Cell, index: int, sequence: str, gate_nets: list[str], diffusion_
         layout.add("via1", centre - kit.VIA // 2, via_y0, centre + kit.VIA // 2, via_y1)
 
     # dummy gates tied to the outer strip at each end
-    half = kit.M1_STRIP // 2
-    first_outer = kit.SD_WIDTH // 2
-    last_outer = (len(diffusions) - 1) * pitch + kit.SD_WIDTH // 2
-    layout.add("m1", first_outer - half, contact_y0, fingers[cell.dummies - 1].contact + half, contact_y1)
-    layout.add("m1", fingers[-cell.dummies].contact - half, contact_y0, last_outer + half, contact_y1)
+    layout.add("m1", centres[0] - half, contact_y0, fingers[cell.dummies - 1].contact + half, contact_y1)
+    layout.add("m1", fingers[-cell.dummies].contact - half, contact_y0, centres[-1] + half, contact_y1)
 
     # Metal2 buses across the row
     for net, bus_y0, bus_y1 in buses:
         layout.add("m2", 0, bus_y0, width, bus_y1)
 
-    instances = _instances(cell, index, sequence)
     return Row(layout=layout, width=width, height=height, diffusion=(diffusion_y0, diffusion_y1),
                buses=buses, fingers=fingers, instances=instances)
-
-
-def _instances(cell: Cell, index: int, sequence: str) -> list[Instance]:
-    """One instance for each unit and each dummy finger, named by row and place."""
-    model = cell.kind.model
-    found = []
-    for side in ("left", "right"):
-        for number in range(cell.dummies):
-            source = cell.dummy_net
-            if number == cell.dummies - 1:
-                # the innermost dummy shares the neighbouring unit's source
-                source = cell.device(sequence[0] if side == "left" else sequence[-1]).source
-            found.append(Instance(f"dummy_{index}_{side}{number}", cell.dummy_net, cell.dummy_net, source,
-                                  cell.bulk, model, cell.w, cell.l, 1))
-    for place, key in enumerate(sequence):
-        device = cell.device(key)
-        found.append(Instance(f"{device.name}_{index}_{place}", device.drain, device.gate, device.source,
-                              cell.bulk, model, cell.w * cell.fingers, cell.l, cell.fingers))
-    return found

@@ -13,6 +13,7 @@ array sits in a tied guard ring.
 
     make          # checks the tools and builds every cell into build/
     make test     # pytest, the kit's KLayout LVS on every cell, the sign-off, then signoff/pending
+    make mc       # 300 Monte Carlo samples of branch_mc at ss_cold and ff_cold, outside CI
 
 `make test` runs every stage and fails when any of them fails. `make klvs` runs the KLayout LVS
 alone. `.ci/run` installs what both commands use and runs them.
@@ -33,10 +34,18 @@ list of what is not met or not built yet, which CI prints on every run.
 
 ## Cells
 
-| Cell | Contents |
-|---|---|
-| mirror_p | VBP reference and one pump source, sg13_lv_pmos 75/2 um each, ABBA over two rows, ntap ring on VDD |
-| mirror_n | VBN diode and one pump sink, sg13_lv_nmos 40/3 um each, ABBA over two rows, ptap ring on VSS |
+| Cell | Kind | Contents |
+|---|---|---|
+| mirror_p | current mirror | VBP reference 84/2 um and pump source 70/2 um plus its 14/2 um trim on VTP, sg13_lv_pmos, point symmetric over two rows, ntap ring on VDD |
+| mirror_n | current mirror | replica leg and pump sink, sg13_lv_nmos 30/6 um each, ABBA over two rows, ptap ring on VSS |
+| steer_p | steering pair | UP and idle switches, sg13_lv_pmos 20/0.13 um each, interdigitated, ntap ring on VDD |
+| steer_n | steering pair | DN and idle switches, sg13_lv_nmos 20/0.13 um each, interdigitated, ptap ring on VSS |
+| cp_drive | composite | complementary generator with cross-coupled latches, one for UP and one for DN |
+| cp_branch | composite | one 50 uA UP/DN branch: both mirrors, both pairs, both drives, gate buffers and the replica switches |
+| cp_bias | composite | VBN from IREF, the amplifier that holds the replica's middle node at VCM, and the VLP and VHN rails |
+
+The composites have netlists only; their layout is not drawn yet. doc/branch.rst gives their
+circuit and the runs that sized them.
 
 A new cell is a new YAML file. For example, a mirror with its rows written out:
 
@@ -60,6 +69,19 @@ my_mirror:
   matched:
     mirror: [diode, sink]
   ports: [VBN, OUT, VSS]
+```
+
+A composite lists the cells it places, with the nets on their ports, and any loose kit devices:
+
+```yaml
+my_buffer:
+  primitive: composite
+  ports: [IN, OUT, VDD, VSS]
+  instances:
+    first: {cell: my_mirror, nets: {VBN: IN, OUT: MID, VSS: VSS}}
+  devices:
+    load: {device: sg13_lv_pmos, d: OUT, g: MID, s: VDD, b: VDD, w: 2.0, l: 0.5, ng: 1}
+    hold: {device: cap_cmim, plus: OUT, minus: VSS, w: 5.0, l: 5.0}
 ```
 
 Rows are drawn exactly as written. A bad entry stops the build with one line that names the file

@@ -105,17 +105,15 @@ class Composite:
         return list(dict.fromkeys(names))
 
 
+# mirrors and steering pairs are both rows of units
+UNIT_ROW_FIELDS = {
+    "required": ("primitive", "device", "w", "l", "fingers", "units", "pattern", "dummies",
+                 "dummy_net", "ring", "ring_net", "matched", "ports"),
+    "optional": ("rows", "gate", "source", "bulk"),
+}
 ROW_FIELDS = {
-    "current_mirror": {
-        "required": ("primitive", "device", "w", "l", "fingers", "units", "pattern", "dummies",
-                     "dummy_net", "ring", "ring_net", "matched", "ports"),
-        "optional": ("rows", "gate", "source", "bulk"),
-    },
-    "steering_pair": {
-        "required": ("primitive", "device", "w", "l", "fingers", "units", "pattern", "dummies",
-                     "dummy_net", "ring", "ring_net", "matched", "ports"),
-        "optional": ("rows", "gate", "source", "bulk"),
-    },
+    "current_mirror": UNIT_ROW_FIELDS,
+    "steering_pair": UNIT_ROW_FIELDS,
     "cascode_stack": {
         "required": ("primitive", "device", "w", "stack", "chain", "units", "dummies", "dummy_net",
                      "ring", "ring_net", "ports"),

@@ -1,4 +1,4 @@
-# twinpump: `make` builds every cell, `make test` runs the tests and the sign-off
+# twinpump: `make` builds every cell, `make test` runs the tests, the layout checks and the sign-off
 
 PYTHON ?= python3
 MAGIC ?= magic
@@ -16,7 +16,7 @@ endif
 
 .DELETE_ON_ERROR:
 .SECONDARY:
-.PHONY: all setup views klvs test mc clean
+.PHONY: all setup views klvs check area test mc clean
 
 all: setup $(CELLS:%=build/spice/%.spice) $(LAYOUT_CELLS:%=build/gds/%.gds)
 
@@ -41,11 +41,20 @@ build/gds/%.gds: build/magic/%.tcl
 klvs: all
 	$(PYTHON) -m twinpump.klvs $(LAYOUT_CELLS)
 
+# layout invariants of every cell as built; nothing is rebuilt first, so a fault planted in build/ stays
+check:
+	$(PYTHON) -m twinpump.invariants $(wildcard cells/*.yaml)
+
+# drawn area and gate density of every layout, for doc/area.rst
+area: all
+	$(PYTHON) -m twinpump.area $(LAYOUT_CELLS:%=cells/%.yaml)
+
 # every stage runs even after one fails, so that CI prints them all
 test: all
 	@status=0; \
 	  $(PYTHON) -m pytest -q tests || status=1; \
 	  $(PYTHON) -m twinpump.klvs $(LAYOUT_CELLS) || status=1; \
+	  $(MAKE) --no-print-directory check || status=1; \
 	  signoff run signoff/twinpump.toml || status=1; \
 	  echo "signoff/pending:"; cat signoff/pending; exit $$status
 

@@ -158,27 +158,8 @@ third of its on-resistance.
 Area
 ----
 
-The LVS check of ``make test`` (signoff 1.6c, the build of this commit)
-measured the drawn arrays.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Cell
-     - Drawn area
-     - Gate area
-   * - mirror_p
-     - 1234.8 um2
-     - 336 um2
-   * - mirror_n
-     - 1165.4 um2
-     - 360 um2
-   * - steer_p
-     - 98.0 um2
-     - 5.2 um2
-   * - steer_n
-     - 87.5 um2
-     - 5.2 um2
+The drawn areas and gate densities of the arrays and pairs are kept in
+doc/area.rst (1234.8 um2 for mirror_p and 1165.4 um2 for mirror_n).
 
 Ring, dummies, buses and clearance take about three quarters of each mirror.
 An estimate for cp_branch adds about 150 um2 for the drives and buffers and a

@@ -16,8 +16,8 @@ The project so far contains the YAML records, the placement patterns, the row
 code, the guard ring and three row primitives (current mirror, steering pair
 and cascode stack). Four drawn cells are built from the first two (mirror_p, mirror_n,
 steer_p and steer_n), and all pass the kit's DRC, LVS with pins and sizes, and
-RC extraction in ``signoff run signoff/twinpump.toml``, and the kit's KLayout
-LVS deck in ``make klvs``. The pump cell cp_branch, its drive cp_drive and its
+RC extraction in ``signoff run signoff/twinpump.toml``, the kit's KLayout
+LVS deck in ``make klvs``, and the layout checks of ``make check``. The pump cell cp_branch, its drive cp_drive and its
 bias cp_bias exist as netlists, and the branch benches run on them at every
 corner (doc/branch.rst). The last
 column says which part of this touches each finding. A finding that is not
@@ -108,11 +108,14 @@ there.
      - The four sources and the VBP reference form one common-centroid array,
        and the four sinks and the VBN diode another. The matched groups are
        named in the YAML.
-     - Partly built. mirror_p and mirror_n are drawn as common-centroid arrays
-       (ABBA over BAAB) with their matched group named in the YAML. The
-       centroid invariant with its netlist cross-check, the case of a group
-       split over two arrays that must fail, and the cp_quad arrays are not
-       built yet. Pending row ``unbuilt:review:R5``.
+     - Covered for the drawn cells. ``make check`` holds every matched group
+       of every drawn cell to one centroid within one grid step, fails a
+       group that spans two rings, and fails devices of one model on one gate
+       and source net that sit in no one declared group of the netlist
+       (doc/layout_checks.rst). tests/test_invariants.py builds small_mirror
+       twice over in two rings and sees ``group mirror spans 2 arrays``. The
+       shared cp_quad arrays themselves stay on the pending rows
+       ``unbuilt:cell:quad_p`` and ``unbuilt:cell:quad_n``.
    * - R6
      - At sizes that meet R1 and R4, four branches with a ring each come to
        about 3400 um2 before routing, against the 3000 um2 limit.
@@ -123,7 +126,7 @@ there.
        Miller and sense capacitors.
      - Partly built. The LVS check of ``make test`` measured 1234.8 um2 for
        mirror_p, 1165.4 um2 for mirror_n, 98.0 um2 for steer_p and 87.5 um2
-       for steer_n. An estimate from these densities puts cp_quad near
+       for steer_n, and doc/area.rst gives their gate densities. An estimate from these densities puts cp_quad near
        7800 um2 (doc/branch.rst), so the sizes that meet R1 and R4 do not fit
        as drawn. The row pump_area stays open until cp_quad is drawn, and no
        sigma or headroom is given up for it. Pending rows
@@ -150,14 +153,15 @@ there.
      - major
      - A pattern may be an explicit unit sequence per row. Rows are drawn
        exactly as written, with no automatic mirroring.
-     - Partly built. In tests/test_patterns.py,
+     - Covered. In tests/test_patterns.py,
        ``test_abba_expands_without_mirroring`` and
        ``test_interdigitated_expands_without_mirroring`` check that a named
        pattern expands to a fixed sequence with no mirroring, and
        ``test_explicit_aabb_is_drawn_as_written`` checks that an explicit AABB
-       row builds and is drawn in that order. The centroid invariant that must
-       reject AABB and the fault abba_as_aabb are not built yet. Pending row
-       ``unbuilt:review:R8``.
+       row builds and is drawn in that order. In tests/test_invariants.py the
+       built AABB case fails ``make check`` with each device 6760 nm off the
+       centroid. The fault abba_as_aabb patches mirror_n's YAML to AABB over
+       BAAB, rebuilds, and is caught by ``make check`` in ``signoff run``.
    * - R9
      - On a fresh CI checkout the datasheet is built before sign-off writes
        spec/values.csv. Jinja2 renders a missing key as an empty string by

@@ -1,10 +1,9 @@
 import re
 import shutil
-import subprocess
 
 import pytest
 
-from conftest import CASES, run_build
+from conftest import CASES, draw
 from twinpump import klvs
 
 
@@ -12,12 +11,7 @@ from twinpump import klvs
 def built(tmp_path_factory):
     """small_mirror built with its GDS, as make builds it."""
     out = tmp_path_factory.mktemp("klvs") / "build"
-    assert run_build("--out", out, CASES / "small_mirror.yaml").returncode == 0
-    magicrc = klvs.deck().parents[3] / "magic" / "ihp-sg13g2.magicrc"
-    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc),
-                             str(out / "magic" / "small_mirror.tcl")], capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout[-2000:]
-    (out / "gds" / "small_mirror.part.gds").rename(out / "gds" / "small_mirror.gds")
+    draw(CASES / "small_mirror.yaml", out)
     return out
 
 

@@ -67,3 +67,20 @@ def snap(value_nm: float) -> int:
 
 def on_grid(value_nm: int) -> bool:
     return value_nm % GRID == 0
+
+# GDS layers that the layout checks read, as (layer, datatype)
+GDS = {
+    "activ": (1, 0),
+    "gatpoly": (5, 0),
+    "cont": (6, 0),
+    "metal1": (8, 0),
+    "metal1_text": (8, 25),
+    "psd": (14, 0),
+    "via1": (19, 0),
+    "metal2": (10, 0),
+    "metal2_text": (10, 25),
+    "via2": (29, 0),
+    "metal3": (30, 0),
+    "metal3_text": (30, 25),
+    "nwell": (31, 0),
+}

@@ -1,0 +1,455 @@
+"""Layout invariants of the built cells, read from the GDS with klayout.db and never simulated.
+
+We extract the drawn fingers, diffusion rows and tap loops with their nets from the labels, then
+hold them against the cell's YAML: matched centroids, dummies at every row end, closed and tied
+guard rings. A fourth check builds every YAML twice and compares the netlists byte for byte.
+"""
+
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as kdb
+
+from . import kit
+from .records import BuildError, Composite, load
+
+INVARIANTS = ("centroid", "dummies", "guard_ring", "repeatable")
+CONNECTIONS = (("diffusion", "cont"), ("poly", "cont"), ("cont", "metal1"), ("metal1", "via1"),
+               ("via1", "metal2"), ("metal2", "via2"), ("via2", "metal3"))
+TEXTS = (("metal1", "metal1_text"), ("metal2", "metal2_text"), ("metal3", "metal3_text"))
+SIDE_DEPTH = 2000           # nm into the ring from each inner edge, where its contacts are looked for
+
+
+class CheckError(RuntimeError):
+    """A built file that is missing or cannot be read as it should."""
+
+
+@dataclass(frozen=True)
+class Finger:
+    """One drawn gate: the channel under a poly stripe."""
+    net: str
+    sides: tuple[str, str]      # diffusion nets at both ends of the channel, left to right or bottom to top
+    box: tuple[int, int, int, int]
+    along_x: bool               # the channel runs along x, so the row's fingers follow each other in x
+    row: int                    # index of the diffusion strip it crosses
+    array: int                  # index of the ring around it, -1 when none
+
+    @property
+    def area(self) -> int:
+        x0, y0, x1, y1 = self.box
+        return (x1 - x0) * (y1 - y0)
+
+    @property
+    def centre(self) -> tuple[float, float]:
+        x0, y0, x1, y1 = self.box
+        return (x0 + x1) / 2, (y0 + y1) / 2
+
+
+@dataclass(frozen=True)
+class Loop:
+    """Tap diffusion that holds no gate, meant to be a guard ring."""
+    kind: str                   # ptap, ntap, or "" when the implant and well say neither
+    holes: int
+    metal_loops: int            # closed Metal1 loops over the tap
+    diffusion_nets: tuple[str, ...]
+    metal_nets: tuple[str, ...]
+    sides: int                  # inner edges
+    bare_sides: int             # inner edges with no contact beside them
+    box: tuple[int, int, int, int]
+
+
+@dataclass
+class Drawn:
+    fingers: list[Finger]
+    rows: list[list[int]]       # finger indices of each row, in order along the channel
+    loops: list[Loop]
+
+
+@dataclass(frozen=True)
+class Result:
+    cell: str
+    invariant: str
+    verdict: str                # PASS, FAIL or N/A
+    detail: str
+
+    def line(self) -> str:
+        return f"{self.cell} {self.invariant}: {self.verdict} {self.detail}"
+
+
+# reading the GDS
+
+def read(gds, cell: str) -> Drawn:
+    """Fingers, rows and tap loops of the top cell `cell` in `gds`; CheckError if it cannot be read."""
+    gds = Path(gds)
+    if not gds.is_file():
+        raise CheckError(f"{gds} is missing")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise CheckError(f"{gds} is not a readable GDS: {str(error).splitlines()[0]}") from None
+    if not layout.has_cell(cell):
+        raise CheckError(f"{gds} holds no cell {cell}")
+    top = layout.cell(cell)
+
+    extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
+    shapes = {name: extractor.make_layer(layout.layer(*kit.GDS[name]), name)
+              for name in ("activ", "cont", "metal1", "via1", "metal2", "via2", "metal3", "psd", "nwell")}
+    shapes["poly"] = extractor.make_layer(layout.layer(*kit.GDS["gatpoly"]), "poly")
+    gate = shapes["activ"] & shapes["poly"]
+    shapes["diffusion"] = shapes["activ"] - shapes["poly"]
+    extractor.register(shapes["diffusion"], "diffusion")
+    for name in {name for pair in CONNECTIONS for name in pair}:
+        extractor.connect(shapes[name])
+    for first, second in CONNECTIONS:
+        extractor.connect(shapes[first], shapes[second])
+    for metal, text in TEXTS:
+        extractor.connect(shapes[metal], extractor.make_text_layer(layout.layer(*kit.GDS[text]), text))
+    extractor.extract_netlist()
+
+    def net(layer: str, point: kdb.Point) -> str:
+        found = extractor.probe_net(shapes[layer], point)
+        return found.expanded_name() if found is not None else ""
+
+    activ = list(shapes["activ"].merged().each())
+    gates = list(gate.merged().each())
+    holding = [[index for index, polygon in enumerate(gates) if piece.inside(polygon.bbox().center())]
+               for piece in activ]
+    taps = [piece for piece, held in zip(activ, holding) if not held]
+    loops = [_loop(piece, shapes, net) for piece in taps]
+
+    fingers, rows = [], []
+    for piece, held in zip(activ, holding):
+        if not held:
+            continue
+        row = []
+        for index in held:
+            middle = gates[index].bbox().center()
+            array = [number for number, tap in enumerate(taps) if _encloses(tap, middle)]
+            fingers.append(_finger(gates[index], len(rows), array[0] if array else -1, net))
+            row.append(len(fingers) - 1)
+        if len({fingers[index].along_x for index in row}) != 1:
+            raise CheckError(f"row {len(rows)} holds fingers turned both ways")
+        across = 0 if fingers[row[0]].along_x else 1
+        row.sort(key=lambda index: fingers[index].box[across])
+        rows.append(row)
+    return Drawn(fingers, rows, loops)
+
+
+def _finger(polygon: kdb.Polygon, row: int, array: int, net) -> Finger:
+    box = polygon.bbox()
+    where = f"gate at ({box.center().x / 1000:.3f}, {box.center().y / 1000:.3f}) um"
+    if not polygon.is_box():
+        raise CheckError(f"{where} is not a rectangle")
+    middle = box.center()
+    left, right = net("diffusion", kdb.Point(box.left - 1, middle.y)), net("diffusion", kdb.Point(box.right + 1, middle.y))
+    below, above = net("diffusion", kdb.Point(middle.x, box.bottom - 1)), net("diffusion", kdb.Point(middle.x, box.top + 1))
+    if left and right and not below and not above:
+        sides, along_x = (left, right), True
+    elif below and above and not left and not right:
+        sides, along_x = (below, above), False
+    else:
+        raise CheckError(f"{where} has no diffusion on exactly two opposite sides")
+    return Finger(net("poly", middle), sides, (box.left, box.bottom, box.right, box.top), along_x, row, array)
+
+
+def _encloses(tap: kdb.Polygon, point: kdb.Point) -> bool:
+    """True when `point` lies in one of the holes of `tap`."""
+    for hole in range(tap.holes()):
+        if kdb.Polygon([corner for corner in tap.each_point_hole(hole)]).inside(point):
+            return True
+    return False
+
+
+def _loop(tap: kdb.Polygon, shapes: dict, net) -> Loop:
+    region = kdb.Region(tap)
+    if (region - shapes["psd"]).is_empty() and (region & shapes["nwell"]).is_empty():
+        kind = "ptap"
+    elif (region - shapes["nwell"]).is_empty() and (region & shapes["psd"]).is_empty():
+        kind = "ntap"
+    else:
+        kind = ""
+
+    metal = (shapes["metal1"] & region).merged()
+    metal_loops = sum(1 for polygon in metal.each() if polygon.holes() == 1)
+    pieces = [piece.bbox().center() for polygon in metal.each()
+              for piece in kdb.Region(polygon).decompose_trapezoids_to_region().each()]
+    metal_nets = tuple(sorted({net("metal1", point) for point in pieces}))
+    diffusion_nets = tuple(sorted({net("diffusion", point) for point in pieces}))
+
+    contacts = shapes["cont"] & region
+    inner = [edge for hole in range(tap.holes()) for edge in tap.each_edge(hole + 1)]
+    bare = sum(1 for edge in inner
+               if not (kdb.Edges([edge]).extended_in(SIDE_DEPTH) & region).interacting(contacts).count())
+    box = tap.bbox()
+    return Loop(kind, tap.holes(), metal_loops, diffusion_nets, metal_nets, len(inner), bare,
+                (box.left, box.bottom, box.right, box.top))
+
+
+# the devices of the YAML as fingers show them
+
+def devices(cell) -> list[tuple[str, str, frozenset]]:
+    """Name, gate net and the two diffusion nets of every device that `cell` draws."""
+    if cell.tiers:
+        return [(tier.name, tier.gate, frozenset(cell.chain[level:level + 2])) for level, tier in enumerate(cell.tiers)]
+    return [(device.name, device.gate, frozenset((device.source, device.drain))) for device in cell.devices]
+
+
+def identify(cell, finger: Finger):
+    """The device that a finger belongs to, "" for a dummy on the dummy net, None for neither."""
+    matches = [name for name, gate, ends in devices(cell) if finger.net == gate and set(finger.sides) == ends]
+    if len(matches) == 1:
+        return matches[0]
+    if not matches and finger.net == cell.dummy_net:
+        return ""
+    return None
+
+
+def _where(finger: Finger) -> str:
+    x, y = finger.centre
+    return f"({x / 1000:.3f}, {y / 1000:.3f}) um"
+
+
+# centroid
+
+def offsets(fingers: list[Finger], members) -> tuple[list[tuple[str, float]], tuple[float, float]]:
+    """Offset of each member's gate centroid from the group's, the larger of x and y, in nm."""
+    def centroid(chosen):
+        area = sum(finger.area for finger in chosen)
+        return (sum(finger.centre[0] * finger.area for finger in chosen) / area,
+                sum(finger.centre[1] * finger.area for finger in chosen) / area)
+
+    every = [finger for chosen in members.values() for finger in chosen]
+    group_x, group_y = centroid(every)
+    result = []
+    for member, chosen in members.items():
+        x, y = centroid(chosen)
+        result.append((member, max(abs(x - group_x), abs(y - group_y))))
+    return result, (group_x, group_y)
+
+
+def centroid(cell, drawn: Drawn, netlist: str) -> Result:
+    names = [identify(cell, finger) for finger in drawn.fingers]
+    problems = []
+    stray = [finger for finger, name in zip(drawn.fingers, names) if name is None]
+    if stray:
+        problems.append(f"{len(stray)} fingers match no device of the YAML, the first at {_where(stray[0])}")
+
+    worst, which = 0.0, ""
+    for group, members in cell.matched:
+        chosen = {member: [finger for finger, name in zip(drawn.fingers, names) if name == member]
+                  for member in members}
+        absent = [member for member, fingers in chosen.items() if not fingers]
+        if absent:
+            problems.append(f"group {group}: no fingers of {', '.join(absent)}")
+            continue
+        arrays = {finger.array for fingers in chosen.values() for finger in fingers}
+        if -1 in arrays:
+            problems.append(f"group {group} has fingers outside every guard ring")
+        elif len(arrays) > 1:
+            problems.append(f"group {group} spans {len(arrays)} arrays")
+        for member, offset in offsets(drawn.fingers, chosen)[0]:
+            if offset > worst or not which:
+                worst, which = offset, f"{member} in {group}"
+    if worst >= kit.GRID:
+        problems.append(f"{which} is {worst:.1f} nm off its group's centroid")
+    problems += shared_nets(cell, netlist)
+    groups = len(cell.matched)
+    return _result(cell.name, "centroid", problems,
+                   f"worst offset {worst:.1f} nm ({which}) over {groups} matched group{'s' * (groups > 1)},"
+                   f" limit under {kit.GRID} nm")
+
+
+DEVICE_LINE = re.compile(r"X(\S+) (\S+) (\S+) (\S+) (\S+) (\S+) w=\S+ l=\S+ ng=\d+")
+
+
+def netlist_devices(text: str, cell: str) -> list[tuple[str, str, str, str, str]]:
+    """Instance, model, drain, gate and source of each device in the subcircuit `cell`."""
+    lines = text.splitlines()
+    try:
+        start = next(number for number, line in enumerate(lines) if line.split()[:2] == [".subckt", cell])
+        end = next(number for number, line in enumerate(lines) if number > start and line.startswith(".ends"))
+    except StopIteration:
+        raise CheckError(f"the netlist holds no whole subcircuit {cell}") from None
+    found = []
+    for line in lines[start + 1:end]:
+        if line.startswith("*"):
+            continue
+        match = DEVICE_LINE.fullmatch(line)
+        if not match:
+            raise CheckError(f"unparsed netlist line '{line}'")
+        instance, drain, gate, source, _, model = match.groups()
+        found.append((instance, model, drain, gate, source))
+    return found
+
+
+def shared_nets(cell, netlist: str) -> list[str]:
+    """Devices of one model on one gate and source net must all sit in one matched group."""
+    problems, sharing = [], {}
+    for instance, model, drain, gate, source in netlist_devices(netlist, cell.name):
+        if instance.startswith("dummy_"):
+            continue
+        names = [name for name, device_gate, ends in devices(cell) if device_gate == gate and ends == {source, drain}]
+        if len(names) != 1:
+            problems.append(f"netlist device {instance} is no device of the YAML")
+            continue
+        sharing.setdefault((model, gate, source), set()).add(names[0])
+    for (model, gate, source), names in sharing.items():
+        if len(names) > 1 and not any(names <= set(members) for _, members in cell.matched):
+            problems.append(f"{', '.join(sorted(names))} share gate {gate} and source {source} in no one matched group")
+    return problems
+
+
+# dummies
+
+def dummies(cell, drawn: Drawn) -> Result:
+    names = [identify(cell, finger) for finger in drawn.fingers]
+    problems = [] if drawn.rows else ["no transistor row found"]
+    least = None
+    for number, row in enumerate(drawn.rows):
+        for end, order, outer in (("start", row, 0), ("end", row[::-1], 1)):
+            count = 0
+            for index in order:
+                if names[index]:
+                    break
+                finger = drawn.fingers[index]
+                if finger.net != cell.dummy_net:
+                    problems.append(f"row {number} {end}: dummy gate at {_where(finger)} on {finger.net}, not {cell.dummy_net}")
+                if finger.sides[outer] != cell.dummy_net:
+                    problems.append(f"row {number} {end}: diffusion beside the dummy at {_where(finger)}"
+                                    f" on {finger.sides[outer]}, not {cell.dummy_net}")
+                count += 1
+            if count < cell.dummies:
+                problems.append(f"row {number} {end}: {count} dummy fingers, {cell.dummies} needed")
+            least = count if least is None else min(least, count)
+    return _result(cell.name, "dummies", problems,
+                   f"fewest dummy fingers at a row end {least} on {cell.dummy_net}, {cell.dummies} needed,"
+                   f" over {len(drawn.rows)} rows")
+
+
+# guard ring
+
+def guard_ring(cell, drawn: Drawn) -> Result:
+    problems = [] if drawn.loops else ["no tap diffusion found"]
+    for number, loop in enumerate(drawn.loops):
+        name = f"tap loop {number}"
+        if loop.holes != 1:
+            problems.append(f"{name} is not one closed loop ({loop.holes} holes)")
+        if loop.metal_loops != 1:
+            problems.append(f"{name}: its Metal1 is not one closed loop")
+        if loop.bare_sides:
+            problems.append(f"{name}: {loop.bare_sides} of {loop.sides} inner sides carry no contact")
+        if loop.kind != cell.ring:
+            problems.append(f"{name} is {loop.kind or 'neither ptap nor ntap'}, not {cell.ring}")
+        if loop.metal_nets != (cell.ring_net,):
+            problems.append(f"{name}: Metal1 on {', '.join(loop.metal_nets) or 'no net'}, not {cell.ring_net}")
+        if loop.diffusion_nets != (cell.ring_net,):
+            problems.append(f"{name}: tap on {', '.join(loop.diffusion_nets) or 'no net'}, not {cell.ring_net}")
+    outside = [finger for finger in drawn.fingers if finger.array < 0]
+    if outside:
+        problems.append(f"{len(outside)} fingers lie outside every ring, the first at {_where(outside[0])}")
+    return _result(cell.name, "guard_ring", problems,
+                   f"{len(drawn.loops)} {cell.ring} ring on {cell.ring_net}, closed in tap and Metal1,"
+                   f" contacts on every side")
+
+
+# repeatability
+
+def views(cell: str, layout: bool) -> list[str]:
+    names = [f"spice/{cell}.spice", f"cdl/{cell}.cdl"]
+    return names + [f"magic/{cell}.tcl"] if layout else names
+
+
+def differences(first: dict, second: dict, where: str) -> list[str]:
+    problems = []
+    for name in first:
+        if first[name] is None or second.get(name) is None:
+            problems.append(f"{name} is missing in {where}")
+        elif first[name] != second[name]:
+            problems.append(f"{name} differs in {where}")
+    return problems
+
+
+def repeatable(path, build="build", layout=True) -> Result:
+    """Two fresh builds under different hash seeds, and the one in `build`, give the same bytes."""
+    cell = Path(path).stem
+    names = views(cell, layout)
+    builds = []
+    with tempfile.TemporaryDirectory() as scratch:
+        out = Path(scratch) / "build"
+        for seed in ("1", "2"):
+            result = subprocess.run([sys.executable, "-m", "twinpump", "--out", str(out), str(path)],
+                                    capture_output=True, text=True, env={**os.environ, "PYTHONHASHSEED": seed})
+            if result.returncode:
+                last = (result.stderr.strip().splitlines() or ["no message"])[-1]
+                return Result(cell, "repeatable", "FAIL", f"the build failed: {last}")
+            builds.append(_read(out, names))
+    netlists = {name: builds[0][name] for name in names[:2]}
+    problems = differences(builds[0], builds[1], "two fresh builds")
+    problems += differences(netlists, _read(Path(build), names[:2]), f"{build}/ against a fresh build")
+    return _result(cell, "repeatable", problems,
+                   f"{', '.join(Path(name).suffix[1:] for name in names)} identical in two fresh builds,"
+                   f" netlists identical in {build}/")
+
+
+def _read(folder: Path, names: list[str]) -> dict:
+    return {name: (folder / name).read_bytes() if (folder / name).is_file() else None for name in names}
+
+
+def _result(cell: str, invariant: str, problems: list[str], summary: str) -> Result:
+    return Result(cell, invariant, "FAIL", "; ".join(problems)) if problems else Result(cell, invariant, "PASS", summary)
+
+
+# every invariant of one cell
+
+def check(path, build="build") -> list[Result]:
+    path = Path(path)
+    try:
+        cell = load(path)
+    except BuildError as error:
+        return [Result(path.stem, invariant, "FAIL", str(error)) for invariant in INVARIANTS]
+    if isinstance(cell, Composite):
+        results = [Result(cell.name, invariant, "N/A", "netlist only, its layout is not drawn yet")
+                   for invariant in INVARIANTS[:3]]
+        return results + [repeatable(path, build, layout=False)]
+
+    try:
+        drawn = read(Path(build) / "gds" / f"{cell.name}.gds", cell.name)
+        netlist = Path(build) / "spice" / f"{cell.name}.spice"
+        if not netlist.is_file():
+            raise CheckError(f"{netlist} is missing")
+        results = [_guarded(centroid, cell, drawn, netlist.read_text()), dummies(cell, drawn), guard_ring(cell, drawn)]
+    except CheckError as error:
+        results = [Result(cell.name, invariant, "FAIL", str(error)) for invariant in INVARIANTS[:3]]
+    return results + [repeatable(path, build)]
+
+
+def _guarded(check_one, cell, *arguments) -> Result:
+    try:
+        return check_one(cell, *arguments)
+    except CheckError as error:
+        return Result(cell.name, check_one.__name__, "FAIL", str(error))
+
+
+def main(arguments: list[str]) -> int:
+    build = "build"
+    if arguments[:1] == ["--build"]:
+        build, arguments = arguments[1], arguments[2:]
+    if not arguments:
+        print("usage: python3 -m twinpump.invariants [--build DIR] CELL.yaml ...", file=sys.stderr)
+        return 2
+    failed = 0
+    for path in arguments:
+        for result in check(path, build):
+            print(result.line())
+            failed += result.verdict == "FAIL"
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -12,11 +12,13 @@ array sits in a tied guard ring.
 ## Commands
 
     make          # checks the tools and builds every cell into build/
-    make test     # pytest, the kit's KLayout LVS on every cell, the sign-off, then signoff/pending
+    make test     # pytest, the kit's KLayout LVS, the layout checks, the sign-off, then signoff/pending
     make mc       # 300 Monte Carlo samples of branch_mc at ss_cold and ff_cold, outside CI
 
 `make test` runs every stage and fails when any of them fails. `make klvs` runs the KLayout LVS
-alone. `.ci/run` installs what both commands use and runs them.
+alone, `make check` the layout checks on what is built (doc/layout_checks.rst), and `make area`
+prints each layout's area and gate density (doc/area.rst). `.ci/run` installs what both commands
+use and runs them.
 
 ## Tools
 
@@ -38,8 +40,8 @@ list of what is not met or not built yet, which CI prints on every run.
 |---|---|---|
 | mirror_p | current mirror | VBP reference 84/2 um and pump source 70/2 um plus its 14/2 um trim on VTP, sg13_lv_pmos, point symmetric over two rows, ntap ring on VDD |
 | mirror_n | current mirror | replica leg and pump sink, sg13_lv_nmos 30/6 um each, ABBA over two rows, ptap ring on VSS |
-| steer_p | steering pair | UP and idle switches, sg13_lv_pmos 20/0.13 um each, interdigitated, ntap ring on VDD |
-| steer_n | steering pair | DN and idle switches, sg13_lv_nmos 20/0.13 um each, interdigitated, ptap ring on VSS |
+| steer_p | steering pair | UP and idle switches, sg13_lv_pmos 20/0.13 um each, ABBA in one row, ntap ring on VDD |
+| steer_n | steering pair | DN and idle switches, sg13_lv_nmos 20/0.13 um each, ABBA in one row, ptap ring on VSS |
 | cp_drive | composite | complementary generator with cross-coupled latches, one for UP and one for DN |
 | cp_branch | composite | one 50 uA UP/DN branch: both mirrors, both pairs, both drives, gate buffers and the replica switches |
 | cp_bias | composite | VBN from IREF, the amplifier that holds the replica's middle node at VCM, and the VLP and VHN rails |
@@ -91,9 +93,9 @@ and the entry, and leaves none of that cell's views in `build/`.
 
 | Path | Contents |
 |---|---|
-| `twinpump/` | records, patterns, row code, guard ring, arrays, templates |
+| `twinpump/` | records, patterns, row code, guard ring, arrays, templates, layout checks |
 | `cells/` | one YAML file per cell |
 | `benches/` | ngspice decks run by `signoff` |
 | `signoff/` | `twinpump.toml`, the locked limits and `pending` |
-| `tests/` | pytest tests, with our own inputs in `tests/cases/` |
+| `tests/` | pytest tests, with our own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | design notes and the design review |

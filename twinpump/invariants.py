@@ -217,7 +217,7 @@ def _where(finger: Finger) -> str:
 
 # centroid
 
-def offsets(fingers: list[Finger], members) -> tuple[list[tuple[str, float]], tuple[float, float]]:
+def offsets(members: dict[str, list[Finger]]) -> list[tuple[str, float]]:
     """Offset of each member's gate centroid from the group's, the larger of x and y, in nm."""
     def centroid(chosen):
         area = sum(finger.area for finger in chosen)
@@ -230,7 +230,7 @@ def offsets(fingers: list[Finger], members) -> tuple[list[tuple[str, float]], tu
     for member, chosen in members.items():
         x, y = centroid(chosen)
         result.append((member, max(abs(x - group_x), abs(y - group_y))))
-    return result, (group_x, group_y)
+    return result
 
 
 def centroid(cell, drawn: Drawn, netlist: str) -> Result:
@@ -253,7 +253,7 @@ def centroid(cell, drawn: Drawn, netlist: str) -> Result:
             problems.append(f"group {group} has fingers outside every guard ring")
         elif len(arrays) > 1:
             problems.append(f"group {group} spans {len(arrays)} arrays")
-        for member, offset in offsets(drawn.fingers, chosen)[0]:
+        for member, offset in offsets(chosen):
             if offset > worst or not which:
                 worst, which = offset, f"{member} in {group}"
     if worst >= kit.GRID:

@@ -210,7 +210,7 @@ def test_worst_offset_is_picked_in_either_order(variant, tmp_path, order, member
     cell = load(path)
     fingers = [finger(*DIODE, 0, width=2000), finger(*SINK, 4000)][::order]
     netlist = (tmp_path / "build" / "spice" / "order.spice").read_text()
-    result = invariants.centroid(cell, Drawn(fingers, [[0, 1]], []), netlist)
+    result = invariants.centroid(cell, Drawn(fingers, [[0, 1]], [], (0, 0, 5000, 2000)), netlist)
     assert "sink in mirror is 2333.3 nm off" in result.detail
 
 
@@ -220,7 +220,7 @@ def test_fewest_dummies_are_picked_in_either_order(counts):
     dummy = ("VSS", ("VSS", "VSS"))
     middle = [finger(*DIODE, 2000), finger(*SINK, 4000)]
     fingers = [finger(*dummy, 0)] * counts[0] + middle + [finger(*dummy, 6000)] * counts[1]
-    result = invariants.dummies(cell, Drawn(fingers, [list(range(len(fingers)))], []))
+    result = invariants.dummies(cell, Drawn(fingers, [list(range(len(fingers)))], [], (0, 0, 7000, 2000)))
     assert result.verdict == "FAIL" and ": 0 dummy fingers, 1 needed" in result.detail
 
 
@@ -229,7 +229,7 @@ def test_every_open_loop_is_reported():
     good = Loop("ptap", 1, 1, ("VSS",), ("VSS",), 4, 0, (0, 0, 10, 10))
     cut = Loop("ptap", 0, 0, ("VSS",), ("VSS",), 0, 0, (20, 0, 30, 10))
     for loops, number in (([good, cut], 1), ([cut, good], 0)):
-        result = invariants.guard_ring(cell, Drawn([], [], loops))
+        result = invariants.guard_ring(cell, Drawn([], [], loops, (0, 0, 30, 10)))
         assert result.verdict == "FAIL" and f"tap loop {number} is not one closed loop" in result.detail
 
 

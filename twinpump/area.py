@@ -3,8 +3,6 @@
 import sys
 from pathlib import Path
 
-import klayout.db as kdb
-
 from . import invariants
 from .records import BuildError, Composite, load
 
@@ -14,15 +12,12 @@ def measure(path, build="build") -> dict:
     cell = load(path)
     if isinstance(cell, Composite):
         raise invariants.CheckError(f"{cell.name} has no layout drawn yet")
-    gds = Path(build) / "gds" / f"{cell.name}.gds"
-    drawn = invariants.read(gds, cell.name)
-    layout = kdb.Layout()
-    layout.read(str(gds))
-    box = layout.cell(cell.name).bbox()
+    drawn = invariants.read(Path(build) / "gds" / f"{cell.name}.gds", cell.name)
+    x0, y0, x1, y1 = drawn.box
     device_area = sum(finger.area for finger in drawn.fingers if invariants.identify(cell, finger))
     dummy_area = sum(finger.area for finger in drawn.fingers) - device_area
-    area = box.width() * box.height() / 1e6
-    return {"cell": cell.name, "width_um": box.width() / 1000, "height_um": box.height() / 1000,
+    area = (x1 - x0) * (y1 - y0) / 1e6
+    return {"cell": cell.name, "width_um": (x1 - x0) / 1000, "height_um": (y1 - y0) / 1000,
             "area_um2": area, "gate_um2": device_area / 1e6, "dummy_gate_um2": dummy_area / 1e6,
             "density": device_area / 1e6 / area}
 

@@ -7,6 +7,7 @@ guard rings. A fourth check builds every YAML twice and compares the netlists by
 
 import os
 import re
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -68,6 +69,7 @@ class Drawn:
     fingers: list[Finger]
     rows: list[list[int]]       # finger indices of each row, in order along the channel
     loops: list[Loop]
+    box: tuple[int, int, int, int]      # bounding box of the whole cell
 
 
 @dataclass(frozen=True)
@@ -138,7 +140,8 @@ def read(gds, cell: str) -> Drawn:
         across = 0 if fingers[row[0]].along_x else 1
         row.sort(key=lambda index: fingers[index].box[across])
         rows.append(row)
-    return Drawn(fingers, rows, loops)
+    box = top.bbox()
+    return Drawn(fingers, rows, loops, (box.left, box.bottom, box.right, box.top))
 
 
 def _finger(polygon: kdb.Polygon, row: int, array: int, net) -> Finger:
@@ -383,6 +386,8 @@ def repeatable(path, build="build", layout=True) -> Result:
     with tempfile.TemporaryDirectory() as scratch:
         out = Path(scratch) / "build"
         for seed in ("1", "2"):
+            # start empty, so that a view the second build fails to write is not the first build's
+            shutil.rmtree(out, ignore_errors=True)
             result = subprocess.run([sys.executable, "-m", "twinpump", "--out", str(out), str(path)],
                                     capture_output=True, text=True, env={**os.environ, "PYTHONHASHSEED": seed})
             if result.returncode:

@@ -11,9 +11,11 @@ Drawn cells
 -----------
 
 From ``make area`` on the cells of this commit. The areas equal the
-CELL.area_um2 figures of the LVS check in ``signoff run``, and the gate areas
-equal the sizes in the YAML (for example 2 x 30/6 um = 360 um2 for mirror_n,
-which tests/test_area.py holds).
+CELL.area_um2 figures of the LVS check in ``signoff run``. ``make area`` stops
+unless the drawn gate area of the devices equals the sum of W x L over the
+cell's netlist within 0.1 % (tests/test_area.py holds this on the built cells
+and just past the tolerance). Inside the ring is the box of the ring's hole,
+which a shared ring in cp_quad would hold.
 
 .. list-table::
    :header-rows: 1
@@ -21,39 +23,125 @@ which tests/test_area.py holds).
    * - Cell
      - Size (um)
      - Area (um2)
+     - Inside the ring (um2)
      - Device gate (um2)
      - Dummy gate (um2)
      - Gate density
    * - mirror_p
-     - 65.06 x 18.98
-     - 1234.8
+     - 64.36 x 11.33
+     - 729.2
+     - 610.7
      - 336.0
      - 28.0
-     - 0.272
+     - 0.461
    * - mirror_n
-     - 66.44 x 17.54
-     - 1165.4
+     - 65.74 x 10.64
+     - 699.5
+     - 619.6
      - 360.0
      - 90.0
-     - 0.309
+     - 0.515
+   * - quad_p
+     - 56.24 x 13.43
+     - 755.3
+     - 646.4
+     - 354.9
+     - 23.7
+     - 0.470
+   * - quad_n
+     - 50.18 x 12.24
+     - 614.2
+     - 549.2
+     - 331.2
+     - 66.2
+     - 0.539
    * - steer_p
-     - 8.28 x 11.84
-     - 98.0
+     - 7.58 x 8.11
+     - 61.5
+     - 38.9
      - 5.2
      - 1.3
-     - 0.053
+     - 0.085
    * - steer_n
-     - 7.74 x 11.30
-     - 87.5
+     - 7.04 x 7.57
+     - 53.3
+     - 38.9
      - 5.2
      - 1.3
-     - 0.059
+     - 0.098
 
-The mirrors reach about 0.3 because every row carries its Metal2 buses beside
-the fingers rather than over them. The cp_quad budget assumes arrays near 0.5,
-which needs the buses over the fingers. The steering pairs are small devices
-inside a ring of their own, so most of their area is ring and clearance.
+The rows are dense (doc/mirrors.rst), with their buses over the fingers. Before
+that, the same mirror_p measured 1234.8 um2 (0.272) and mirror_n 1165.4 um2
+(0.309). mirror_n and quad_n hold more than half of their area as gate.
 
-cp_drive, cp_branch and cp_bias have netlists only and no drawn area yet. The
-estimate for cp_quad at these densities and sizes is about 7800 um2
-(doc/branch.rst), and the row pump_area stays on signoff/pending.
+mirror_p and quad_p stay under 0.5, and 0.47 is the best that quad_p reaches
+with these devices. Each 1.3 um gate of quad_p is followed by 0.38 um of
+contacted diffusion, so the fingers fill at most 77 % of a row's length, and
+each row carries two gate strips of 0.5 um, because the trims sit on VTP and
+the six drain buses leave no room over the 4.55 um fingers for a seventh. Wider
+fingers would halve the finger count and leave each phase one trim finger,
+which cannot sit at the array's centre. mirror_p has the same two strips and
+2 um gates with 0.38 um between them.
+
+The steering pairs are small devices inside a ring of their own, so most of
+their area is ring and clearance. Inside cp_quad they will share the ring of
+their well.
+
+cp_quad budget
+--------------
+
+The budget of the architecture (twinpump architecture, Third review round), with
+each line filled by a drawn or an estimated figure. The two arrays are drawn
+and taken inside their rings, since cp_quad has one ring per well group and the
+rings line holds it. Every other line is an estimate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Budget (um2)
+     - Now (um2)
+     - Source
+   * - PMOS array: four sources with trims and the VBP reference, dummies
+     - 550
+     - 646
+     - drawn, quad_p inside its ring
+   * - NMOS array: four sinks and the replica leg, dummies
+     - 550
+     - 549
+     - drawn, quad_n inside its ring
+   * - Eight steering pairs and the replica switches
+     - 300
+     - 350
+     - estimate: nine pairs' worth (eight pairs, and the two replica switches
+       as one more) at the 38.9 um2 that steer_p and steer_n hold inside their
+       rings
+   * - Eight drive stages with their gate buffers
+     - 400
+     - 400
+     - estimate: the budget's line, which assumes the drives sized against the
+       pulse rows; today's netlists would draw about 730 um2 (R16)
+   * - cp_bias without decoupling
+     - 300
+     - 300
+     - estimate: the budget's line
+   * - Decoupling on VLP, VHN and VBN that does not fit as MIM above
+     - 100
+     - 100
+     - estimate: the budget's line
+   * - cp_cmfb, its capacitors as MIM above
+     - 150
+     - 150
+     - estimate: the budget's line
+   * - Rings, well spacing and routing
+     - 400
+     - 400
+     - estimate: the budget's line
+   * - Total
+     - 2750
+     - 2895
+     - 1195 drawn, 1700 estimated
+
+With today's drives in place of the 400 um2 line the estimate is
+3225 um2. The row pump_area stays on signoff/pending with this
+estimate until cp_quad is drawn.

@@ -159,19 +159,11 @@ Area
 ----
 
 The drawn areas and gate densities of the arrays and pairs are kept in
-doc/area.rst (1234.8 um2 for mirror_p and 1165.4 um2 for mirror_n).
-
-Ring, dummies, buses and clearance take about three quarters of each mirror.
-An estimate for cp_branch adds about 150 um2 for the drives and buffers and a
-fifth for routing to the 2586 um2 of arrays, about 3300 um2. For cp_quad, one
-PMOS array of four sources and a reference (840 um2 of gate) and one NMOS array
-of four sinks and a leg (900 um2) at the density of the present mirrors come to
-about 5800 um2, and cp_bias, four sets of pairs and drives, and the CMFB add
-roughly 2000 um2 more. That is more than twice the 3000 um2 of the
-specification. Larger arrays lose less to their rings, and the sigma margin
-below (0.48 % against 1 %) would allow about half the gate area, but neither
-closes the gap. These are estimates, not drawn figures, and the row pump_area
-stays open.
+doc/area.rst, with the cp_quad budget line by line. With dense rows mirror_p
+measures 729.2 um2 and mirror_n 699.5 um2, against 1234.8 and 1165.4 um2 when
+the buses ran beside the fingers. cp_branch has no area row, so its arrays keep
+their sizes and their sigma (below). The pump's area is set by cp_quad, whose
+shared arrays quad_p and quad_n are drawn at smaller units (doc/mirrors.rst).
 
 Runs
 ----

@@ -1,14 +1,31 @@
 Current mirrors
 ===============
 
-The pump takes its currents from two matched arrays. mirror_p holds the VBP
+The pump takes its currents from matched arrays. mirror_p holds the VBP
 reference of the replica leg, the pump source, and the source's trim device on
-VTP. mirror_n holds the replica leg and the pump sink, both on VBN. In each
-array the devices share their source, and each is split into units of two
-fingers. The rows are written out in mirror_p so that every device is point
-symmetric about the middle of the array, and mirror_n uses ABBA over BAAB. Every
-row ends in one dummy finger tied to the rail, and the array is closed by a
-guard ring on that rail.
+VTP. mirror_n holds the replica leg and the pump sink, both on VBN. These two
+are cp_branch's. quad_p and quad_n are the shared arrays of cp_quad: quad_p
+holds the VBP reference and the four phase sources, each with its trim, and
+quad_n the replica leg and the four phase sinks. In each array the devices
+share their source. Every row ends in one dummy finger tied to the rail, and
+the array is closed by a guard ring on that rail.
+
+Each row is drawn dense. Its Metal2 buses, one for each diffusion net of that
+row, run over the fingers, and each contacted diffusion carries a Metal1 strip
+over the whole finger width with a Via1 where it crosses its own bus. Gates are
+contacted at one end, in a strip that carries the gate net's own bus. A row
+with a second gate net (VTP in mirror_p and quad_p) has its second strip at the
+other end. The fingers must be at least as wide as the buses over them plus
+0.105 um at each strip, so a row with six diffusion nets (quad_p) needs
+4.51 um fingers. The build stops with one line naming the cell when a row's
+fingers are too narrow. Metal3 straps join each net across the rows.
+
+quad_p uses units of a single finger. Two fingers around one drain then form a
+pair, and a trim finger shares its drain with a finger of its own source (the
+pair BF in the table, for example). Each phase gets two trim fingers this way,
+one in each row at point-symmetric places, which keeps the trim at 2 of 12
+fingers and every device centred. The second row of both quad arrays is the
+first reversed.
 
 .. list-table::
    :header-rows: 1
@@ -34,6 +51,20 @@ guard ring on that rail.
      - 2 fingers of 3.75 um
      - D ABBA D, D BAAB D
      - ptap on VSS
+   * - quad_p
+     - sg13_lv_pmos
+     - reference (A), source0 to source3 (B to E), trim0 to trim3 (F to I)
+     - 54.6/1.3 um, 45.5/1.3 um and 9.1/1.3 um
+     - 1 finger of 4.55 um
+     - D AA BB CC DD EE BF CG AA DH EI BB CC DD EE AA D, and reversed
+     - ntap on VDD
+   * - quad_n
+     - sg13_lv_nmos
+     - leg (A), sink0 to sink3 (B to E)
+     - 18.2/3.64 um each
+     - 2 fingers of 4.55 um
+     - D ABCDE D, D EDCBA D
+     - ptap on VSS
 
 .. list-table::
    :header-rows: 1
@@ -44,6 +75,76 @@ guard ring on that rail.
      - RP, SP, VBP, VTP, VDD
    * - mirror_n
      - RN, SN, VBN, VSS
+   * - quad_p
+     - RP, SP0, SP1, SP2, SP3, VBP, VTP, VDD
+   * - quad_n
+     - RN, SN0, SN1, SN2, SN3, VBN, VSS
+
+The unit size of quad_p and quad_n is a YAML value, and will move once quad_mc
+measures the four-phase pump itself.
+
+Unit sizes of the quad arrays
+-----------------------------
+
+cp_quad's arrays are sized from quad_sigma, in which the common-mode loop takes
+the shared reference and leg out of each phase's mismatch, so that a phase
+reads about sqrt(3/8), or 0.61, of the sigma of a branch built from the same
+devices (design review R17). quad_mc does not exist yet, so we sized the units
+in cp_branch. W/L was kept and the gate area cut with the length: the PMOS
+reference 54.6/1.3 um and each source 45.5/1.3 um plus a 9.1/1.3 um trim
+(12 fingers of 4.55 um a device), and the NMOS leg and each sink 18.2/3.64 um
+(4 fingers of 4.55 um). The fingers are as narrow as the six drain buses of
+each row allow.
+
+The runs were made on a scratch copy of the cells in which only mirror_p,
+mirror_n and cp_bias's IREF diode were changed, with ``signoff sim
+signoff/twinpump.toml branch_mc --schematic`` (300 samples, and the 40 CI
+seeds) and ``branch_dc --schematic`` at the seven corners, signoff 1.6c and
+ngspice-45. The set of the third review round, with the NMOS at 20/4 um, is
+given too. Its IREF diode of 10.52/4 um left the sink at 1.90 times the
+diode's W/L instead of 2.08, and the pump current fell to 44.8 to 46.4 uA, so
+in our set the diode keeps today's ratio (8.74/3.64 um).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Set
+     - Mirror gate a branch (um2)
+     - Sigma ss_cold, 300 / 40 (%)
+     - Sigma ff_cold, 300 / 40 (%)
+     - branch_dc at ss_hot (%)
+     - Pump current (uA)
+   * - cp_branch today (84/2, 70/2 + 14/2, 30/6 um)
+     - 696
+     - 0.480 / 0.628
+     - 0.492 / 0.655
+     - 0.821
+     - 49.08 to 51.17
+   * - NMOS 20/4 um, diode 10.52/4 um
+     - 302
+     - not measured (3 of 300 failed; 0.769 over 297) / 0.826
+     - 0.785 / 0.823
+     - 0.900
+     - 44.79 to 46.42, ss_cold not converged
+   * - NMOS 18.2/3.64 um, diode 8.74/3.64 um (quad_p, quad_n)
+     - 274
+     - not measured (2 of 300 failed; 0.783 over 298) / 0.842
+     - 0.800 / 0.844
+     - 1.011
+     - 49.24 to 50.97, ss_cold not converged
+
+At the smaller units ngspice finds no operating point for branch_dc at
+ss_cold, nor for two or three of the 300 Monte Carlo samples there, which
+signoff then leaves not measured. The sigmas over the samples that did
+converge are our own count from the run logs (the sample standard deviation),
+which gives signoff's figure to four places on every run where signoff printed
+one. The failures start at the first operating point, which gmin and source
+stepping do not reach, so the bias of cp_bias at these units does not solve
+there as built. cp_bias was not resized with the arrays (its VLP stack source,
+for one, stays at L 2 um on VBP while the sources moved to 1.3 um). cp_quad's
+bias is built with quad_mc, and this must be solved there before the quad rows
+can be measured. With the sqrt(3/8) of R17, a branch sigma of 0.84 % puts a
+phase of cp_quad near 0.5 %, half the 1.0 % limit.
 
 Testbench
 ---------
@@ -97,11 +198,11 @@ Corner     VGS    at 0.35   at 0.6    at 0.85   change  Rout
 =========  =====  ========  ========  ========  ======  ======
 tt         0.440  -1.72     2.63      5.96      7.68    0.134
 ss_cold    0.474  -2.64     2.30      6.15      8.79    0.116
-ss_hot     0.481  -2.22     1.57      4.29      6.51    0.162
+ss_hot     0.481  -2.21     1.58      4.29      6.51    0.162
 ff_cold    0.403  -1.20     3.87      7.82      9.01    0.113
 ff_hot     0.407  -1.07     2.74      5.50      6.56    0.160
 sf         0.458  -2.04     2.29      5.61      7.65    0.134
-fs         0.422  -1.40     2.96      6.32      7.72    0.133
+fs         0.422  -1.40     2.97      6.32      7.72    0.133
 =========  =====  ========  ========  ========  ======  ======
 
 Sink (mirror_n), schematic:
@@ -127,8 +228,8 @@ tt         0.504  1.42      0.49      -1.09     -2.51   0.437
 ss_cold    0.566  0.81      -0.54     -3.30     -4.11   0.289
 ss_hot     0.513  0.81      -0.16     -3.00     -3.80   0.393
 ff_cold    0.469  2.34      1.40      0.01      -2.34   0.451
-ff_hot     0.410  2.00      1.34      0.34      -1.65   0.643
-sf         0.479  1.58      0.64      -0.95     -2.52   0.435
+ff_hot     0.410  2.00      1.34      0.35      -1.65   0.643
+sf         0.479  1.58      0.64      -0.94     -2.52   0.435
 fs         0.528  1.29      0.35      -1.22     -2.51   0.438
 =========  =====  ========  ========  ========  ======  ======
 

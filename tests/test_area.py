@@ -29,3 +29,45 @@ def test_garbled_gds_fails(tmp_path):
 def test_composite_has_no_area_yet():
     with pytest.raises(CheckError, match="no layout drawn yet"):
         area.measure(CASES / "small_composite.yaml")
+
+
+@pytest.mark.parametrize("cell", ["mirror_p", "quad_p", "quad_n"])
+def test_drawn_gate_area_is_the_netlists(cell):
+    netlist = (ROOT / "build" / "spice" / f"{cell}.spice").read_text()
+    row = area.measure(ROOT / "cells" / f"{cell}.yaml", ROOT / "build")
+    assert row["gate_um2"] == pytest.approx(area.netlist_gate_area(netlist, cell), rel=1e-9)
+
+
+@pytest.mark.parametrize("drawn, netlist", [(100.11, 100.0), (99.89, 100.0)])
+def test_gate_area_just_past_the_tolerance_fails(drawn, netlist):
+    with pytest.raises(CheckError, match="is not the netlist's"):
+        area.compare_gate_area(drawn, netlist)
+
+
+@pytest.mark.parametrize("drawn, netlist", [(100.09, 100.0), (99.91, 100.0)])
+def test_gate_area_inside_the_tolerance_passes(drawn, netlist):
+    area.compare_gate_area(drawn, netlist)
+
+
+def test_missing_netlist_fails(tmp_path):
+    (tmp_path / "gds").mkdir()
+    shutil.copy(ROOT / "build" / "gds" / "mirror_n.gds", tmp_path / "gds")
+    with pytest.raises(CheckError, match="mirror_n.spice is missing"):
+        area.measure(ROOT / "cells" / "mirror_n.yaml", tmp_path)
+
+
+def test_garbled_netlist_line_fails():
+    text = ".subckt one A B\nXa A B B B sg13_lv_nmos w=2u l=0.5u\n.ends\n"
+    with pytest.raises(CheckError, match="unparsed netlist line"):
+        area.netlist_gate_area(text, "one")
+
+
+@pytest.mark.parametrize("cell", ["quad_n", "steer_p"])
+def test_inside_area_is_the_drawn_rings_hole(cell):
+    # the generator's ring, against the hole of the tap loop read back from the GDS
+    from twinpump import array
+    from twinpump.records import load
+    x0, y0, x1, y1 = array.build(load(ROOT / "cells" / f"{cell}.yaml")).ring.inner
+    row = area.measure(ROOT / "cells" / f"{cell}.yaml", ROOT / "build")
+    assert row["inside_um2"] == pytest.approx((x1 - x0) * (y1 - y0) / 1e6, rel=1e-9)
+    assert row["inside_um2"] < row["area_um2"]

@@ -226,8 +226,8 @@ def test_fewest_dummies_are_picked_in_either_order(counts):
 
 def test_every_open_loop_is_reported():
     cell = load(CASES / "small_mirror.yaml")
-    good = Loop("ptap", 1, 1, ("VSS",), ("VSS",), 4, 0, (0, 0, 10, 10))
-    cut = Loop("ptap", 0, 0, ("VSS",), ("VSS",), 0, 0, (20, 0, 30, 10))
+    good = Loop("ptap", 1, 1, ("VSS",), ("VSS",), 4, 0, (0, 0, 10, 10), (1, 1, 9, 9))
+    cut = Loop("ptap", 0, 0, ("VSS",), ("VSS",), 0, 0, (20, 0, 30, 10), (20, 0, 30, 10))
     for loops, number in (([good, cut], 1), ([cut, good], 0)):
         result = invariants.guard_ring(cell, Drawn([], [], loops, (0, 0, 30, 10)))
         assert result.verdict == "FAIL" and f"tap loop {number} is not one closed loop" in result.detail

@@ -9,6 +9,7 @@ from twinpump.records import BuildError, load
     ("garbled", "garbled YAML at line 5"),
     ("unknown_device", "unknown device 'nokit_nmos'"),
     ("odd_units", "pattern abba cannot place 3 units of each device in 1 rows"),
+    ("floating_dummy", "dummy_net FOO is no port of the cell"),
 ])
 def test_bad_input_stops_the_build(case, message, tmp_path):
     path = CASES / f"{case}.yaml"
@@ -49,7 +50,9 @@ def test_entry_must_match_file_name(variant, tmp_path):
     ({"l": 0.125}, "under the 0.13 um minimum"),
     ({"w": 5.0025}, "off the 5 nm grid"),
     ({"dummies": 0}, "'dummies' must be a whole number of 1 or more"),
-    ({"fingers": 3}, "fingers must be even"),
+    ({"fingers": 3}, "units diode and sink would share a diffusion on VBN"),
+    ({"fingers": 1, "pattern": ["AAB", "B"]}, "row 0: the row ends on OUT, the drain of sink"),
+    ({"dummy_net": "FOO"}, "dummy_net FOO is no port of the cell"),
     ({"ring": "ntap"}, "needs a ptap ring"),
     ({"extra": 1}, "unknown field 'extra'"),
     ({"ports": ["VBN", "OUT", "VDD"]}, "ports VDD are on no net"),
@@ -67,6 +70,7 @@ def test_just_past_each_limit(variant, changes, message):
 
 @pytest.mark.parametrize("changes", [
     {"w": 0.15}, {"l": 0.13}, {"w": 5.005}, {"dummies": 1}, {"fingers": 4},
+    {"fingers": 1, "pattern": ["AABB"]},
     {"pattern": "abba", "rows": 1}, {"pattern": "interdigitated", "rows": 2},
 ])
 def test_just_inside_each_limit(variant, changes):

@@ -1,4 +1,4 @@
-"""Matched transistor arrays: rows stacked as written, Metal3 straps joining each net, one guard ring."""
+"""Matched transistor arrays: dense rows stacked as written, Metal3 straps joining each net, one guard ring."""
 
 from dataclasses import dataclass
 
@@ -22,7 +22,7 @@ def build(cell: Cell) -> Array:
     gate_nets = list(dict.fromkeys(net for gates, _, _ in plans for device, net, _ in gates if device))
     diffusion_nets = list(dict.fromkeys(net for _, diffusions, _ in plans for net in diffusions))
     if cell.ring_net in diffusion_nets:
-        # the rail bus sits next to the diffusion, which keeps the source strips short
+        # the rail bus first, nearest the gate strip
         diffusion_nets.remove(cell.ring_net)
         diffusion_nets.insert(0, cell.ring_net)
 
@@ -38,7 +38,7 @@ def build(cell: Cell) -> Array:
         dx = ((widest - row.width) // 2 // kit.GRID) * kit.GRID
         offsets.append((dx, y))
         layout.extend(row.layout, dx, y)
-        y += row.height + kit.BUS_SPACE
+        y += row.height + kit.M2_SPACE
     rows_box = layout.bbox()
 
     # one Metal3 strap for each net, centred on the rows

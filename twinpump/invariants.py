@@ -62,6 +62,7 @@ class Loop:
     sides: int                  # inner edges
     bare_sides: int             # inner edges with no contact beside them
     box: tuple[int, int, int, int]
+    hole: tuple[int, int, int, int]     # bounding box of the first hole, the box itself when none
 
 
 @dataclass
@@ -190,8 +191,9 @@ def _loop(tap: kdb.Polygon, shapes: dict, net) -> Loop:
     bare = sum(1 for edge in inner
                if not (kdb.Edges([edge]).extended_in(SIDE_DEPTH) & region).interacting(contacts).count())
     box = tap.bbox()
+    hole = kdb.Polygon(list(tap.each_point_hole(0))).bbox() if tap.holes() else box
     return Loop(kind, tap.holes(), metal_loops, diffusion_nets, metal_nets, len(inner), bare,
-                (box.left, box.bottom, box.right, box.top))
+                (box.left, box.bottom, box.right, box.top), (hole.left, hole.bottom, hole.right, hole.top))
 
 
 # the devices of the YAML as fingers show them
@@ -268,11 +270,11 @@ def centroid(cell, drawn: Drawn, netlist: str) -> Result:
                    f" limit under {kit.GRID} nm")
 
 
-DEVICE_LINE = re.compile(r"X(\S+) (\S+) (\S+) (\S+) (\S+) (\S+) w=\S+ l=\S+ ng=\d+")
+DEVICE_LINE = re.compile(r"X(\S+) (\S+) (\S+) (\S+) (\S+) (\S+) w=([0-9.]+)u l=([0-9.]+)u ng=(\d+)")
 
 
-def netlist_devices(text: str, cell: str) -> list[tuple[str, str, str, str, str]]:
-    """Instance, model, drain, gate and source of each device in the subcircuit `cell`."""
+def netlist_lines(text: str, cell: str) -> list[re.Match]:
+    """Every device line of the subcircuit `cell`, parsed; CheckError on a line that is not one."""
     lines = text.splitlines()
     try:
         start = next(number for number, line in enumerate(lines) if line.split()[:2] == [".subckt", cell])
@@ -286,9 +288,13 @@ def netlist_devices(text: str, cell: str) -> list[tuple[str, str, str, str, str]
         match = DEVICE_LINE.fullmatch(line)
         if not match:
             raise CheckError(f"unparsed netlist line '{line}'")
-        instance, drain, gate, source, _, model = match.groups()
-        found.append((instance, model, drain, gate, source))
+        found.append(match)
     return found
+
+
+def netlist_devices(text: str, cell: str) -> list[tuple[str, str, str, str, str]]:
+    """Instance, model, drain, gate and source of each device in the subcircuit `cell`."""
+    return [(match[1], match[6], match[2], match[3], match[4]) for match in netlist_lines(text, cell)]
 
 
 def shared_nets(cell, netlist: str) -> list[str]:

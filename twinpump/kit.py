@@ -40,7 +40,17 @@ M1_CONT_END = 50            # M1.c1
 # poly
 GATE_ENDCAP = 180           # Gat.c
 POLY_PAD = 300              # poly around a 160 nm contact with 70 nm each side
-PC_TO_DIFF = 200            # Cnt.e asks 140; kept wider so the pad metal clears the drain strips
+
+# gate strip beside a row, in nm from the diffusion edge outward; the Metal1 pads keep 180 from
+# the diffusion strips (M1.b), and the contact 225 from the diffusion where Cnt.e asks 140
+STRIP_PAD_NEAR = 155
+STRIP_PAD_FAR = 455
+STRIP_CONT_NEAR = 225
+STRIP_M1_NEAR = 160
+STRIP_M1_FAR = 450
+STRIP_PAD_WIDTH = 320       # Metal1 pad over each contact, 320 x 290 nm for M1.d
+STRIP_MIDDLE = 305          # centre of the via and of the strip's Metal2 bus
+STRIP_DEPTH = 505           # outer edge of that bus
 
 # metals and vias
 M1_STRIP = 260
@@ -49,13 +59,15 @@ VIA_END = 45                # V1.c1, M2.c1, V2.c1, M3.c1
 BUS = 400
 RAIL_BUS = 800
 BUS_SPACE = 300
+M2_SPACE = 210              # M2.b, between rows
+STACK_MARGIN = 105          # a strip's bus stops 105 nm short of the diffusion, so the stack starts 105 nm inside it
 STRAP = 400                 # Metal3 straps across rows
 STRAP_PITCH = 1000
 
 # guard ring
 RING_WIDTH = 500
 RING_METAL = 300
-RING_CLEARANCE = 600        # array content to ring diffusion
+RING_CLEARANCE = 250        # array content to ring diffusion; 200 breaks Act.b and pSD.c
 RING_CORNER_GAP = 400       # contacts stop short of each corner so that cut arrays never meet
 NWELL_OVER_TAP = 300        # NW.e asks 240
 

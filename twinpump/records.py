@@ -194,11 +194,13 @@ def _row_cell(path: Path, name: str, fields: dict) -> Cell:
     else:
         l = _length(fields, "l", kind.min_l, model)
         fingers = _count(fields, "fingers", 1)
-        if fingers % 2:
-            # odd fingers end a unit on its drain, which its neighbour cannot share
-            raise _FieldError(f"fingers must be even so that neighbouring units share a source, not {fingers}")
         tiers, chain = (), ()
         devices, pattern, rows, groups = _units(fields, primitive)
+        for index, sequence in enumerate(rows):
+            try:
+                unit_diffusions(devices, fingers, sequence)
+            except ValueError as error:
+                raise _FieldError(f"row {index}: {error}") from None
 
     cell = Cell(
         name=name, path=str(path), primitive=primitive, kind=kind, w=w, l=l, fingers=fingers,
@@ -210,7 +212,32 @@ def _row_cell(path: Path, name: str, fields: dict) -> Cell:
     missing = [port for port in cell.ports if port not in cell.nets]
     if missing:
         raise _FieldError(f"ports {', '.join(missing)} are on no net of the cell")
+    if dummy_net not in cell.ports:
+        # a dummy on a net of its own would float, so it goes on a rail that the cell brings out
+        raise _FieldError(f"dummy_net {dummy_net} is no port of the cell; tie the dummies to a rail among"
+                          f" {', '.join(cell.ports)}")
     return cell
+
+
+def unit_diffusions(devices, fingers: int, sequence: str) -> list[str]:
+    """Net of every diffusion along a row of units, which must share each diffusion on one net
+    and start and end on a source; ValueError otherwise."""
+    by_key = {device.key: device for device in devices}
+    diffusions, previous = [], None
+    for key in sequence:
+        device = by_key[key]
+        if not diffusions:
+            diffusions.append(device.source)
+        start = diffusions[-1]
+        if start not in (device.source, device.drain):
+            raise ValueError(f"units {previous.name} and {device.name} would share a diffusion on {start},"
+                             f" which is neither source nor drain of {device.name}")
+        other = device.drain if start == device.source else device.source
+        diffusions += [other if finger % 2 == 0 else start for finger in range(fingers)]
+        previous = device
+    if diffusions[-1] != previous.source:
+        raise ValueError(f"the row ends on {diffusions[-1]}, the drain of {previous.name}, not on its source")
+    return diffusions
 
 
 def _units(fields: dict, primitive: str):

@@ -40,6 +40,8 @@ list of what is not met or not built yet, which CI prints on every run.
 |---|---|---|
 | mirror_p | current mirror | VBP reference 84/2 um and pump source 70/2 um plus its 14/2 um trim on VTP, sg13_lv_pmos, point symmetric over two rows, ntap ring on VDD |
 | mirror_n | current mirror | replica leg and pump sink, sg13_lv_nmos 30/6 um each, ABBA over two rows, ptap ring on VSS |
+| quad_p | current mirror | cp_quad's VBP reference 54.6/1.3 um and four phase sources 45.5/1.3 um, each with a 9.1/1.3 um trim on VTP, sg13_lv_pmos in single-finger units, point symmetric over two rows, ntap ring on VDD |
+| quad_n | current mirror | cp_quad's replica leg and four phase sinks, sg13_lv_nmos 18.2/3.64 um each, point symmetric over two rows, ptap ring on VSS |
 | steer_p | steering pair | UP and idle switches, sg13_lv_pmos 20/0.13 um each, ABBA in one row, ntap ring on VDD |
 | steer_n | steering pair | DN and idle switches, sg13_lv_nmos 20/0.13 um each, ABBA in one row, ptap ring on VSS |
 | cp_drive | composite | complementary generator with cross-coupled latches, one for UP and one for DN |
@@ -86,7 +88,8 @@ my_buffer:
     hold: {device: cap_cmim, plus: OUT, minus: VSS, w: 5.0, l: 5.0}
 ```
 
-Rows are drawn exactly as written. A bad entry stops the build with one line that names the file
+Rows are drawn exactly as written, with their Metal2 buses over the fingers and each gate
+contacted at one end (doc/mirrors.rst). A bad entry stops the build with one line that names the file
 and the entry, and leaves none of that cell's views in `build/`.
 
 ## Layout

@@ -67,7 +67,7 @@ STRAP_PITCH = 1000
 # guard ring
 RING_WIDTH = 500
 RING_METAL = 300
-RING_CLEARANCE = 250        # array content to ring diffusion; 200 breaks Act.b and pSD.c
+RING_CLEARANCE = 250        # array content to ring diffusion; 200 breaks Act.b, pSD.c and pSD.d
 RING_CORNER_GAP = 400       # contacts stop short of each corner so that cut arrays never meet
 NWELL_OVER_TAP = 300        # NW.e asks 240
 

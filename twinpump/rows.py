@@ -75,10 +75,8 @@ def plan(cell: Cell, index: int, sequence: str):
                 instances.append(Instance(f"{tier.name}_{index}_{place}", cell.chain[level + 1], tier.gate,
                                           cell.chain[level], cell.bulk, cell.kind.model, cell.w, tier.l, 1))
     else:
-        try:
-            diffusions = unit_diffusions(cell.devices, cell.fingers, sequence)
-        except ValueError as error:
-            raise RowError(f"row {index}: {error}") from None
+        # load() has already checked that the units share each diffusion
+        diffusions = unit_diffusions(cell.devices, cell.fingers, sequence)
         for place, key in enumerate(sequence):
             device = cell.device(key)
             gates += [(device.name, device.gate, cell.l)] * cell.fingers

@@ -56,19 +56,19 @@ which a shared ring in cp_quad would hold.
      - 66.2
      - 0.539
    * - steer_p
-     - 7.58 x 8.11
-     - 61.5
-     - 38.9
-     - 5.2
-     - 1.3
-     - 0.085
+     - 7.58 x 5.21
+     - 39.5
+     - 21.6
+     - 2.2
+     - 0.5
+     - 0.055
    * - steer_n
-     - 7.04 x 7.57
-     - 53.3
-     - 38.9
-     - 5.2
-     - 1.3
-     - 0.098
+     - 7.04 x 4.67
+     - 32.9
+     - 21.6
+     - 2.2
+     - 0.5
+     - 0.066
 
 The rows are dense (doc/mirrors.rst), with their buses over the fingers. Before
 that, the same mirror_p measured 1234.8 um2 (0.272) and mirror_n 1165.4 um2
@@ -85,7 +85,9 @@ which cannot sit at the array's centre. mirror_p has the same two strips and
 
 The steering pairs are small devices inside a ring of their own, so most of
 their area is ring and clearance. Inside cp_quad they will share the ring of
-their well.
+their well. With the 20/0.13 um switches of the previous commit they measured
+61.5 um2 (steer_p) and 53.3 um2 (steer_n), 38.9 um2 inside the ring; the
+switches are 8.4/0.13 um now, for pulse width (doc/branch.rst).
 
 cp_quad budget
 --------------
@@ -112,15 +114,16 @@ rings line holds it. Every other line is an estimate.
      - drawn, quad_n inside its ring
    * - Eight steering pairs and the replica switches
      - 300
-     - 350
+     - 194
      - estimate: nine pairs' worth (eight pairs, and the two replica switches
-       as one more) at the 38.9 um2 that steer_p and steer_n hold inside their
+       as one more) at the 21.6 um2 that steer_p and steer_n hold inside their
        rings
    * - Eight drive stages with their gate buffers
      - 400
      - 400
      - estimate: the budget's line, which assumes the drives sized against the
-       pulse rows; today's netlists would draw about 730 um2 (R16)
+       pulse rows; today's netlists, with the drive rebuilt for pulse width,
+       would draw about 640 um2 (R16)
    * - cp_bias without decoupling
      - 300
      - 300
@@ -139,9 +142,13 @@ rings line holds it. Every other line is an estimate.
      - estimate: the budget's line
    * - Total
      - 2750
-     - 2895
-     - 1195 drawn, 1700 estimated
+     - 2739
+     - 1195 drawn, 1544 estimated
 
-With today's drives in place of the 400 um2 line the estimate is
-3225 um2. The row pump_area stays on signoff/pending with this
-estimate until cp_quad is drawn.
+With today's drives in place of the 400 um2 line the estimate is about 2980
+um2. The drive line scales the 730 um2 that R16 counted for 1121 um of gate
+width to the 988 um that four branches carry now (two cp_drive of 81.25 um and
+84.5 um of gate buffers a branch). With the switches and drives of 2096efe the
+same sums gave 2895 and 3225 um2. The estimate is under 3000 um2 by less than
+the error of its estimated lines, so the row pump_area stays on signoff/pending
+until cp_quad is drawn.

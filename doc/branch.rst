@@ -51,16 +51,23 @@ against sink), and the VBN diode in cp_bias drops out of it.
      - 1.2 V and ground
 
 Both phases of UP come from one cp_drive cell, and both phases of DN from an
-identical one. cp_drive makes T (in phase) and C (inverted) through two
-inverter chains whose intermediate and output nodes are tied by weak
-cross-coupled latches, so T and C cross at half supply within a few ps. Gate
-buffers then take T and C to the pairs. The PMOS pair gates swing between VDD
-and VLP and the NMOS pair gates between VSS and VHN, through transmission gates
-to the rail so that the full level is reached at every corner. The buffer is
-strong towards the level that turns a switch on and weak towards the one that
-turns it off, so each pair makes before it breaks. The PMOS of the NMOS-side
-buffer sits in its own well on VHN, because with its body on VDD it could not
-pull GD up to VHN in time at ss_cold.
+identical one. cp_drive makes T (in phase) and C (inverted). T goes through two
+inverters. C goes through an always-on pass gate and one inverter, so both
+paths have one stage before their output inverters, and a weak cross-coupled
+latch between T and C pulls their crossing to half supply. T's output inverter
+rises more slowly than C's falls, which balances the on edges of the two pairs
+(Pulse width, below). Gate buffers then take T and C to the pairs. The PMOS
+pair gates swing between VDD and VLP and the NMOS pair gates between VSS and
+VHN, through transmission gates to the rail so that the full level is reached
+at every corner. The buffer is strong towards the level that turns a switch on
+and weak towards the one that turns it off, so each pair makes before it
+breaks. The PMOS of the NMOS-side buffer sits in its own well on VHN, because
+with its body on VDD it could not pull GD up to VHN in time at ss_cold.
+
+UP and DN each load the input of cp_drive with the first inverter and, through
+the pass gate, the C-side output inverter, 40 um of gate in all. Whatever
+drives UP and DN (the PFD) must drive this with edges of about 20 ps, as the
+benches do.
 
 The bias
 --------
@@ -77,11 +84,25 @@ raises VBP and cuts the source. The loop is Miller compensated by a 10 x 10 um
 cap_cmim from VBP to MID, and VBP carries no other capacitor.
 
 VLP comes from a stack of a tenth of a source on VBP, pushed just into triode
-by a sink of four fifths of its current, over a diode-connected PMOS at about
-ten times the switch's current density. VHN comes from the mirror image, at four
-times the NMOS switch's density. The levels follow the corners (VLP from 0.26 V
-at the slow corners to 0.68 V at the fast ones), so the source keeps 0.19 to
-0.27 V across it at OUT = 0.6 V.
+by a sink of four fifths of its current, over a diode-connected PMOS of
+0.15/0.4 um, at about fourteen times the switch's current per square. VHN comes
+from the mirror image, over an NMOS diode of 0.17/0.13 um at about four times
+the NMOS switch's current per square. With the switches at 8.4/0.13 um (Sizes,
+below) VLP sits at 0.16 V (ss_hot) to 0.49 V (ff_cold) and VHN at 0.71 to
+0.82 V, so at OUT = 0.6 V the source keeps 0.23 V (ss_cold) to 0.43 V (ff_hot)
+across it and the sink 0.20 to 0.28 V. At ss_cold the PMOS switch has 0.68 V
+from SP to VLP and 0.25 V from SP to OUT. These levels were read from operating
+points of a scratch deck (the branch_pulse stimulus with UP and DN low) at the
+seven corners. With the diodes of 2096efe the pump current fell to 47.4 uA at
+ss_cold, because the narrower switch lifted SP and pushed the source into
+triode. A longer PMOS diode lowers VLP and helps branch_mismatch at ss_hot:
+``signoff sim signoff/twinpump.toml branch_dc --schematic`` on scratch clones
+with only that diode changed gave 1.19 % at ss_hot for 0.15/0.3 um, 1.10 % for
+0.15/0.4 um, 0.92 % for 0.15/1.2 um and 0.88 % for 0.15/2.0 um, and 0.50, 0.69
+and 0.75 % at ss_cold for 0.3, 1.2 and 2.0 um. But 0.15/1.2 um leaves the
+stack's sink only 0.07 V at ss_hot, and with it two of the 300 samples of
+``make mc`` at ss_cold (seeds 69 and 162) found no operating point; both solve
+with 0.4, 0.5 and 0.6 um. 0.15/0.4 um keeps 0.15 V on the sink at ss_hot.
 
 The pair gates cannot take their levels straight from the stacks. Every edge
 that pulls a PMOS pair gate down to VLP dumps its gate charge into VLP, about
@@ -129,31 +150,36 @@ Sizes
      - 180 um2
    * - PMOS pair, each side
      - steer_p
-     - 20/0.13 um, 4 fingers
-     - 2.6 um2
+     - 8.4/0.13 um, 4 fingers of 2.1 um
+     - 1.09 um2
    * - NMOS pair, each side
      - steer_n
-     - 20/0.13 um, 4 fingers
-     - 2.6 um2
+     - 8.4/0.13 um, 4 fingers of 2.1 um
+     - 1.09 um2
    * - replica switches
      - cp_branch
-     - 20/0.13 um each
-     - 5.2 um2
+     - 8.4/0.13 um each
+     - 2.18 um2
    * - drives and gate buffers
      - cp_branch
-     - two cp_drive (8.2 um2 each) and twelve buffer devices
-     - 41.6 um2 with the replicas
+     - two cp_drive (10.6 um2 each) and twelve buffer devices (11.0 um2)
+     - 34.3 um2 with the replicas
    * - bias
      - cp_bias
      - 691 um2 of gate, of which 380 um2 is MOS decoupling on VBN, VLP and VHN
      - 691 um2
 
-The steering switches went through three sizes. At 40/0.2 um the DC rows held
+The steering switches went through four sizes. At 40/0.2 um the DC rows held
 at every corner (0.80 % at ss_hot), but each gate edge dumped about 40 fC into
 the rails, and a single UP pulse read 5.7 fC against 10 fC. At 10/0.2 um the
 charge was right but the switch dropped too much at OUT = 0.85 V, and ss_hot
 read 2.2 %. 20/0.13 um has about the gate charge of the 10/0.2 um switch and a
-third of its on-resistance.
+third of its on-resistance, and held 0.82 % at ss_hot. The pulse rows (Pulse
+width, below) took it to 8.4/0.13 um, four fingers of 2.1 um each, which is
+close to the narrowest finger that carries the three Metal2 buses of a pair
+(2.01 um). Its gate is 0.42 of the 20 um switch's, which shortens the on edge
+of every pair gate, and with the lower VLP and higher VHN above the DC rows
+still hold (branch_dc, below).
 
 Area
 ----
@@ -185,25 +211,27 @@ mismatch in %.
 =========  ==================  ==================  ===========  ========  ============  ===============
 Corner     UP/DN at 0.35 V     UP/DN at 0.85 V     mismatch     nulled    single-ended  pump current
 =========  ==================  ==================  ===========  ========  ============  ===============
-tt         50.25 / 50.20       50.25 / 50.20       0.11         1.03      1.13          50.20 to 50.30
-ss_cold    49.08 / 49.22       49.08 / 49.22       0.29         1.33      1.59          49.08 to 49.27
-ss_hot     49.50 / 49.90       49.50 / 49.90       0.82         3.28      3.95          49.50 to 50.22
-ff_cold    50.18 / 50.17       50.18 / 50.17       0.02         0.92      0.94          50.17 to 50.21
-ff_hot     51.15 / 50.90       51.15 / 50.90       0.50         1.35      1.85          50.90 to 51.17
-sf         50.16 / 50.12       50.16 / 50.12       0.07         1.03      1.10          50.12 to 50.21
-fs         50.31 / 50.25       50.31 / 50.25       0.13         1.03      1.16          50.25 to 50.36
+tt         49.59 / 49.51       49.59 / 49.51       0.16         1.48      1.64          49.51 to 49.70
+ss_cold    48.51 / 48.75       48.51 / 48.75       0.50         1.79      2.26          48.51 to 48.85
+ss_hot     48.58 / 49.12       48.58 / 49.12       1.10         4.52      5.32          48.58 to 49.53
+ff_cold    49.47 / 49.39       49.47 / 49.39       0.17         0.98      1.15          49.39 to 49.49
+ff_hot     50.29 / 49.93       50.29 / 49.93       0.72         2.06      2.77          49.93 to 50.34
+sf         49.68 / 49.63       49.68 / 49.63       0.09         1.27      1.36          49.63 to 49.78
+fs         49.47 / 49.36       49.47 / 49.36       0.22         1.68      1.90          49.36 to 49.57
 =========  ==================  ==================  ===========  ========  ============  ===============
 
-The first sizing runs of the design review (ss_hot and ff_cold with OUT at
-0.35 and 0.85 V) are the ss_hot and ff_cold lines. ss_hot is the limit, where
-the source loses 1.4 % at the ends of the range as the switch leaves
-saturation. The figures are symmetric in v because the differential current
-averages OUT and OUTB. The single-ended figure, for the stretch row
-branch_mismatch_single, misses 1.5 % at ss_hot, ss_cold and ff_hot. ngspice
-needs source stepping for most operating points of this bench, and one point
-of the trim search at ss_cold needed its transient fallback. signoff notes this.
-The printed points are smooth in v and agree between corners, so no node was
-left floating that we could see.
+ss_hot is the limit, where the pump current falls from 49.53 uA in the middle
+of the range to 48.58 uA at its ends, and the row holds with 1.10 % against
+1.5 %. The figures are symmetric in v because the differential current
+averages OUT and OUTB. With the 20 um switches of 2096efe this table read
+0.82 % at ss_hot and 0.29 % at ss_cold, and the single-ended figure 3.95 and
+1.59 %. The narrower switches cost that margin: the single-ended figure, for
+the stretch row branch_mismatch_single, now misses 1.5 % at tt, ss_cold,
+ss_hot, ff_hot and fs (5.32 % at ss_hot), where it missed at ss_hot, ss_cold
+and ff_hot before. The architecture's remedy for the range ends is headroom (a
+regulated cascode, R15), which is not built. ngspice needs source stepping for
+most operating points of this bench. The printed points are smooth in v and
+agree between corners, so no node was left floating that we could see.
 
 branch_mc
 ~~~~~~~~~
@@ -214,59 +242,246 @@ at each corner in ``make test``:
 =========  ======  ======
 Corner     mean    sigma
 =========  ======  ======
-tt         -0.11   0.54
-ss_cold    -0.12   0.63
-ss_hot     -0.05   0.43
-ff_cold    -0.14   0.65
-ff_hot     -0.08   0.44
-sf         -0.11   0.54
-fs         -0.10   0.54
+tt         -0.17   0.59
+ss_cold    -0.19   0.69
+ss_hot     -0.11   0.52
+ff_cold    -0.20   0.69
+ff_hot     -0.14   0.50
+sf         -0.16   0.57
+fs         -0.18   0.61
 =========  ======  ======
+
+With the 20 um switches of 2096efe the same 40 samples gave sigmas of 0.43 to
+0.65 %, so the narrower switches add about a tenth to the sigma at the cold
+corners, inside the 1 % row.
 
 ``make mc`` (``signoff sim signoff/twinpump.toml branch_mc --schematic
 --samples 300`` at ss_cold and ff_cold, run on the cells of this commit) gave a
-sigma of 0.48 % (mean 0.02 %) at ss_cold and 0.49 % (mean 0.03 %) at ff_cold,
-against the aim of 0.8 %. The first 40 of those 300 samples are the 40 of
-``make test``, because sample n always runs with seed n. They happen to hold
-one sample at -2.0 %, which is why the 40-sample sigma reads higher.
+sigma of 0.564 % at ss_cold and 0.568 % (mean 0.01 %) at ff_cold, against the
+aim of 0.8 %, where 2096efe gave 0.48 and 0.49 %. The mean at ss_cold was not
+kept, as the ff_cold run empties the folder. Every one of the 600 samples found
+its operating point. The first 40 of those 300 samples are the 40 of ``make
+test``, because sample n always runs with seed n, which is why the 40-sample
+sigma reads higher: among them is a sample at -1.9 to -2.0 %.
 
 branch_charge
 ~~~~~~~~~~~~~
 
 Identical 200 ps UP and DN pulses, one a period of 1.667 ns, outputs held at
-0.6 V, charge into OUT over the eighth period. The UP-only and DN-only lines
-come from the same deck with one of the pulses held low, run through
-``signoff sim --schematic`` with ``--at dn_pulse=0`` and a scratch copy with
-the UP pulse held low.
+0.6 V, charge into OUT over the eighth period. The UP-only line comes from the
+same deck with ``--at dn_pulse=0``, and the DN-only line from the 200 ps DN run
+of branch_pulse, which has the same stimulus. The first is from ``make test``,
+the second from ``signoff sim signoff/twinpump.toml branch_charge --schematic
+--at dn_pulse=0`` and the third from branch_pulse in ``make test``, all on the
+cells of this commit. The figures of 2096efe are in brackets.
 
-=========  ==========  =======  =======
-Corner     both (fC)   UP only  DN only
-=========  ==========  =======  =======
-tt         0.69        9.09     -8.00
-ss_cold    0.99        8.21     -6.85
-ss_hot     0.85        8.00     -6.63
-ff_cold    0.11        9.52     -9.17
-ff_hot     0.07        9.16     -8.67
-sf         0.60        9.13     -8.13
-fs         0.53        9.02     -8.09
-=========  ==========  =======  =======
+=========  ==============  ==============  ================
+Corner     both (fC)       UP only         DN only
+=========  ==============  ==============  ================
+tt         -0.00 (0.69)    9.39 (9.09)     -8.84 (-8.00)
+ss_cold    0.08 (0.99)     8.99 (8.21)     -8.46 (-6.85)
+ss_hot     -0.17 (0.85)    8.96 (8.00)     -8.56 (-6.63)
+ff_cold    0.07 (0.11)     9.34 (9.52)     -8.87 (-9.17)
+ff_hot     0.11 (0.07)     9.56 (9.16)     -8.84 (-8.67)
+sf         -0.13 (0.60)    9.20 (9.13)     -8.84 (-8.13)
+fs         0.15 (0.53)     9.51 (9.02)     -8.75 (-8.09)
+=========  ==============  ==============  ================
 
-The row holds at every corner. The period before the last differs by up to
-0.15 fC, so the run is close to but not quite at its steady state.
+The row holds at every corner, with -0.17 fC at ss_hot the worst. The period
+before the last differs by up to 0.09 fC, so the run is close to but not quite
+at its steady state.
 
-A single pulse does not deliver its full 50 uA x 200 ps = 10 fC. The pump
-current is 50.3 uA at tt, so about 0.9 fC of the UP pulse and 2 fC of the DN
-pulse are lost at tt, and more at the slow corners. We traced the UP loss in a
-single-pulse run at tt. With 1 nF on each rail it still reads 8.9 fC, so the
-rail droop costs only a quarter of it. The rest is charge that SP stores while
-both switches conduct weakly at the crossings, and that leaves into OUTB once
-the pulse is over. The balanced row is met because the losses of UP and DN
-largely cancel, but a pump that is driven by UP alone has about 10 % less gain
-at tt and up to 18 % less at ss_hot than I x t predicts. quad_gain will measure
-this for cp_quad.
+A single pulse still does not deliver its full 50 uA x 200 ps = 10 fC. UP
+alone gives 8.96 to 9.56 fC and DN alone 8.46 to 8.87 fC, the loss of the next
+section: the charge follows I x (t - t0) with t0 of 10 to 42 ps. The balanced
+row is met because the losses of UP and DN are close, as their t0 are.
 
 The hand anchor is tests/test_branch_charge.py. It runs the UP-only case at tt
-and requires 10 fC with the sign of UP within 10 %. It reads 9.09 fC.
+and at ss_hot and requires 10 fC with the sign of UP within 10 %. It reads
+9.39 fC at tt. ss_hot reads 8.96 fC, just under the 9.0 fC edge, and stays a
+listed miss (it read 8.0 fC with 2096efe).
+
+Pulse width
+~~~~~~~~~~~
+
+benches/branch_pulse.sp sends single UP pulses and then single DN pulses of
+50, 100, 200 and 400 ps at half swing (20 ps edges, one a period of 1.667 ns)
+into the branch with both outputs held at 0.6 V, each width in its own
+transient of eight periods, and integrates the charge into OUT over the last
+one. It also takes the pump current of each side at OUT = OUTB = 0.6 V from
+three operating points, as branch_dc does. twinpump/pulse.py then fits a
+straight line Q = I x (t - t0) to the four widths of each side by least
+squares and prints the figures of our own rows:
+
+==============  ======================================================  =========
+Row             Figure                                                  Limit
+==============  ======================================================  =========
+pulse_fraction  least charge of any width as a fraction of I x t        >= 0.5
+pulse_t0        larger magnitude of t0 of UP and DN                     <= 30 ps
+pulse_t0_skew   magnitude of the difference of t0 between UP and DN     <= 10 ps
+pulse_slope     larger error of the fitted slope from the pump current  <= 5 %
+==============  ======================================================  =========
+
+The table gives the charge in fC at each width, then the fitted slope and t0
+of each side. It comes from ``make test`` on the cells of this commit, and the
+last column from the same bench on a scratch clone of 2096efe, the commit
+before the drive, the buffers and the switches were changed for pulse width.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - UP at 50 / 100 / 200 / 400 ps (fC)
+     - DN at 50 / 100 / 200 / 400 ps (fC)
+     - slope UP / DN (uA)
+     - t0 UP / DN (ps)
+     - t0 UP / DN, 2096efe (ps)
+   * - tt
+     - 0.02 / 4.19 / 9.39 / 19.61
+     - 0.00 / -4.44 / -8.84 / -18.26
+     - 54.5 / 50.1
+     - 35.1 / 30.1
+     - 66.8 / 64.6
+   * - ss_cold
+     - 0.00 / 3.52 / 8.99 / 19.13
+     - 0.00 / -3.03 / -8.46 / -17.87
+     - 53.8 / 50.6
+     - 40.6 / 42.5
+     - 69.6 / 73.5
+   * - ss_hot
+     - 0.00 / 3.47 / 8.96 / 19.22
+     - 0.00 / -3.74 / -8.56 / -17.54
+     - 54.2 / 48.8
+     - 41.4 / 34.6
+     - 70.4 / 73.1
+   * - ff_cold
+     - 1.63 / 4.27 / 9.34 / 19.49
+     - -1.82 / -4.29 / -8.87 / -18.56
+     - 50.9 / 47.7
+     - 17.0 / 11.8
+     - 39.7 / 42.1
+   * - ff_hot
+     - 1.56 / 4.36 / 9.56 / 19.86
+     - -1.72 / -4.40 / -8.84 / -18.26
+     - 52.1 / 46.9
+     - 17.9 / 10.3
+     - 43.6 / 44.2
+   * - sf
+     - 0.00 / 3.98 / 9.20 / 19.43
+     - 0.00 / -4.47 / -8.84 / -18.28
+     - 54.2 / 50.1
+     - 37.1 / 30.0
+     - 66.6 / 66.3
+   * - fs
+     - 0.21 / 4.33 / 9.51 / 19.70
+     - 0.00 / -4.19 / -8.75 / -18.21
+     - 54.2 / 50.3
+     - 32.0 / 32.6
+     - 65.8 / 63.6
+
+The pump current is 48.85 to 50.34 uA at these corners. One row is met on the
+schematic: t0 of UP and DN differ by 0.6 to 7.6 ps, ff_hot the worst. The
+other three are not met:
+
+- t0 is 17.0 to 42.5 ps and over 30 ps at five corners, ss_cold at 42.5 ps the
+  worst and tt at 35.1 ps.
+- A 50 ps pulse moves 0.66 of I x t at ff_cold and 0.62 at ff_hot, but at most
+  0.08 at the other five corners, and nothing for DN there.
+- The fitted slope is 3.6 to 10.2 % over the pump current. The line is bent,
+  not the current: in a scratch sweep at tt (UP alone, charge over one steady
+  period, with the 0.15/1.2 um VLP diode of the search below, not committed)
+  the UP charge grew by 50.4, 50.0, 49.8 and 49.8 uA from 200 to 300, 400, 600
+  and 800 ps against a pump current of 49.7 uA. Above 200 ps the charge
+  follows the pump current, and the losses at 50 and 100 ps steepen the
+  least-squares line through 50 to 400 ps.
+
+With 2096efe, t0 was 40 to 74 ps, and 50 and 100 ps moved nothing at five
+corners. All four rows stay on signoff/pending, pulse_t0_skew only because
+cp_branch is not laid out.
+
+What was changed
+^^^^^^^^^^^^^^^^
+
+Node probes of a 100 ps UP pulse at ss_cold (scratch decks with the
+branch_pulse stimulus over four periods, not committed) found two causes in
+2096efe.
+
+The first was in cp_drive. Its C path had one more inverter than its T path,
+and a cross-coupled latch tied the two first-stage nodes, so the latch held T1
+up until C1 had switched. IN to T1 took 74 ps and IN to TU 154 ps, and T1 took
+113 ps to fall from 90 to 10 %. With a 100 ps pulse TU rose to only 0.08 V. The
+new cp_drive makes C through a pass gate, so each path has one stage before its
+output inverter, and only the outputs keep a weak latch. With 12/24 um output
+inverters and the old buffers, this alone took the UP t0 at ss_cold from 70 to
+45 ps in the scratch decks.
+
+The second is in the buffers and the pair. For the PMOS pair the current
+changes sides where GU and GUB cross, and with make-before-break that crossing
+lies close to VLP, because GUB is still on while GU comes down. SP carries the
+drains of the whole source array and of both switches, so any crossing away
+from VLP moves SP and the charge goes into SP rather than OUT. The handover
+therefore waits until the on edge of the gate is nearly complete, and a pulse
+shorter than that edge is lost. The NMOS pair is the mirror image, with VHN.
+Three checks on scratch decks at ss_cold with the 20 um switches showed that
+the pair itself was not the limit:
+
+- T and C from ideal sources with 20 ps edges and the old 18 um buffers:
+  100 ps gave 2.9 fC on UP, t0 47 ps (UP) and 68 ps (DN).
+- Ideal gate drive (GU, GUB, GD and GDB from behavioural sources that follow T
+  with 20 ps edges, crossing at mid-swing): 50 ps gave 1.85 fC, t0 11 and 9 ps,
+  slopes of 51.0 and 50.6 uA. This crossing breaks before it makes, which the
+  design keeps out.
+- Stiff rails (1 nF on VLP or on VHN) moved t0 by 5 to 9 ps.
+
+The on edge is set by the gate load of the switch, and the 20 um switches
+(Sizes, above) were wider than 50 uA needs. At 8.4 um, with 6/12 um first
+stages and pass gates, 8/16 um outputs and on devices of 12 um (PMOS pair) and
+24 um (NMOS pair) in the buffers, the scratch decks gave t0 of 18 and 16 ps at
+ss_cold and 4 and 1 ps at tt, but t0 of UP and DN differed by 14 to 24 ps at
+ss_hot, ff_cold, ff_hot, sf and fs, and the pump current fell to 47.4 uA at
+ss_cold until VLP and VHN were moved (cp_bias, above). The widths of cp_drive
+(ten, with the two halves of the latch tied) and of the buffers (six, with the
+GU and GUB sides tied) were then set by a scratch coordinate search at the
+seven corners, each step scaling one width by 1.5 or 1.3 and keeping the change
+if it lowered a cost: the sum of the shortfalls of t0, of the UP/DN difference
+of t0 and of the slope, each over its limit, from twinpump/pulse.py's fit to
+the charge over one steady period. Its first 36 steps ran with VLP from a
+0.15/0.3 um diode; the last 15 ran with a 0.15/1.2 um diode, with the
+difference weighted three times and held under 8 ps, and their changes, which
+lowered the cost by letting t0 grow to 47 to 50 ps, were not kept. Of about
+fifty evaluated sets, the starting sizes gave t0 up to 31 ps with a difference
+up to 16 ps with the 0.15/1.2 um diode, and the sizes of this commit 42 ps with
+a difference under 10 ps. With the 0.15/0.4 um diode that cp_bias now has
+(cp_bias, above), the same measure gives these sizes 42.5 ps and 7.0 ps,
+against 42.2 and 8.0 ps with 0.15/1.2 um. None brought t0 under 30 ps and the
+difference under 10 ps at once. The sizes are:
+
+- cp_drive: first inverter 4/12 um (NMOS/PMOS), pass gate 4/8 um, T output
+  8/10.75 um, C output 8/16 um and the output latch 2.25/3 um. T rises more
+  slowly than C falls, because T starts the UP pair's on edge (the NMOS from
+  VLP) and C the DN pair's (the PMOS from VHN, with less drive).
+- PMOS pair buffers: 8 um NMOS and 8 um PMOS helper to VLP, 2 um PMOS off
+  device to VDD.
+- NMOS pair buffers: 16 um PMOS and 5.25 um NMOS helper to VHN, 3 um NMOS off
+  device to VSS.
+
+The 50 ps pulse is now lost in cp_drive itself: a scratch probe at ss_cold
+with the cells of this commit shows T1 falling to 0.10 V but TU rising to only
+0.37 V and CU falling to only 0.73 V, so GU stays at 1.06 V; with 100 ps, TU
+reaches 1.16 V and GU 0.11 V. A faster drive costs the UP/DN balance in the
+search above.
+
+Two other changes were tried on scratch decks and not kept. A capacitive kick
+(a cap_cmim from the complement of each buffer's input onto its pair gate),
+with the 20 um switches, passed 100 ps at ss_cold with t0 of 38 and 2 ps, but it
+overshoots at the fast corners, where the swing onto VLP and VHN is smaller,
+and a 50 ps pulse read 9.6 fC at ff_cold. A lower off level for each pair gate
+(the off devices pulled to an ideal 0.8 V for the PMOS pair and 0.25 V for the
+NMOS pair), with the 8.4 um switches and the search's starting sizes, made the
+weak off edge slower still, so that UP overran (t0 of -38 to -74 ps at five
+corners) while DN lay between -5 and 48 ps. The next attempt is a drive whose T
+and C outputs switch within 25 ps at ss_cold with the buffers of this commit as
+their load.
 
 Drive width (R7)
 ~~~~~~~~~~~~~~~~
@@ -280,22 +495,23 @@ on the cells of this commit.
 =========  ========  ========  ===========  ===========  ===============
 Corner     UP (ps)   DN (ps)   difference   as charge    stages (ps)
 =========  ========  ========  ===========  ===========  ===============
-tt         198.5     206.7     -8.2         -0.41 fC     1.8
-ss_cold    196.7     207.8     -11.0        -0.55 fC     2.3
-ss_hot     193.4     203.1     -9.8         -0.49 fC     4.1
-ff_cold    196.9     203.8     -7.0         -0.35 fC     0.8
-ff_hot     194.9     202.9     -8.1         -0.40 fC     0.7
-sf         193.7     202.9     -9.2         -0.46 fC     2.0
-fs         203.1     209.9     -6.8         -0.34 fC     1.7
+tt         192.1     187.6     4.6          0.23 fC      1.7
+ss_cold    186.5     181.9     4.6          0.23 fC      2.6
+ss_hot     186.4     182.0     4.4          0.22 fC      3.2
+ff_cold    195.3     191.1     4.2          0.21 fC      0.8
+ff_hot     194.3     189.9     4.4          0.22 fC      1.1
+sf         191.4     186.8     4.6          0.23 fC      1.6
+fs         192.8     188.3     4.6          0.23 fC      1.7
 =========  ========  ========  ===========  ===========  ===============
 
-The two identical stages agree within 4.1 ps. The pairs differ by 7 to 11 ps,
-which is over the 0.5 fC a phase budget at ss_cold. The crossing width does not
-predict the charge, though. By crossing the DN side is wider, yet the DN pulse
-delivers less charge than the UP pulse at every corner (table above), so the
-crossing of the gates is not where the NMOS pair hands its current over.
-branch_charge is the figure that counts, and it holds. The difference stays on
-the pending list under R7.
+The two identical stages agree within 3.2 ps. The pairs differ by 4.2 to 4.6
+ps, 0.21 to 0.23 fC, which is inside the 0.5 fC a phase budget at every corner.
+With the drive of 2096efe the DN pair was 6.8 to 11.0 ps wider. Both pairs
+cross for 182 to 195 ps of the 200 ps pulse. The crossing width is a figure of
+the gates, not of the charge: at tt the UP side crosses 4.6 ps longer, while a
+200 ps UP pulse moves 9.39 fC and a DN pulse 8.84 fC (branch_pulse), so the
+pairs do not hand their current over at the crossing. branch_charge is the
+figure that counts, and it holds. R7 stays pending until quad_charge is built.
 
 Not run
 -------
@@ -306,4 +522,8 @@ Not run
 - The VBP loop's phase margin (quad_biasloop) and start-up from VBP at either
   rail. The branch benches start from an operating point.
 - Rail droop with four phases at 600 MHz, which needs cp_quad.
-- The single-pulse charge loss at corners other than tt.
+- The pulse rows on one phase of cp_quad, which is not built.
+- The output conductance of the branch at the range ends with the 8.4 um
+  switches (R15). The switch now has less drop to spare at OUT = 0.85 V, and
+  the single-ended figure of branch_dc shows the cost, but no bench measures
+  the conductance itself.

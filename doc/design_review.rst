@@ -105,9 +105,10 @@ there.
      - Partly covered. The first sinks (40/3 um) took almost all of the
        0.8 % aim on their own, so the sink and the replica leg are now 30/6 um
        in strong inversion and the source and reference 84/2 um. ``make mc``
-       (300 samples of branch_mc on the schematic) gives 0.48 % at ss_cold and
-       0.49 % at ff_cold, and the row branch_sigma/schematic (40 samples) gates
-       CI at every corner, with at most 0.65 % (doc/branch.rst). quad_sigma
+       (300 samples of branch_mc on the schematic) gives 0.56 % at ss_cold and
+       0.57 % at ff_cold (0.48 and 0.49 % with the 20 um switches of 2096efe),
+       and the row branch_sigma/schematic (40 samples) gates CI at every
+       corner, with at most 0.69 % (doc/branch.rst). quad_sigma
        with the shared arrays is not built yet. Pending row
        ``unbuilt:review:R4``.
    * - R5
@@ -151,12 +152,17 @@ there.
      - Both phases of every drive come from identical cross-coupled stages,
        and the drive levels are set so that each pair makes before it breaks.
        0.5 fC a phase is budgeted.
-     - Partly covered. benches/drive_width.sp was run at all seven corners.
-       The two cp_drive stages agree within 4.1 ps, and the crossing widths of
-       the two pairs differ by 7 to 11 ps, which is 0.34 to 0.55 fC and over
-       the budget at ss_cold. branch_charge/schematic gates CI and holds at
-       every corner with at most 0.99 fC (doc/branch.rst). quad_charge is not
-       built yet. Pending row ``unbuilt:review:R7``.
+     - Partly covered. cp_drive was rebuilt for pulse width, with a pass
+       gate on its C side against an inverter on its T side and one latch at
+       the outputs, and the switches and buffers were resized with it
+       (doc/branch.rst). benches/drive_width.sp was run again at all seven
+       corners. The two cp_drive stages agree within 3.2 ps, and the crossing
+       widths of the two pairs differ by 4.2 to 4.6 ps, which is 0.21 to
+       0.23 fC and inside the budget at every corner (2096efe: 6.8 to
+       11.0 ps). branch_charge/schematic gates CI and holds at every corner
+       with at most 0.17 fC, and the t0 of single UP and DN pulses agree
+       within 7.6 ps (pulse_t0_skew/schematic). quad_charge is not built yet.
+       Pending row ``unbuilt:review:R7``.
    * - R8
      - The AABB fault, written as a YAML patch, hits a YAML check that knows
        only abba and interdigitated. The build crashes instead of the centroid
@@ -306,11 +312,16 @@ there.
        the two arrays of cp_quad are drawn: quad_p in 755.3 um2 at a gate
        density of 0.470 and quad_n in 614.2 um2 at 0.539. doc/area.rst gives
        the drawn area of every laid-out cell (from ``make area``) and the
-       cp_quad budget line by line, at about 2900 um2 with the arrays drawn
-       and the other lines estimated. The drives and gate buffers are not
-       resized yet, as that waits for the pulse-width bench (pending row
-       ``unbuilt:bench:branch_pulse``), and cp_branch, cp_bias and cp_quad are
-       not drawn. Pending rows ``unbuilt:review:R16`` and
+       cp_quad budget line by line, at about 2740 um2 with the arrays and
+       pairs drawn and the other lines estimated. The steering switches are
+       8.4/0.13 um now, and steer_p and steer_n hold 21.6 um2 inside their
+       rings against 38.9 um2 before, so the pairs line falls to about
+       194 um2. The drives and gate buffers were sized against the
+       pulse-width rows with the bench branch_pulse: 247 um of gate width a
+       branch against 280 um, about 640 um2 for four branches, which brings
+       the estimate to about 2980 um2. Three of the four pulse rows are still
+       not met (doc/branch.rst). cp_branch, cp_bias and cp_quad are not
+       drawn. Pending rows ``unbuilt:review:R16`` and
        ``twinpump:spec:pump_area``.
    * - R17
      - At the sizes of doc/branch.rst the 40 fixed seeds of CI read 0.63 %
@@ -328,8 +339,10 @@ there.
        of a branch built from the same devices. The seeds are not changed.
      - Partly covered. cp_branch keeps its sizes, and its 40 fixed seeds of
        branch_mc run at every corner in ``signoff run`` (row branch_sigma).
-       They read 0.628 % at ss_cold and 0.655 % at ff_cold, and 300 samples
-       read 0.480 % and 0.492 % (``signoff sim`` on these cells, doc/mirrors.rst).
+       They read 0.687 % at ss_cold and 0.695 % at ff_cold, and 300 samples
+       read 0.564 % and 0.568 % (``make mc`` on the cells of this commit).
+       With the 20 um switches of 2096efe they read 0.628 and 0.655 %, and
+       0.480 and 0.492 % (doc/mirrors.rst).
        quad_p and quad_n are drawn at the smaller units, whose schematic runs
        in cp_branch are also in doc/mirrors.rst. quad_sigma and its bench
        quad_mc belong to cp_quad and are not built. Pending row
@@ -453,9 +466,10 @@ show it, and all four hold for the plan.
        336 um2 of gate in 1234.8 um2 and the buses beside the fingers. The
        rows now carry their buses over the fingers (mirror_p 729.2 um2), the
        shared arrays quad_p and quad_n are drawn at smaller units, and the
-       budget in doc/area.rst comes to about 2900 um2 with the drives at their
-       budget line and 3225 um2 with today's drives. Still open, listed under
-       ``twinpump:spec:pump_area``.
+       budget in doc/area.rst comes to about 2740 um2 with the drives at their
+       budget line and about 2980 um2 with the drives and switches sized for
+       pulse width, too close to 3000 um2 to stand for a drawn pump. Still
+       open, listed under ``twinpump:spec:pump_area``.
    * - C4
      - The KLayout LVS check that the specification asks for ran only from a
        separate make target, so a cell that the kit's deck cannot recognise

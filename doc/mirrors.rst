@@ -328,7 +328,9 @@ cascodes. doc/branch.rst gives the branch figures.
 
 The sink pair's sigma of 0.40 to 0.42 % at the cold corners and the source
 pair's 0.30 to 0.31 % add in quadrature to about 0.52 %, close to the 0.48 to
-0.49 % that ``make mc`` gives for the whole branch.
+0.49 % that ``make mc`` gave for the whole branch with the 20/0.13 um switches
+of 2096efe. With the 8.4/0.13 um switches it gives 0.56 and 0.57 %
+(doc/branch.rst), so the switches add to the sigma.
 
 Not run
 -------

@@ -42,9 +42,9 @@ list of what is not met or not built yet, which CI prints on every run.
 | mirror_n | current mirror | replica leg and pump sink, sg13_lv_nmos 30/6 um each, ABBA over two rows, ptap ring on VSS |
 | quad_p | current mirror | cp_quad's VBP reference 54.6/1.3 um and four phase sources 45.5/1.3 um, each with a 9.1/1.3 um trim on VTP, sg13_lv_pmos in single-finger units, point symmetric over two rows, ntap ring on VDD |
 | quad_n | current mirror | cp_quad's replica leg and four phase sinks, sg13_lv_nmos 18.2/3.64 um each, point symmetric over two rows, ptap ring on VSS |
-| steer_p | steering pair | UP and idle switches, sg13_lv_pmos 20/0.13 um each, ABBA in one row, ntap ring on VDD |
-| steer_n | steering pair | DN and idle switches, sg13_lv_nmos 20/0.13 um each, ABBA in one row, ptap ring on VSS |
-| cp_drive | composite | complementary generator with cross-coupled latches, one for UP and one for DN |
+| steer_p | steering pair | UP and idle switches, sg13_lv_pmos 8.4/0.13 um each (four fingers of 2.1 um), ABBA in one row, ntap ring on VDD |
+| steer_n | steering pair | DN and idle switches, sg13_lv_nmos 8.4/0.13 um each (four fingers of 2.1 um), ABBA in one row, ptap ring on VSS |
+| cp_drive | composite | complementary generator (T through two inverters, C through a pass gate and an inverter, a weak latch at the outputs), one for UP and one for DN |
 | cp_branch | composite | one 50 uA UP/DN branch: both mirrors, both pairs, both drives, gate buffers and the replica switches |
 | cp_bias | composite | VBN from IREF, the amplifier that holds the replica's middle node at VCM, and the VLP and VHN rails |
 
@@ -96,9 +96,9 @@ and the entry, and leaves none of that cell's views in `build/`.
 
 | Path | Contents |
 |---|---|
-| `twinpump/` | records, patterns, row code, guard ring, arrays, templates, layout checks |
+| `twinpump/` | records, patterns, row code, guard ring, arrays, templates, layout checks, the fit of branch_pulse |
 | `cells/` | one YAML file per cell |
-| `benches/` | ngspice decks run by `signoff` |
+| `benches/` | ngspice decks run by `signoff` (branch_pulse is fitted by `python3 -m twinpump.pulse`) |
 | `signoff/` | `twinpump.toml`, the locked limits and `pending` |
 | `tests/` | pytest tests, with our own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | design notes and the design review |

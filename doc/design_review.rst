@@ -13,8 +13,12 @@ After the first cells were drawn and the branch was sized, the plan changed
 again for area, pulse width and common-mode sensing (twinpump architecture,
 Third review round). One reviewer read that change in a third round, which
 found R15 to R19, and ran one DC deck with the kit's models on the built branch
-netlists. That deck gave the figures of R15. Apart from it and the DC check
-given under R1, nothing in the review was simulated. Figures that R16 and R17
+netlists. That deck gave the figures of R15. When the views (LEF, symbol,
+behavioural model, datasheet) and two rules of the layout checks were added
+to the plan, one reviewer read that change in a fourth round, which found R20
+to R24. That reviewer ran short scratch decks with the kit's models, OpenVAF
+and ngspice, and read the branch's pulse figures from our documents. Apart from these and the DC check given
+under R1, nothing in the review was simulated. Figures that R16 and R17
 take from the drawn cells, the built netlists or our own runs are given as
 such, and every other figure in the table is an estimate that the named run
 must confirm. Where two rounds disagree, the later one stands. No limit or
@@ -389,6 +393,88 @@ there.
        covered by ``make check`` on cp_bias, cp_branch and cp_quad with their
        ratio devices declared. Pending rows ``unbuilt:review:R19`` and
        ``unbuilt:invariant:ratio_devices``.
+   * - R20
+     - A cp_quad model with 1 pF a side and UP[0:3] held high for 5 ns (a
+       start-up or a large step) moves 200 uA into OUTP when it holds only
+       current and output conductance. Its outputs end at 1.6 V and -0.4 V,
+       where the pump clips near 1.0 and 0.2 V. With no common-mode loop in
+       the model, a power-up from 0 V is still 34 mV (1 pF) or 290 mV (4 pF)
+       off after 2 us.
+     - serious
+     - The pump models carry each output's compliance at both ends, fitted
+       from a DC sweep of 0 to 1.2 V, and cp_quad's model holds the common
+       mode with a first-order loop taken from quad_cmloop.
+     - Not built yet. No behavioural model exists. It will be covered by
+       model checks with the outputs at 0.2 and 1.0 V and a power-up from
+       0 V against quad_startup, at tt, ss_cold and ff_hot. Pending rows
+       ``unbuilt:review:R20`` and ``unbuilt:view:veriloga``.
+   * - R21
+     - Phases 1 and 3 are wired the other way round (R10), so UP acts
+       through the sink pair there. A model that takes t0 from branch_pulse
+       for all four phases gives each phase I x (t0_DN - t0_UP), -0.25 fC at
+       tt and -0.38 fC at ff_hot, and four alike give -1.0 and -1.5 fC,
+       where the pump's phases 1 and 3 cancel to first order.
+     - serious
+     - Each phase takes its t0 and edge time from a pulse run on its own
+       wiring, and quad_pulse runs on phase 0 and on phase 1.
+     - Not built yet. quad_pulse and the models do not exist. Pending rows
+       ``unbuilt:review:R21`` and ``unbuilt:bench:quad_pulse``.
+   * - R22
+     - At tt UP alone gives 9.39 fC, DN alone -8.84 fC and both together
+       0.00 fC, so the single pulses overstate the coincident charge by 0.40
+       to 0.61 fC over the seven corners. A model that adds UP and DN is
+       about 0.5 fC off a phase, and on branch_charge it cannot tell a card
+       from one with UP and DN swapped (-0.25 against +0.25 fC, with
+       0.00 fC measured).
+     - serious
+     - The coincident net charge is a parameter of its own, fitted from
+       branch_charge or quad_charge. The model check uses overlapping pulses
+       of different widths that no fit uses.
+     - Not built yet. It will be covered by model checks on UP 400 ps with
+       DN 200 ps and the mirror case at tt, ss_cold and ff_hot, with swapped
+       and halved cards as failing cases. Pending row
+       ``unbuilt:review:R22``.
+   * - R23
+     - A three-finger NMOS whose labelled source is its high side (a gate
+       pull-up to VHN, ng 3) ends a row in its drain. A rule that allows the
+       source net of the end units lets its dummy sit on VHN with its inner
+       diffusion on the drain, and a scratch deck drew 67 to 164 uA from VHN
+       per branch through such a dummy while DN is low. The README's example
+       mirror with its dummies on OUT was built, and passed DRC, LVS and
+       ``make check``, with 20 um of diode-connected NMOS on OUT.
+     - serious
+     - The dummy net must be the ring's net or the net of the diffusion that
+       the end dummy shares with the row. The build applies this to every
+       row as planned for drawing and stops with one line that names the
+       file, the entry and the net. ``make check`` applies it again to the
+       rows read from the GDS.
+     - Built. tests/test_records.py stops the build on
+       tests/cases/dummy_on_drain.yaml (the README mirror with dummy net
+       OUT) and on tests/cases/three_finger_pullup.yaml (ng 3, dummy net
+       VHN), which the dummy rule stops before the rule that a row ends on a
+       source. Pairs with their dummies on the shared source or on the
+       ring's net still build. test_drawn_dummy_that_can_conduct_fails in
+       tests/test_invariants.py draws a mirror record with its dummies on
+       OUT, which the dummies check of ``make check`` fails. Every drawn cell
+       passes (doc/layout_checks.rst). No composite row is drawn yet, so the
+       rule has not met a loose device of cp_bias or cp_drive.
+   * - R24
+     - Datasheet and model builds on today's CI fail. cp_branch has no
+       layout and only schematic figures, and cp_quad's pending rows have no
+       values, so a rule that fails on any missing row fails CI on rows that
+       are only pending. ``make test`` runs pytest before ``signoff run``, so
+       a model test on a fresh checkout finds no run.
+     - serious
+     - Pending rows are printed as pending with their reason, schematic
+       figures are marked as such, and a cell with no layout gets no
+       picture. ``make datasheet`` and ``make models`` fail only on a
+       missing or garbled values.csv or log, a row neither measured nor
+       pending, a partial run, or input hashes that differ from the built
+       files. ``make test`` runs both after ``signoff run``.
+     - Not built yet. There is no datasheet or model build. It will be
+       covered by cases for each failure in tests/cases/ and a page for
+       every cell in CI. Pending rows ``unbuilt:review:R24`` and
+       ``unbuilt:view:datasheet``.
 
 Two remarks were recorded without a fix. Resistive sensing of the common mode
 loads the outputs and limits the differential output resistance to about twice

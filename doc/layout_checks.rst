@@ -41,16 +41,28 @@ The invariants
    * - dummies
      - Each row begins and ends with at least as many dummy fingers as the
        YAML gives, each with its gate and its outer diffusion on the dummy net.
+       The innermost dummy's gate is on the ring's net or on the net of the
+       diffusion that it shares with the row, as drawn, so that no dummy can
+       conduct.
    * - guard_ring
      - Each tap loop is one closed loop of diffusion, carries one closed loop
-       of Metal1, has a contact along every inner side, is of the ring kind
-       that the YAML names (pSD and no NWell for ptap, NWell and no pSD for
-       ntap), and has its tap and its metal on the ring net. Every finger lies
-       inside a ring.
+       of Metal1, is of the ring kind that the YAML names (pSD and no NWell
+       for ptap, NWell and no pSD for ntap), and has its tap and its metal on
+       the ring net. Along every inner side, no stretch without a contact is
+       wider than 0.680 um, twice the 0.340 um pitch at which Magic cuts the
+       ring's contacts. Every finger lies inside a ring.
    * - repeatable
      - Two fresh builds of the YAML, under the Python hash seeds 1 and 2, give
        byte-identical SPICE and CDL netlists and Magic Tcl, and the netlists
        equal the ones in build/.
+
+The ring code stops each side's contacts 0.4 um short of the inner corners, so
+that the cut arrays of two sides never meet. A side's gaps are measured over
+the length that the ring code fills, which is the inner edge less 0.4 um at
+each end, and the gaps at the two ends of that length count as well. A side
+with a single contact in the middle therefore fails, and a side that lost one
+contact (0.520 um) still passes. A side shorter than 0.8 um cannot be judged
+and fails.
 
 "Less than one grid step" means that a device exactly 5 nm off fails. Drawn
 shapes sit on the 5 nm grid, so a centroid can land half way between grid
@@ -78,12 +90,27 @@ must make ``make check`` fail.
        mirror_p's ring in the built GDS, through Activ, Cont, Metal1 and pSD
      - ``mirror_p guard_ring: FAIL``
 
+The dummy rule is also applied when a cell is built, to the rows as planned
+for drawing. A dummy net that is neither the ring's net nor the net of the
+diffusion at each row end stops the build with one line that names the file,
+the entry and the net. The dummy's outer diffusion sits on the dummy net and
+its inner one on the row's end diffusion, so a dummy on any other net has
+its gate and one diffusion on one net and its other diffusion on another. The
+README's example mirror with ``dummy_net: OUT`` would otherwise be built with
+20 um of diode-connected NMOS on OUT, and it would pass DRC and LVS, because
+the LVS netlist holds the same devices.
+
 Results
 -------
 
 ``make check`` on the cells of this commit gives PASS on every line for
-mirror_p, mirror_n, steer_p and steer_n. The worst centroid offset is 0.0 nm
-in each, and every row ends in one dummy finger as the YAML asks. cp_drive,
+mirror_p, mirror_n, quad_p, quad_n, steer_p and steer_n. The worst centroid
+offset is 0.0 nm in each, and every row ends in one dummy finger as the YAML
+asks. The widest stretch without a contact on any ring side is 0.180 um in all
+six, which is the spacing between neighbouring contacts. The two ends of
+every side leave less than that. The dummies of steer_p and steer_n sit on the
+pair's source (SP, SN), which is the net that each row ends on, and those of
+the four mirrors on the ring's net. cp_drive,
 cp_branch and cp_bias have netlists only, so they get N/A for the layout
 invariants and PASS for repeatable. ``signoff run`` catches both faults.
 
@@ -102,11 +129,34 @@ from both sides: the diode's poly moved by 10 nm puts each device 5.0 nm off
 (FAIL) and moved by 5 nm puts it 2.5 nm off (PASS). It also covers an AABB
 row, a group drawn twice in two rings, a row that lost its first or its last
 dummy, a YAML asking for more dummies or another dummy net, a ring cut by the
-fault script, a ring side stripped of its contacts (left and right), a ring on
-the wrong net, a missing or garbled GDS or netlist, a netlist one byte off,
-and a device that shares its gate and source with a group it is not in. The
-worst offset, the fewest dummies and the open loop are each found whichever
-comes first.
+fault script, a ring on the wrong net, a missing or garbled GDS or netlist, a
+netlist one byte off, and a device that shares its gate and source with a
+group it is not in. The worst offset, the fewest dummies and the open loop
+are each found whichever comes first.
+
+The ring's contact gaps are held from both sides on copies of the built GDS.
+The middle contact of the top side is taken out and the next one moved along
+by 165 nm (a gap of 0.685 um, FAIL), by 160 nm (0.680 um, PASS) or by 155 nm
+(0.675 um, PASS). A side stripped down to one contact and sides stripped of
+every contact (left and right) fail. With one gap on the top side and a
+narrower one on the bottom, and the other way round, the wider is reported,
+and the same holds over two rings. The test also reads the drawn ring and
+requires its contacts to sit at exactly the 0.340 um pitch that the limit
+assumes.
+
+A dummy that can conduct is drawn from a small_mirror record changed after
+loading, since the build refuses it, and fails the dummies check, while the
+same record on the ring's net passes. The build rule is held in
+tests/test_records.py. tests/cases/dummy_on_drain.yaml (the README mirror with
+``dummy_net: OUT``) and tests/cases/three_finger_pullup.yaml (NMOS pull-ups of
+three fingers whose source VHN is their high side, with their dummies on VHN)
+must both stop the build. The second is stopped by the dummy rule, since each
+row ends on the pull-up's drain GU. With its dummies on the ring's net the
+same cell is stopped by the rule that a row ends on a source. A steering pair
+with its dummies on its source and one with its dummies on the ring's net
+both build, and so do cascode stacks of two and three units with their
+dummies on the ring's net. A stack whose dummies sit on its top net or its
+gate stops the build.
 
 Limits of the checks
 --------------------
@@ -114,7 +164,9 @@ Limits of the checks
 An array is told apart by the ring around it. Once a composite places several
 arrays inside one ring per well group, the check will see them as one array
 until the composite's own arrays are told apart, for example by their Magic
-subcells. A ring side passes with a single contact on it, so the check does
-not judge how well a ring is strapped. The netlist cross-check reads only the
+subcells. The contact gap is measured along each side, in the band of tap
+that holds the side's contacts, and the corner squares are not judged. The
+check does not ask for Metal1 over each contact, only that the Metal1 loop is
+closed and on the ring net. The netlist cross-check reads only the
 primitives' flat netlists, and ratio devices of the composites are not
 declared yet.

@@ -1,12 +1,15 @@
+import os
 import shutil
 import subprocess
 import sys
+from dataclasses import replace
+from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
 from conftest import CASES, ROOT, draw, run_build
-from twinpump import invariants, kit
+from twinpump import array, invariants, kit, netlist
 from twinpump.invariants import CheckError, Drawn, Finger, Loop
 from twinpump.records import load
 
@@ -115,10 +118,33 @@ def test_more_dummies_than_drawn_fails(built, variant):
     assert result.verdict == "FAIL" and "row 0 start: 1 dummy fingers, 2 needed" in result.detail
 
 
-def test_dummy_on_another_net_fails(built, variant):
-    cell = load(variant("small_mirror", "other_dummy", dummy_net="VBN"))
+def test_dummy_on_another_net_fails(built):
+    # the build refuses a dummy net on VBN, so the record is changed after loading
+    cell = replace(load(CASES / "small_mirror.yaml"), dummy_net="VBN")
     result = invariants.dummies(cell, invariants.read(built / "gds" / "small_mirror.gds", "small_mirror"))
     assert result.verdict == "FAIL" and "on VSS, not VBN" in result.detail
+
+
+def draw_record(cell, out) -> Path:
+    """GDS of a record that load() would refuse, drawn by the row code and Magic as make draws a cell."""
+    out.mkdir(parents=True, exist_ok=True)
+    script, gds = out / f"{cell.name}.tcl", out / f"{cell.name}.gds"
+    script.write_text(netlist.magic(array.build(cell), script=str(script), gds=str(gds)))
+    magicrc = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), str(script)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0 and gds.is_file(), result.stdout[-2000:]
+    return gds
+
+
+@pytest.mark.parametrize("dummy_net, verdict", [("OUT", "FAIL"), ("VSS", "PASS")])
+def test_drawn_dummy_that_can_conduct_fails(tmp_path, dummy_net, verdict):
+    cell = replace(load(CASES / "small_mirror.yaml"), dummy_net=dummy_net)
+    gds = draw_record(cell, tmp_path)
+    result = invariants.dummies(cell, invariants.read(gds, cell.name))
+    assert result.verdict == verdict
+    if verdict == "FAIL":
+        assert "row 0 start: the dummy at" in result.detail and "on OUT can conduct to VSS" in result.detail
 
 
 def test_cut_ring_fails(copy):
@@ -145,7 +171,101 @@ def test_ring_side_without_contacts_fails(copy, side):
         cont.insert(kept)
     edit(gds, strip)
     ring = verdicts(copy)["guard_ring"]
-    assert ring.verdict == "FAIL" and "1 of 4 inner sides carry no contact" in ring.detail
+    # the whole side less the corner gaps is bare
+    length = (loop.hole[3] - loop.hole[1] - 2 * kit.RING_CORNER_GAP) / 1000
+    assert ring.verdict == "FAIL" and f"{side} side has {length:.3f} um without a contact" in ring.detail
+
+
+def side_contacts(layout, top, side):
+    """Contact shapes of one side of the first ring, in order along it."""
+    cont = top.shapes(layout.layer(*kit.GDS["cont"]))
+    activ = kdb.Region(top.shapes(layout.layer(*kit.GDS["activ"]))).merged()
+    ring = next(polygon for polygon in activ.each() if polygon.holes() == 1)
+    outer, inner = ring.bbox(), kdb.Polygon(list(ring.each_point_hole(0))).bbox()
+    band = {"bottom": kdb.Box(inner.left, outer.bottom, inner.right, inner.bottom),
+            "top": kdb.Box(inner.left, inner.top, inner.right, outer.top),
+            "left": kdb.Box(outer.left, inner.bottom, inner.left, inner.top),
+            "right": kdb.Box(inner.right, inner.bottom, outer.right, inner.top)}[side]
+    along = 0 if side in ("bottom", "top") else 1
+    found = [shape for shape in cont.each() if band.contains(shape.bbox().center())]
+    return sorted(found, key=lambda shape: (shape.bbox().left, shape.bbox().bottom)[along]), along
+
+
+def widen(side, extra):
+    """Take out the middle contact of a side and move the next one `extra` nm further along,
+    which leaves a gap of one pitch plus one spacing plus `extra`."""
+    def change(layout, top):
+        contacts, along = side_contacts(layout, top, side)
+        middle = len(contacts) // 2
+        contacts[middle + 1].transform(kdb.Trans(extra, 0) if along == 0 else kdb.Trans(0, extra))
+        top.shapes(layout.layer(*kit.GDS["cont"])).erase(contacts[middle])
+    return change
+
+
+def test_drawn_ring_contacts_sit_at_the_pitch_of_the_kit(built):
+    layout = kdb.Layout()
+    layout.read(str(built / "gds" / "small_mirror.gds"))
+    for side in ("bottom", "right", "top", "left"):
+        contacts, along = side_contacts(layout, layout.top_cell(), side)
+        starts = [(shape.bbox().left, shape.bbox().bottom)[along] for shape in contacts]
+        assert len(starts) > 4
+        assert {second - first for first, second in zip(starts, starts[1:])} == {kit.RING_CONTACT_PITCH}
+
+
+def test_ring_side_with_a_single_contact_fails(copy):
+    gds = copy / "gds" / "small_mirror.gds"
+
+    def thin(layout, top):
+        contacts, _ = side_contacts(layout, top, "top")
+        cont = top.shapes(layout.layer(*kit.GDS["cont"]))
+        for shape in contacts[:len(contacts) // 2] + contacts[len(contacts) // 2 + 1:]:
+            cont.erase(shape)
+    edit(gds, thin)
+    ring = verdicts(copy)["guard_ring"]
+    assert ring.verdict == "FAIL" and "tap loop 0: top side has" in ring.detail
+
+
+# a pitch of 340 nm with 180 nm between contacts: one contact out leaves 520 nm, and 680 nm is the limit
+@pytest.mark.parametrize("extra, verdict, text", [
+    (165, "FAIL", "top side has 0.685 um without a contact, over 0.680 um"),
+    (155, "PASS", "widest contact gap 0.675 um (top side of tap loop 0), limit 0.680 um"),
+    (160, "PASS", "widest contact gap 0.680 um (top side of tap loop 0)"),
+])
+def test_ring_gap_limit_is_twice_the_contact_pitch(copy, extra, verdict, text):
+    gds = copy / "gds" / "small_mirror.gds"
+    edit(gds, widen("top", extra))
+    ring = verdicts(copy)["guard_ring"]
+    assert ring.verdict == verdict and text in ring.detail
+
+
+@pytest.mark.parametrize("wide", ["bottom", "top"])
+@pytest.mark.parametrize("extra, verdict", [(165, "FAIL"), (155, "PASS")])
+def test_widest_gap_is_picked_whichever_side_comes_first(copy, wide, extra, verdict):
+    gds = copy / "gds" / "small_mirror.gds"
+    narrow = {"bottom": "top", "top": "bottom"}[wide]
+    edit(gds, widen(narrow, 0))
+    edit(gds, widen(wide, extra))
+    ring = verdicts(copy)["guard_ring"]
+    gap = (kit.RING_CONTACT_PITCH + kit.CONT_SPACE + extra) / 1000
+    assert ring.verdict == verdict
+    if verdict == "FAIL":
+        assert f"{wide} side has {gap:.3f} um without a contact" in ring.detail
+        assert f"{narrow} side" not in ring.detail
+    else:
+        assert f"widest contact gap {gap:.3f} um ({wide} side of tap loop 0)" in ring.detail
+
+
+@pytest.mark.parametrize("start, stop, spans, gap", [
+    (0, 1000, [], 1000),
+    (0, 1000, [(100, 260), (440, 600), (780, 940)], 180),
+    (0, 1000, [(780, 940), (100, 260), (440, 600)], 180),
+    (0, 1000, [(100, 260), (780, 940)], 520),
+    (0, 1000, [(780, 940), (100, 260)], 520),
+    (0, 1000, [(-300, -100), (1100, 1300), (400, 560)], 440),
+    (0, 1000, [(0, 600), (500, 1000)], 0),
+])
+def test_widest_gap(start, stop, spans, gap):
+    assert invariants.widest_gap(start, stop, spans) == gap
 
 
 def test_ring_on_another_net_fails(built, variant):
@@ -224,13 +344,35 @@ def test_fewest_dummies_are_picked_in_either_order(counts):
     assert result.verdict == "FAIL" and ": 0 dummy fingers, 1 needed" in result.detail
 
 
+SIDES = (("bottom side", 180), ("right side", 180), ("top side", 180), ("left side", 180))
+
+
 def test_every_open_loop_is_reported():
     cell = load(CASES / "small_mirror.yaml")
-    good = Loop("ptap", 1, 1, ("VSS",), ("VSS",), 4, 0, (0, 0, 10, 10), (1, 1, 9, 9))
-    cut = Loop("ptap", 0, 0, ("VSS",), ("VSS",), 0, 0, (20, 0, 30, 10), (20, 0, 30, 10))
+    good = Loop("ptap", 1, 1, ("VSS",), ("VSS",), SIDES, (0, 0, 10, 10), (1, 1, 9, 9))
+    cut = Loop("ptap", 0, 0, ("VSS",), ("VSS",), (), (20, 0, 30, 10), (20, 0, 30, 10))
     for loops, number in (([good, cut], 1), ([cut, good], 0)):
         result = invariants.guard_ring(cell, Drawn([], [], loops, (0, 0, 30, 10)))
         assert result.verdict == "FAIL" and f"tap loop {number} is not one closed loop" in result.detail
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_widest_gap_is_picked_over_two_rings(order):
+    cell = load(CASES / "small_mirror.yaml")
+    narrow = Loop("ptap", 1, 1, ("VSS",), ("VSS",), SIDES, (0, 0, 10, 10), (1, 1, 9, 9))
+    wide = Loop("ptap", 1, 1, ("VSS",), ("VSS",), SIDES[:2] + (("top side", 600),) + SIDES[3:], (20, 0, 30, 10),
+                (21, 1, 29, 9))
+    loops = [narrow, wide][::order]
+    result = invariants.guard_ring(cell, Drawn([], [], loops, (0, 0, 30, 10)))
+    number = loops.index(wide)
+    assert result.verdict == "PASS" and f"widest contact gap 0.600 um (top side of tap loop {number})" in result.detail
+
+
+def test_ring_side_too_short_for_a_contact_fails():
+    cell = load(CASES / "small_mirror.yaml")
+    short = Loop("ptap", 1, 1, ("VSS",), ("VSS",), SIDES[:3] + (("left side", None),), (0, 0, 10, 10), (1, 1, 9, 9))
+    result = invariants.guard_ring(cell, Drawn([], [], [short], (0, 0, 10, 10)))
+    assert result.verdict == "FAIL" and "tap loop 0: left side too short to hold a contact" in result.detail
 
 
 # repeatability

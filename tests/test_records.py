@@ -10,6 +10,9 @@ from twinpump.records import BuildError, load
     ("unknown_device", "unknown device 'nokit_nmos'"),
     ("odd_units", "pattern abba cannot place 3 units of each device in 1 rows"),
     ("floating_dummy", "dummy_net FOO is no port of the cell"),
+    ("dummy_on_drain", "dummy_net OUT would turn the dummies on: row 0 starts on VSS"),
+    # stopped by the dummy rule, which comes before the rule that a row ends on a source
+    ("three_finger_pullup", "dummy_net VHN would turn the dummies on: row 0 ends on GU"),
 ])
 def test_bad_input_stops_the_build(case, message, tmp_path):
     path = CASES / f"{case}.yaml"
@@ -53,6 +56,7 @@ def test_entry_must_match_file_name(variant, tmp_path):
     ({"fingers": 3}, "units diode and sink would share a diffusion on VBN"),
     ({"fingers": 1, "pattern": ["AAB", "B"]}, "row 0: the row ends on OUT, the drain of sink"),
     ({"dummy_net": "FOO"}, "dummy_net FOO is no port of the cell"),
+    ({"dummy_net": "OUT"}, "dummy_net OUT would turn the dummies on: row 0 starts on VSS"),
     ({"ring": "ntap"}, "needs a ptap ring"),
     ({"extra": 1}, "unknown field 'extra'"),
     ({"ports": ["VBN", "OUT", "VDD"]}, "ports VDD are on no net"),
@@ -90,3 +94,55 @@ def test_unit_defaults_and_overrides(variant):
 def test_shipped_cells_load():
     for path in sorted((ROOT / "cells").glob("*.yaml")):
         assert load(path).name == path.stem
+
+
+def test_three_finger_pullup_on_the_ring_net_stops_at_the_row_end(tmp_path):
+    path = tmp_path / "three_finger_pullup.yaml"
+    path.write_text((CASES / "three_finger_pullup.yaml").read_text().replace("dummy_net: VHN", "dummy_net: VSS"))
+    with pytest.raises(BuildError, match="row 0: the row ends on GU, the drain of pullup, not on its source"):
+        load(path)
+
+
+def pair_fields(**changes):
+    fields = dict(primitive="steering_pair", units={
+        "A": {"device": "down", "gate": "GD", "drain": "OUT", "count": 2},
+        "B": {"device": "idle", "gate": "GDB", "drain": "OUTB", "count": 2}},
+        source="SN", pattern="abba", dummy_net="SN", matched={"pair": ["down", "idle"]},
+        ports=["OUT", "OUTB", "GD", "GDB", "SN", "VSS"])
+    fields.update(changes)
+    return fields
+
+
+@pytest.mark.parametrize("dummy_net", ["SN", "VSS"])
+def test_dummies_on_the_shared_end_or_the_ring_build(variant, tmp_path, dummy_net):
+    path = variant("small_mirror", "pair", **pair_fields(dummy_net=dummy_net))
+    result = run_build("--out", tmp_path / "build", path)
+    assert result.returncode == 0, result.stderr
+    netlist = (tmp_path / "build" / "spice" / "pair.spice").read_text()
+    assert f"Xdummy_0_left0 {dummy_net} {dummy_net} SN VSS sg13_lv_nmos" in netlist
+
+
+@pytest.mark.parametrize("dummy_net", ["OUT", "GD"])
+def test_pair_dummies_on_another_port_stop(variant, dummy_net):
+    with pytest.raises(BuildError, match=f"dummy_net {dummy_net} would turn the dummies on: row 0 starts on SN,"
+                                         " so its dummies must sit on SN or on the ring's net VSS"):
+        load(variant("small_mirror", "pair", **pair_fields(dummy_net=dummy_net)))
+
+
+@pytest.mark.parametrize("units, dummy_net, message", [
+    (3, "VDD", None),
+    (2, "VDD", None),
+    (2, "TOP", "row 0 starts on VDD, so its dummies must sit on VDD"),
+    # an odd stack row ends on TOP, so a dummy on TOP is off at that end and on at the VDD end
+    (3, "TOP", "row 0 starts on VDD"),
+    (3, "VBP", "dummy_net VBP would turn the dummies on: row 0 starts on VDD"),
+])
+def test_stack_row_ends(tmp_path, units, dummy_net, message):
+    text = (CASES / "small_stack.yaml").read_text().replace("units: 2", f"units: {units}")
+    path = tmp_path / "small_stack.yaml"
+    path.write_text(text.replace("dummy_net: VDD", f"dummy_net: {dummy_net}"))
+    if message is None:
+        assert load(path).dummy_net == dummy_net
+    else:
+        with pytest.raises(BuildError, match=message):
+            load(path)

@@ -24,6 +24,7 @@ CONNECTIONS = (("diffusion", "cont"), ("poly", "cont"), ("cont", "metal1"), ("me
                ("via1", "metal2"), ("metal2", "via2"), ("via2", "metal3"))
 TEXTS = (("metal1", "metal1_text"), ("metal2", "metal2_text"), ("metal3", "metal3_text"))
 SIDE_DEPTH = 2000           # nm into the ring from each inner edge, where its contacts are looked for
+GAP_LIMIT = 2 * kit.RING_CONTACT_PITCH      # widest stretch of a ring side without a contact, in nm
 
 
 class CheckError(RuntimeError):
@@ -59,8 +60,7 @@ class Loop:
     metal_loops: int            # closed Metal1 loops over the tap
     diffusion_nets: tuple[str, ...]
     metal_nets: tuple[str, ...]
-    sides: int                  # inner edges
-    bare_sides: int             # inner edges with no contact beside them
+    gaps: tuple[tuple[str, int | None], ...]    # inner side, widest stretch without a contact (None: too short)
     box: tuple[int, int, int, int]
     hole: tuple[int, int, int, int]     # bounding box of the first hole, the box itself when none
 
@@ -187,13 +187,46 @@ def _loop(tap: kdb.Polygon, shapes: dict, net) -> Loop:
     diffusion_nets = tuple(sorted({net("diffusion", point) for point in pieces}))
 
     contacts = shapes["cont"] & region
-    inner = [edge for hole in range(tap.holes()) for edge in tap.each_edge(hole + 1)]
-    bare = sum(1 for edge in inner
-               if not (kdb.Edges([edge]).extended_in(SIDE_DEPTH) & region).interacting(contacts).count())
     box = tap.bbox()
     hole = kdb.Polygon(list(tap.each_point_hole(0))).bbox() if tap.holes() else box
-    return Loop(kind, tap.holes(), metal_loops, diffusion_nets, metal_nets, len(inner), bare,
+    gaps = []
+    for number in range(tap.holes()):
+        outline = kdb.Polygon(list(tap.each_point_hole(number))).bbox()
+        for edge in tap.each_edge(number + 1):
+            side = contacts.interacting(kdb.Edges([edge]).extended_in(SIDE_DEPTH) & region)
+            gaps.append((_side(edge, outline), _side_gap(edge, [piece.bbox() for piece in side.each()])))
+    return Loop(kind, tap.holes(), metal_loops, diffusion_nets, metal_nets, tuple(gaps),
                 (box.left, box.bottom, box.right, box.top), (hole.left, hole.bottom, hole.right, hole.top))
+
+
+def _side(edge: kdb.Edge, outline: kdb.Box) -> str:
+    if edge.p1.y == edge.p2.y:
+        names = {outline.bottom: "bottom side", outline.top: "top side"}
+        return names.get(edge.p1.y, f"side at y {edge.p1.y / 1000:.3f} um")
+    names = {outline.left: "left side", outline.right: "right side"}
+    return names.get(edge.p1.x, f"side at x {edge.p1.x / 1000:.3f} um")
+
+
+def _side_gap(edge: kdb.Edge, contacts: list[kdb.Box]):
+    """Widest stretch of a ring side without a contact, over the length that the ring code fills."""
+    if edge.p1.y == edge.p2.y:
+        ends, spans = (edge.p1.x, edge.p2.x), [(box.left, box.right) for box in contacts]
+    else:
+        ends, spans = (edge.p1.y, edge.p2.y), [(box.bottom, box.top) for box in contacts]
+    start, stop = min(ends) + kit.RING_CORNER_GAP, max(ends) - kit.RING_CORNER_GAP
+    return widest_gap(start, stop, spans) if stop > start else None
+
+
+def widest_gap(start: int, stop: int, spans: list[tuple[int, int]]) -> int:
+    """Longest stretch of start to stop that none of the spans covers."""
+    widest, reach = 0, start
+    for low, high in sorted(spans):
+        low, high = max(low, start), min(high, stop)
+        if low >= high:
+            continue
+        widest = max(widest, low - reach)
+        reach = max(reach, high)
+    return max(widest, stop - reach)
 
 
 # the devices of the YAML as fingers show them
@@ -332,6 +365,11 @@ def dummies(cell, drawn: Drawn) -> Result:
                 if finger.sides[outer] != cell.dummy_net:
                     problems.append(f"row {number} {end}: diffusion beside the dummy at {_where(finger)}"
                                     f" on {finger.sides[outer]}, not {cell.dummy_net}")
+                inner = finger.sides[1 - outer]
+                if inner != finger.net and finger.net != cell.ring_net:
+                    problems.append(f"row {number} {end}: the dummy at {_where(finger)} on {finger.net} can conduct"
+                                    f" to {inner}, which it shares with the row, since {finger.net} is not the"
+                                    f" ring's net {cell.ring_net}")
                 count += 1
             if count < cell.dummies:
                 problems.append(f"row {number} {end}: {count} dummy fingers, {cell.dummies} needed")
@@ -345,14 +383,24 @@ def dummies(cell, drawn: Drawn) -> Result:
 
 def guard_ring(cell, drawn: Drawn) -> Result:
     problems = [] if drawn.loops else ["no tap diffusion found"]
+    widest, where = None, ""
     for number, loop in enumerate(drawn.loops):
         name = f"tap loop {number}"
         if loop.holes != 1:
             problems.append(f"{name} is not one closed loop ({loop.holes} holes)")
         if loop.metal_loops != 1:
             problems.append(f"{name}: its Metal1 is not one closed loop")
-        if loop.bare_sides:
-            problems.append(f"{name}: {loop.bare_sides} of {loop.sides} inner sides carry no contact")
+        short = [side for side, gap in loop.gaps if gap is None]
+        if short:
+            problems.append(f"{name}: {', '.join(short)} too short to hold a contact")
+        measured = [(side, gap) for side, gap in loop.gaps if gap is not None]
+        if measured:
+            side, gap = max(measured, key=lambda item: item[1])
+            if gap > GAP_LIMIT:
+                problems.append(f"{name}: {side} has {gap / 1000:.3f} um without a contact,"
+                                f" over {GAP_LIMIT / 1000:.3f} um")
+            if widest is None or gap > widest:
+                widest, where = gap, f"{side} of tap loop {number}"
         if loop.kind != cell.ring:
             problems.append(f"{name} is {loop.kind or 'neither ptap nor ntap'}, not {cell.ring}")
         if loop.metal_nets != (cell.ring_net,):
@@ -364,7 +412,7 @@ def guard_ring(cell, drawn: Drawn) -> Result:
         problems.append(f"{len(outside)} fingers lie outside every ring, the first at {_where(outside[0])}")
     return _result(cell.name, "guard_ring", problems,
                    f"{len(drawn.loops)} {cell.ring} ring on {cell.ring_net}, closed in tap and Metal1,"
-                   f" contacts on every side")
+                   f" widest contact gap {(widest or 0) / 1000:.3f} um ({where}), limit {GAP_LIMIT / 1000:.3f} um")
 
 
 # repeatability

@@ -32,6 +32,7 @@ RINGS = {
 
 # contacts and diffusion
 CONT = 160                  # Cnt.a
+CONT_SPACE = 180            # Cnt.b
 CONT_TO_GATE = 110          # Cnt.f
 CONT_IN_DIFF = 70           # Cnt.c
 SD_WIDTH = CONT_TO_GATE + CONT + CONT_TO_GATE   # contacted diffusion between gates
@@ -69,6 +70,7 @@ RING_WIDTH = 500
 RING_METAL = 300
 RING_CLEARANCE = 250        # array content to ring diffusion; 200 breaks Act.b, pSD.c and pSD.d
 RING_CORNER_GAP = 400       # contacts stop short of each corner so that cut arrays never meet
+RING_CONTACT_PITCH = CONT + CONT_SPACE      # Magic cuts the ring's contact strips at the closest pitch
 NWELL_OVER_TAP = 300        # NW.e asks 240
 
 

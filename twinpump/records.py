@@ -216,12 +216,41 @@ def _row_cell(path: Path, name: str, fields: dict) -> Cell:
         # a dummy on a net of its own would float, so it goes on a rail that the cell brings out
         raise _FieldError(f"dummy_net {dummy_net} is no port of the cell; tie the dummies to a rail among"
                           f" {', '.join(cell.ports)}")
+    for index, sequence in enumerate(cell.rows):
+        diffusions = row_diffusions(cell, sequence)
+        _dummies_stay_off(cell, index, diffusions)
+        last = None if cell.tiers else cell.device(sequence[-1])
+        if last and diffusions[-1] != last.source:
+            raise _FieldError(f"row {index}: the row ends on {diffusions[-1]}, the drain of {last.name},"
+                              " not on its source")
     return cell
 
 
+def _dummies_stay_off(cell: Cell, index: int, diffusions: list[str]):
+    """A dummy's gate and outer diffusion sit on dummy_net and its inner diffusion is the row's end.
+    It is off only when dummy_net is the ring's net (the body) or that end's own net."""
+    for end, net in (("starts", diffusions[0]), ("ends", diffusions[-1])):
+        if cell.dummy_net not in (cell.ring_net, net):
+            allowed = net if net == cell.ring_net else f"{net} or on the ring's net {cell.ring_net}"
+            raise _FieldError(f"dummy_net {cell.dummy_net} would turn the dummies on: row {index} {end} on {net},"
+                              f" so its dummies must sit on {allowed}")
+
+
+def row_diffusions(cell: Cell, sequence: str) -> list[str]:
+    """Net of every diffusion along one row of `cell` as it will be drawn, before the dummies."""
+    if not cell.tiers:
+        return unit_diffusions(cell.devices, cell.fingers, sequence)
+    diffusions = []
+    for place in range(len(sequence)):
+        # every other stack unit is mirrored, so neighbours share their end diffusion
+        chain = cell.chain if place % 2 == 0 else cell.chain[::-1]
+        diffusions += list(chain[1:]) if diffusions else list(chain)
+    return diffusions
+
+
 def unit_diffusions(devices, fingers: int, sequence: str) -> list[str]:
-    """Net of every diffusion along a row of units, which must share each diffusion on one net
-    and start and end on a source; ValueError otherwise."""
+    """Net of every diffusion along a row of units, which must share each diffusion on one net;
+    ValueError otherwise."""
     by_key = {device.key: device for device in devices}
     diffusions, previous = [], None
     for key in sequence:
@@ -235,8 +264,6 @@ def unit_diffusions(devices, fingers: int, sequence: str) -> list[str]:
         other = device.drain if start == device.source else device.source
         diffusions += [other if finger % 2 == 0 else start for finger in range(fingers)]
         previous = device
-    if diffusions[-1] != previous.source:
-        raise ValueError(f"the row ends on {diffusions[-1]}, the drain of {previous.name}, not on its source")
     return diffusions
 
 

@@ -10,7 +10,7 @@ from dataclasses import dataclass, field
 
 from . import kit
 from .geometry import Layout
-from .records import Cell, unit_diffusions
+from .records import Cell, row_diffusions
 
 
 @dataclass(frozen=True)
@@ -61,22 +61,16 @@ def stack_height(nets: list[str], rail: str) -> int:
 
 def plan(cell: Cell, index: int, sequence: str):
     """Gates (device, net, length), the net of every diffusion, and the netlist of one row."""
-    gates, diffusions, instances = [], [], []
+    gates, instances = [], []
+    diffusions = row_diffusions(cell, sequence)
     if cell.tiers:
         for place in range(len(sequence)):
-            forward = place % 2 == 0
-            tiers = cell.tiers if forward else cell.tiers[::-1]
-            chain = cell.chain if forward else cell.chain[::-1]
-            if diffusions and diffusions[-1] != chain[0]:
-                raise RowError(f"row {index}: stack units {place - 1} and {place} meet on different nets")
-            diffusions += list(chain[1:]) if diffusions else list(chain)
+            tiers = cell.tiers if place % 2 == 0 else cell.tiers[::-1]
             gates += [(tier.name, tier.gate, tier.l) for tier in tiers]
             for level, tier in enumerate(cell.tiers):
                 instances.append(Instance(f"{tier.name}_{index}_{place}", cell.chain[level + 1], tier.gate,
                                           cell.chain[level], cell.bulk, cell.kind.model, cell.w, tier.l, 1))
     else:
-        # load() has already checked that the units share each diffusion
-        diffusions = unit_diffusions(cell.devices, cell.fingers, sequence)
         for place, key in enumerate(sequence):
             device = cell.device(key)
             gates += [(device.name, device.gate, cell.l)] * cell.fingers

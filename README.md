@@ -67,7 +67,7 @@ my_mirror:
     B: {device: sink, drain: OUT, count: 4}
   pattern: [ABBA, BAAB]   # or a name: abba, interdigitated (with rows: N)
   dummies: 1              # dummy fingers at each row end
-  dummy_net: VSS
+  dummy_net: VSS          # the ring's net, or the net that every row ends on
   ring: ptap
   ring_net: VSS
   matched:
@@ -90,7 +90,10 @@ my_buffer:
 
 Rows are drawn exactly as written, with their Metal2 buses over the fingers and each gate
 contacted at one end (doc/mirrors.rst). A bad entry stops the build with one line that names the file
-and the entry, and leaves none of that cell's views in `build/`.
+and the entry, and leaves none of that cell's views in `build/`. One such entry is a dummy net that
+could turn the dummies on. A dummy's gate and outer diffusion sit on `dummy_net` and its inner diffusion
+on the net where the row ends, so `dummy_net` must be the ring's net or that end's net. With
+`dummy_net: OUT` in the example above, each dummy would be a diode-connected device on OUT.
 
 ## Layout
 

@@ -15,15 +15,19 @@ def run_build(*arguments, cwd=ROOT):
                           capture_output=True, text=True)
 
 
+def run_magic(script):
+    magicrc = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), str(script)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-2000:]
+
+
 def draw(path, out) -> Path:
     """Build one cell's views into `out` and its GDS through Magic, as make does."""
     path = Path(path)
     result = run_build("--out", out, path)
     assert result.returncode == 0, result.stderr
-    magicrc = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
-    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc),
-                             str(Path(out) / "magic" / f"{path.stem}.tcl")], capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout[-2000:]
+    run_magic(Path(out) / "magic" / f"{path.stem}.tcl")
     gds = Path(out) / "gds" / f"{path.stem}.gds"
     (Path(out) / "gds" / f"{path.stem}.part.gds").rename(gds)
     return gds

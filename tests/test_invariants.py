@@ -1,4 +1,3 @@
-import os
 import shutil
 import subprocess
 import sys
@@ -8,7 +7,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from conftest import CASES, ROOT, draw, run_build
+from conftest import CASES, ROOT, draw, run_build, run_magic
 from twinpump import array, invariants, kit, netlist
 from twinpump.invariants import CheckError, Drawn, Finger, Loop
 from twinpump.records import load
@@ -130,10 +129,7 @@ def draw_record(cell, out) -> Path:
     out.mkdir(parents=True, exist_ok=True)
     script, gds = out / f"{cell.name}.tcl", out / f"{cell.name}.gds"
     script.write_text(netlist.magic(array.build(cell), script=str(script), gds=str(gds)))
-    magicrc = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
-    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), str(script)],
-                            capture_output=True, text=True)
-    assert result.returncode == 0 and gds.is_file(), result.stdout[-2000:]
+    run_magic(script)
     return gds
 
 

@@ -49,3 +49,14 @@ def variant(tmp_path):
         path.write_text(yaml.safe_dump({name: fields}, sort_keys=False))
         return path
     return make
+
+
+def pair(variant, **changes) -> Path:
+    """A steering pair written over small_mirror, with some fields changed."""
+    fields = dict(primitive="steering_pair", units={
+        "A": {"device": "down", "gate": "GD", "drain": "OUT", "count": 2},
+        "B": {"device": "idle", "gate": "GDB", "drain": "OUTB", "count": 2}},
+        source="SN", pattern="interdigitated", rows=2, dummy_net="SN", matched={"pair": ["down", "idle"]},
+        ports=["OUT", "OUTB", "GD", "GDB", "SN", "VSS"])
+    fields.update(changes)
+    return variant("small_mirror", "pair", **fields)

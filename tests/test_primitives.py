@@ -1,18 +1,8 @@
 import pytest
 
-from conftest import CASES, run_build
+from conftest import CASES, pair, run_build
 from twinpump import array, rows
 from twinpump.records import BuildError, Composite, load
-
-
-def pair(variant, **changes):
-    fields = dict(primitive="steering_pair", units={
-        "A": {"device": "down", "gate": "GD", "drain": "OUT", "count": 2},
-        "B": {"device": "idle", "gate": "GDB", "drain": "OUTB", "count": 2}},
-        source="SN", pattern="interdigitated", rows=2, dummy_net="SN", matched={"pair": ["down", "idle"]},
-        ports=["OUT", "OUTB", "GD", "GDB", "SN", "VSS"])
-    fields.update(changes)
-    return variant("small_mirror", "pair", **fields)
 
 
 def test_steering_pair_builds(variant):

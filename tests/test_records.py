@@ -1,6 +1,6 @@
 import pytest
 
-from conftest import CASES, ROOT, run_build
+from conftest import CASES, ROOT, pair, run_build
 from twinpump.records import BuildError, load
 
 
@@ -103,19 +103,9 @@ def test_three_finger_pullup_on_the_ring_net_stops_at_the_row_end(tmp_path):
         load(path)
 
 
-def pair_fields(**changes):
-    fields = dict(primitive="steering_pair", units={
-        "A": {"device": "down", "gate": "GD", "drain": "OUT", "count": 2},
-        "B": {"device": "idle", "gate": "GDB", "drain": "OUTB", "count": 2}},
-        source="SN", pattern="abba", dummy_net="SN", matched={"pair": ["down", "idle"]},
-        ports=["OUT", "OUTB", "GD", "GDB", "SN", "VSS"])
-    fields.update(changes)
-    return fields
-
-
 @pytest.mark.parametrize("dummy_net", ["SN", "VSS"])
 def test_dummies_on_the_shared_end_or_the_ring_build(variant, tmp_path, dummy_net):
-    path = variant("small_mirror", "pair", **pair_fields(dummy_net=dummy_net))
+    path = pair(variant, dummy_net=dummy_net)
     result = run_build("--out", tmp_path / "build", path)
     assert result.returncode == 0, result.stderr
     netlist = (tmp_path / "build" / "spice" / "pair.spice").read_text()
@@ -126,7 +116,7 @@ def test_dummies_on_the_shared_end_or_the_ring_build(variant, tmp_path, dummy_ne
 def test_pair_dummies_on_another_port_stop(variant, dummy_net):
     with pytest.raises(BuildError, match=f"dummy_net {dummy_net} would turn the dummies on: row 0 starts on SN,"
                                          " so its dummies must sit on SN or on the ring's net VSS"):
-        load(variant("small_mirror", "pair", **pair_fields(dummy_net=dummy_net)))
+        load(pair(variant, dummy_net=dummy_net))
 
 
 @pytest.mark.parametrize("units, dummy_net, message", [

@@ -16,7 +16,7 @@ endif
 
 .DELETE_ON_ERROR:
 .SECONDARY:
-.PHONY: all setup views klvs check area test mc clean
+.PHONY: all setup views klvs check area test mc crossings clean
 
 all: setup $(CELLS:%=build/spice/%.spice) $(LAYOUT_CELLS:%=build/gds/%.gds)
 
@@ -63,6 +63,10 @@ MC_CORNERS = ss_cold ff_cold
 mc: all
 	@for corner in $(MC_CORNERS); do \
 	  signoff sim signoff/twinpump.toml branch_mc --schematic --samples 300 --corner $$corner || exit 1; done
+
+# the shortest bench of each block once at every crossing of signoff/crossings.toml, outside CI; writes doc/crossings_table.rst
+crossings: all
+	$(PYTHON) -m twinpump.crossings
 
 clean:
 	rm -rf build spec

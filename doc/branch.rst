@@ -110,17 +110,195 @@ that pulls a PMOS pair gate down to VLP dumps its gate charge into VLP, about
 until the pair no longer switches. An earlier draft did just that: with 40 um
 switches and VLP from the stack alone, an UP pulse moved no charge at all in
 branch_charge. Each rail is therefore a buffer. A five-transistor amplifier
-(1 uA tail) compares the rail with its stack and drives a wide pass device (an
-NMOS sink on VLP, a PMOS source on VHN) that carries 15 uA at rest and as much
-as the edges need, with a 10 x 10 um cap_cmim from its gate to the rail and
-2.1 pF of MOS capacitance on the rail. The rails sit within 7 mV of their
-stacks at every corner.
+(4 uA tail, input pair 8/0.5 um) compares the rail with its stack and drives a
+wide pass device (an NMOS sink on VLP, a PMOS source on VHN) that carries 15 uA
+at rest and as much as the edges need. The loop is Miller compensated by a
+20 x 20 um cap_cmim from the pass gate to the rail, in series with a 6 kohm
+rppd (0.5/11.5 um) that puts the zero of the capacitor in the left half-plane,
+and the rail carries 2.1 pF of MOS capacitance. The amplifier was a quarter of
+this size until the operating point at the crossings was mended (Operating
+point, below).
 
-cp_bias draws 49 to 57 uA from VDD besides IREF and the replica leg, of which
-30 uA is the two rail buffers at rest. These operating points were read with a
-scratch bench (cp_branch and cp_bias, OUT = OUTB = 0.6 V, UP and DN low) at the
-seven corners through ``signoff sim --schematic`` on the cells of this commit.
-The bench is not committed.
+cp_bias draws 54.7 (ss_cold) to 60.0 uA (ff_hot) from VDD besides IREF and the
+replica leg, of which about 38 uA is the two rail buffers at rest. The rails sit
+within 7.4 mV of their stacks at every corner (VHN at ff_hot). These figures
+are bias_supply_ua and the rail and stack levels that bias_startup prints for
+its first copy, from ``signoff sim signoff/twinpump.toml drive_width
+bias_startup --schematic`` on the cells of this commit.
+
+Operating point
+---------------
+
+cp_bias has one state. The bench bias_startup ramps VDD and VCM from 0 V over
+1 us with eight copies of cp_branch and cp_bias, holds VBP, VLP and VHN of each
+copy at 0 V or at VDD through switches until 1.5 us, and compares the copies at
+10 us. The run starts from uic, so no operating-point search can choose the
+state. twinpump/startup.py checks that every copy was held where its switches
+put it and prints the largest difference between copies (start_spread_mv, our
+row bias_start, at most 1 mV) and the largest change over the last microsecond
+(start_drift_mv). Both read at most 0.001 mV, the last digit that ngspice
+echoes, at the seven corners and at the crossings of doc/crossings.rst.
+
+ngspice did not always find that state by its own search. At ss, -40 C and
+1.32 V, during branch_dc's null search at OUT = 0.6 V, the operating point with
+VTP = VBP + 25 mV diverged: every node of cp_bias read NaN, ngspice reported
+trouble at IREF, and gmin stepping, source stepping and the transient operating
+point all failed (doc/crossings.rst). Scratch decks of that operating point,
+with the ngspice debug output on, showed two things. Newton's first step from 0
+V never converges: with the IREF diode off, the 25 uA of IREF drives its node
+to a voltage at which the PSP model returns NaN, as the compiled model does not
+limit its voltage steps. So every operating point of these benches, at every
+corner, goes on to gmin stepping. There the failing point stalled at a gmin of
+3.9e-7 S, a conductance comparable to that of the nodes of the rail amplifiers,
+which ran at 0.4 to 0.6 uA a side.
+
+To find the loop that carried it, the same operating point was solved with one
+part changed at a time, at 40 trim offsets from 0 to 19.5 mV at 1.32 V, and
+for some changes at 105 points (21 offsets from -100 to 100 mV at supplies of
+1.30 to 1.34 V). The table counts the points that needed source stepping or
+more.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Scratch change at ss, -40 C
+     - 40 points
+     - 105 points
+   * - none
+     - 10 (one failed)
+     - 7
+   * - cp_drive without its output latch
+     - 0
+     - 0
+   * - cp_drive not loading the gate buffers
+     - 0
+     -
+   * - VLP of the branch from a voltage source
+     - 0
+     -
+   * - VHN of the branch from a voltage source
+     - 0
+     -
+   * - PMOS of the NMOS-side gate buffers with the body on VDD
+     - 0
+     -
+   * - IREF from a voltage source
+     - 0
+     - 7
+   * - rail amplifier tails 4 times wider
+     - 0
+     - 0
+
+Every change that stiffened the rails, or took the drives' load off them, cured
+the crossing, while a stiff IREF did not over the wider sweep. The divergence
+was carried by the rail buffers with the gate buffers on them. The VBP
+amplifier was not broken in these runs, because MID has no other DC path. Whole
+branch_dc runs (211 operating points) then sorted the candidates, counting the
+operating points at which dynamic gmin stepping failed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cells
+     - ss_cold_hv
+     - fs_cold_lv
+     - ss_cold
+     - sf_cold_lv
+   * - as they were (64a423d)
+     - 35, and the run void
+     - 11
+     - 0 (as ss_cold_bcs)
+     - 0
+   * - cp_drive without its latch
+     - 0
+     - 33
+     -
+     -
+   * - rail tails and Miller capacitors 4 times larger
+     - 0
+     - 0
+     - 23, and the run void
+     - 86
+   * - rail tails 2 times larger, capacitors 1.4 times
+     - 0
+     - 12
+     -
+     -
+   * - rail amplifiers 4 times larger whole, with the zero resistor
+     - 0
+     - 0
+     - 0
+     - 0
+
+A wider tail alone raised the current density of the pair and the mirror, and
+at 1.08 V and -40 C it took their headroom, so the failures moved to the cold
+low-supply corners. The mend makes each rail amplifier four copies of the old
+one at the same current density (tail, pair and mirror four times wider), so
+every bias voltage stays where it was and no node hangs on a fraction of a
+microamp. The Miller capacitor grew four times, to keep the unity-gain
+frequency, and because its right-half-plane zero gm/C fell by four as well, a
+6 kohm rppd in series moves it into the left half-plane. With the mend, none of
+the 3165 operating points of branch_dc at the seven corners and the eight
+crossings needed more than dynamic gmin stepping. No solver option was changed.
+
+The rail loops were measured on scratch decks, broken at the sense gate of
+each amplifier by a 1 MH inductor, with the test source through 1 F. They are
+not committed, and no second method was run for them. As a hand check at tt,
+gm of the VLP sense device (44.9 uS) over 2 pi times 0.6 pF gives 11.9 MHz
+against the 10.3 MHz read, and the pass device's 0.36 mS into about 2 pF of
+rail, with the zero at 83 MHz, gives about 77 degrees against 74.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VLP loop before (gain, UGF, margin)
+     - VLP loop now
+     - VHN loop before
+     - VHN loop now
+   * - tt
+     - 111, 10.8 MHz, 66.4
+     - 116, 10.3 MHz, 74.1
+     - 338, 10.0 MHz, 67.1
+     - 332, 11.1 MHz, 74.3
+   * - ss_cold
+     - 110, 11.3 MHz, 68.7
+     - 112, 11.1 MHz, 80.0
+     - 298, 10.2 MHz, 70.1
+     - 294, 12.7 MHz, 79.9
+   * - ss_hot
+     - 301, 7.4 MHz, 72.9
+     - 259, 7.1 MHz, 80.1
+     - 171, 6.7 MHz, 71.6
+     - 161, 7.2 MHz, 77.8
+   * - ff_cold
+     - 55, 15.1 MHz, 59.7
+     - 56, 14.2 MHz, 68.5
+     - 566, 14.5 MHz, 61.9
+     - 557, 15.6 MHz, 70.3
+   * - ff_hot
+     - 136, 9.9 MHz, 64.3
+     - 143, 9.3 MHz, 69.4
+     - 338, 9.2 MHz, 64.8
+     - 333, 9.5 MHz, 69.5
+   * - sf
+     - 102, 11.0 MHz, 66.2
+     - 105, 10.4 MHz, 74.2
+     - 338, 9.8 MHz, 67.1
+     - 331, 11.2 MHz, 73.7
+   * - fs
+     - 118, 10.7 MHz, 66.7
+     - 123, 10.3 MHz, 74.4
+     - 341, 10.3 MHz, 67.2
+     - 335, 11.1 MHz, 75.0
+   * - ss_cold_hv
+     - 69, 12.2 MHz, 66.9
+     - 70, 12.0 MHz, 78.6
+     - 429, 10.8 MHz, 69.6
+     - 419, 13.4 MHz, 80.1
+
+The mend costs about 6 uA of bias current and 800 um2 of MIM above the cell in
+place of 200 um2.
 
 Sizes
 -----
@@ -211,27 +389,29 @@ mismatch in %.
 =========  ==================  ==================  ===========  ========  ============  ===============
 Corner     UP/DN at 0.35 V     UP/DN at 0.85 V     mismatch     nulled    single-ended  pump current
 =========  ==================  ==================  ===========  ========  ============  ===============
-tt         49.59 / 49.51       49.59 / 49.51       0.16         1.48      1.64          49.51 to 49.70
-ss_cold    48.51 / 48.75       48.51 / 48.75       0.50         1.79      2.26          48.51 to 48.85
-ss_hot     48.58 / 49.12       48.58 / 49.12       1.10         4.52      5.32          48.58 to 49.53
-ff_cold    49.47 / 49.39       49.47 / 49.39       0.17         0.98      1.15          49.39 to 49.49
-ff_hot     50.29 / 49.93       50.29 / 49.93       0.72         2.06      2.77          49.93 to 50.34
-sf         49.68 / 49.63       49.68 / 49.63       0.09         1.27      1.36          49.63 to 49.78
-fs         49.47 / 49.36       49.47 / 49.36       0.22         1.68      1.90          49.36 to 49.57
+tt         49.61 / 49.53       49.61 / 49.53       0.15         1.47      1.62          49.53 to 49.71
+ss_cold    48.53 / 48.77       48.53 / 48.77       0.50         1.78      2.26          48.53 to 48.87
+ss_hot     48.63 / 49.18       48.63 / 49.18       1.11         4.50      5.30          48.63 to 49.59
+ff_cold    49.48 / 49.40       49.48 / 49.40       0.17         0.97      1.14          49.40 to 49.50
+ff_hot     50.31 / 49.95       50.31 / 49.95       0.72         2.04      2.76          49.95 to 50.36
+sf         49.70 / 49.65       49.70 / 49.65       0.09         1.25      1.35          49.65 to 49.80
+fs         49.48 / 49.38       49.48 / 49.38       0.22         1.67      1.89          49.38 to 49.59
 =========  ==================  ==================  ===========  ========  ============  ===============
 
-ss_hot is the limit, where the pump current falls from 49.53 uA in the middle
-of the range to 48.58 uA at its ends, and the row holds with 1.10 % against
-1.5 %. The figures are symmetric in v because the differential current
+ss_hot is the limit, where the pump current falls from 49.59 uA in the middle
+of the range to 48.63 uA at its ends, and the row holds with 1.11 % against
+1.5 %. The rail amplifiers of the operating-point mend moved no figure of this
+table by more than 0.06 uA or 0.02 %. The figures are symmetric in v because the differential current
 averages OUT and OUTB. With the 20 um switches of 2096efe this table read
 0.82 % at ss_hot and 0.29 % at ss_cold, and the single-ended figure 3.95 and
 1.59 %. The narrower switches cost that margin: the single-ended figure, for
 the stretch row branch_mismatch_single, now misses 1.5 % at tt, ss_cold,
-ss_hot, ff_hot and fs (5.32 % at ss_hot), where it missed at ss_hot, ss_cold
+ss_hot, ff_hot and fs (5.30 % at ss_hot), where it missed at ss_hot, ss_cold
 and ff_hot before. The architecture's remedy for the range ends is headroom (a
-regulated cascode, R15), which is not built. ngspice needs source stepping for
-most operating points of this bench. The printed points are smooth in v and
-agree between corners, so no node was left floating that we could see.
+regulated cascode, R15), which is not built. Every operating point of this
+bench goes through gmin stepping, for the reason given under Operating point,
+and none needs more. The printed points are smooth in v and agree between
+corners, so no node was left floating that we could see.
 
 branch_mc
 ~~~~~~~~~
@@ -242,27 +422,29 @@ at each corner in ``make test``:
 =========  ======  ======
 Corner     mean    sigma
 =========  ======  ======
-tt         -0.17   0.59
-ss_cold    -0.19   0.69
-ss_hot     -0.11   0.52
-ff_cold    -0.20   0.69
-ff_hot     -0.14   0.50
-sf         -0.16   0.57
-fs         -0.18   0.61
+tt         0.07    0.54
+ss_cold    0.06    0.61
+ss_hot     0.12    0.48
+ff_cold    0.05    0.63
+ff_hot     0.08    0.47
+sf         0.06    0.52
+fs         0.07    0.57
 =========  ======  ======
 
 With the 20 um switches of 2096efe the same 40 samples gave sigmas of 0.43 to
-0.65 %, so the narrower switches add about a tenth to the sigma at the cold
-corners, inside the 1 % row.
+0.65 %, and with the rail amplifiers before the operating-point mend 0.50 to
+0.69 % (means -0.11 to -0.20 %). The larger amplifiers hold VLP and VHN closer
+to their stacks from sample to sample, which takes about a tenth off the sigma
+and moves the mean by about 0.25 %.
 
 ``make mc`` (``signoff sim signoff/twinpump.toml branch_mc --schematic
---samples 300`` at ss_cold and ff_cold, run on the cells of this commit) gave a
-sigma of 0.564 % at ss_cold and 0.568 % (mean 0.01 %) at ff_cold, against the
-aim of 0.8 %, where 2096efe gave 0.48 and 0.49 %. The mean at ss_cold was not
-kept, as the ff_cold run empties the folder. Every one of the 600 samples found
-its operating point. The first 40 of those 300 samples are the 40 of ``make
-test``, because sample n always runs with seed n, which is why the 40-sample
-sigma reads higher: among them is a sample at -1.9 to -2.0 %.
+--samples 300`` at ss_cold and ff_cold, run on the cells of this commit, each
+corner with its own ``--out`` folder) gave a sigma of 0.586 % (mean 0.00 %) at
+ss_cold and 0.597 % (mean -0.01 %) at ff_cold, against the aim of 0.8 %. Before
+the operating-point mend they were 0.564 and 0.568 %, and with 2096efe 0.48 and
+0.49 %. Every one of the 600 samples found its operating point with no more
+than dynamic gmin stepping. The first 40 of those 300 samples are the 40 of
+``make test``, because sample n always runs with seed n.
 
 branch_charge
 ~~~~~~~~~~~~~
@@ -273,32 +455,34 @@ same deck with ``--at dn_pulse=0``, and the DN-only line from the 200 ps DN run
 of branch_pulse, which has the same stimulus. The first is from ``make test``,
 the second from ``signoff sim signoff/twinpump.toml branch_charge --schematic
 --at dn_pulse=0`` and the third from branch_pulse in ``make test``, all on the
-cells of this commit. The figures of 2096efe are in brackets.
+cells of this commit. The figures before the operating-point mend (64a423d) are in
+brackets.
 
 =========  ==============  ==============  ================
 Corner     both (fC)       UP only         DN only
 =========  ==============  ==============  ================
-tt         -0.00 (0.69)    9.39 (9.09)     -8.84 (-8.00)
-ss_cold    0.08 (0.99)     8.99 (8.21)     -8.46 (-6.85)
-ss_hot     -0.17 (0.85)    8.96 (8.00)     -8.56 (-6.63)
-ff_cold    0.07 (0.11)     9.34 (9.52)     -8.87 (-9.17)
-ff_hot     0.11 (0.07)     9.56 (9.16)     -8.84 (-8.67)
-sf         -0.13 (0.60)    9.20 (9.13)     -8.84 (-8.13)
-fs         0.15 (0.53)     9.51 (9.02)     -8.75 (-8.09)
+tt         0.12 (-0.00)    9.38 (9.39)     -8.85 (-8.84)
+ss_cold    0.23 (0.08)     8.97 (8.99)     -8.46 (-8.46)
+ss_hot     -0.12 (-0.17)   8.97 (8.96)     -8.61 (-8.56)
+ff_cold    0.17 (0.07)     9.32 (9.34)     -8.88 (-8.87)
+ff_hot     0.16 (0.11)     9.55 (9.56)     -8.88 (-8.84)
+sf         -0.00 (-0.13)   9.19 (9.20)     -8.84 (-8.84)
+fs         0.25 (0.15)     9.49 (9.51)     -8.78 (-8.75)
 =========  ==============  ==============  ================
 
-The row holds at every corner, with -0.17 fC at ss_hot the worst. The period
-before the last differs by up to 0.09 fC, so the run is close to but not quite
-at its steady state.
+The row holds at every corner, with 0.25 fC at fs the worst. The period
+before the last differs by up to 0.06 fC, so the run is close to but not quite
+at its steady state. With the larger rail amplifiers the balanced charge moved
+by up to 0.15 fC (ss_cold), while each side alone moved by at most 0.05 fC.
 
 A single pulse still does not deliver its full 50 uA x 200 ps = 10 fC. UP
-alone gives 8.96 to 9.56 fC and DN alone 8.46 to 8.87 fC, the loss of the next
+alone gives 8.97 to 9.55 fC and DN alone 8.46 to 8.88 fC, the loss of the next
 section: the charge follows I x (t - t0) with t0 of 10 to 42 ps. The balanced
 row is met because the losses of UP and DN are close, as their t0 are.
 
 The hand anchor is tests/test_branch_charge.py. It runs the UP-only case at tt
 and at ss_hot and requires 10 fC with the sign of UP within 10 %. It reads
-9.39 fC at tt. ss_hot reads 8.96 fC, just under the 9.0 fC edge, and stays a
+9.38 fC at tt. ss_hot reads 8.97 fC, just under the 9.0 fC edge, and stays a
 listed miss (it read 8.0 fC with 2096efe).
 
 Pulse width
@@ -337,57 +521,57 @@ before the drive, the buffers and the switches were changed for pulse width.
      - t0 UP / DN (ps)
      - t0 UP / DN, 2096efe (ps)
    * - tt
-     - 0.02 / 4.19 / 9.39 / 19.61
-     - 0.00 / -4.44 / -8.84 / -18.26
-     - 54.5 / 50.1
-     - 35.1 / 30.1
+     - 0.02 / 4.19 / 9.38 / 19.59
+     - 0.00 / -4.37 / -8.85 / -18.41
+     - 54.4 / 50.7
+     - 35.0 / 31.4
      - 66.8 / 64.6
    * - ss_cold
-     - 0.00 / 3.52 / 8.99 / 19.13
-     - 0.00 / -3.03 / -8.46 / -17.87
-     - 53.8 / 50.6
-     - 40.6 / 42.5
+     - 0.00 / 3.51 / 8.97 / 19.08
+     - 0.00 / -3.13 / -8.46 / -18.03
+     - 53.7 / 51.0
+     - 40.6 / 42.2
      - 69.6 / 73.5
    * - ss_hot
-     - 0.00 / 3.47 / 8.96 / 19.22
-     - 0.00 / -3.74 / -8.56 / -17.54
-     - 54.2 / 48.8
-     - 41.4 / 34.6
+     - 0.00 / 3.48 / 8.97 / 19.24
+     - 0.00 / -3.82 / -8.61 / -17.74
+     - 54.2 / 49.3
+     - 41.4 / 34.5
      - 70.4 / 73.1
    * - ff_cold
-     - 1.63 / 4.27 / 9.34 / 19.49
-     - -1.82 / -4.29 / -8.87 / -18.56
-     - 50.9 / 47.7
-     - 17.0 / 11.8
+     - 1.63 / 4.26 / 9.32 / 19.45
+     - -1.77 / -4.25 / -8.88 / -18.65
+     - 50.8 / 48.1
+     - 16.9 / 13.1
      - 39.7 / 42.1
    * - ff_hot
-     - 1.56 / 4.36 / 9.56 / 19.86
-     - -1.72 / -4.40 / -8.84 / -18.26
-     - 52.1 / 46.9
-     - 17.9 / 10.3
+     - 1.56 / 4.36 / 9.55 / 19.85
+     - -1.72 / -4.40 / -8.88 / -18.40
+     - 52.1 / 47.3
+     - 17.8 / 10.9
      - 43.6 / 44.2
    * - sf
-     - 0.00 / 3.98 / 9.20 / 19.43
-     - 0.00 / -4.47 / -8.84 / -18.28
-     - 54.2 / 50.1
-     - 37.1 / 30.0
+     - 0.00 / 3.98 / 9.19 / 19.41
+     - 0.00 / -4.36 / -8.84 / -18.45
+     - 54.1 / 50.8
+     - 37.1 / 31.7
      - 66.6 / 66.3
    * - fs
-     - 0.21 / 4.33 / 9.51 / 19.70
-     - 0.00 / -4.19 / -8.75 / -18.21
-     - 54.2 / 50.3
-     - 32.0 / 32.6
+     - 0.21 / 4.32 / 9.49 / 19.67
+     - 0.00 / -4.18 / -8.78 / -18.35
+     - 54.1 / 50.7
+     - 31.9 / 33.1
      - 65.8 / 63.6
 
-The pump current is 48.85 to 50.34 uA at these corners. One row is met on the
-schematic: t0 of UP and DN differ by 0.6 to 7.6 ps, ff_hot the worst. The
+The pump current is 48.86 to 50.36 uA at these corners. One row is met on the
+schematic: t0 of UP and DN differ by 1.2 to 7.0 ps, ff_hot the worst. The
 other three are not met:
 
-- t0 is 17.0 to 42.5 ps and over 30 ps at five corners, ss_cold at 42.5 ps the
-  worst and tt at 35.1 ps.
+- t0 is 16.9 to 42.2 ps and over 30 ps at five corners, ss_cold at 42.2 ps the
+  worst and tt at 35.0 ps.
 - A 50 ps pulse moves 0.66 of I x t at ff_cold and 0.62 at ff_hot, but at most
   0.08 at the other five corners, and nothing for DN there.
-- The fitted slope is 3.6 to 10.2 % over the pump current. The line is bent,
+- The fitted slope is 2.8 to 9.9 % over the pump current. The line is bent,
   not the current: in a scratch sweep at tt (UP alone, charge over one steady
   period, with the 0.15/1.2 um VLP diode of the search below, not committed)
   the UP charge grew by 50.4, 50.0, 49.8 and 49.8 uA from 200 to 300, 400, 600
@@ -509,7 +693,7 @@ ps, 0.21 to 0.23 fC, which is inside the 0.5 fC a phase budget at every corner.
 With the drive of 2096efe the DN pair was 6.8 to 11.0 ps wider. Both pairs
 cross for 182 to 195 ps of the 200 ps pulse. The crossing width is a figure of
 the gates, not of the charge: at tt the UP side crosses 4.6 ps longer, while a
-200 ps UP pulse moves 9.39 fC and a DN pulse 8.84 fC (branch_pulse), so the
+200 ps UP pulse moves 9.38 fC and a DN pulse 8.85 fC (branch_pulse), so the
 pairs do not hand their current over at the crossing. branch_charge is the
 figure that counts, and it holds. R7 stays pending until quad_charge is built.
 

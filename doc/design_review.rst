@@ -264,8 +264,8 @@ there.
      - CMFB tail 10 uA, replica amplifier 2 to 5 uA, VTP set directly from the
        CMFB load, class-AB rail buffers on the branch VDD, and decoupling as
        MOS capacitors. The bias budget is about 100 uA.
-     - Partly built. cp_bias draws 49 to 57 uA besides IREF and the replica
-       leg, 30 uA of it in the rail buffers (doc/branch.rst). It will be
+     - Partly built. cp_bias draws 54.7 to 60.0 uA besides IREF and the
+       replica leg, about 38 uA of it in the rail buffers (doc/branch.rst). It will be
        covered by the row bias_current at every corner once quad_dc and the
        CMFB exist, and by the area of each part as it is drawn. Pending row
        ``unbuilt:review:R14``.
@@ -432,8 +432,9 @@ there.
        of different widths that no fit uses.
      - Not built yet. It will be covered by model checks on UP 400 ps with
        DN 200 ps and the mirror case at tt, ss_cold and ff_hot, with swapped
-       and halved cards as failing cases. Pending row
-       ``unbuilt:review:R22``.
+       and halved cards as failing cases. Since the rail amplifiers of
+       cp_bias were enlarged, tt reads 9.38, -8.85 and 0.12 fC
+       (doc/branch.rst). Pending row ``unbuilt:review:R22``.
    * - R23
      - A three-finger NMOS whose labelled source is its high side (a gate
        pull-up to VHN, ng 3) ends a row in its drain. A rule that allows the

@@ -133,17 +133,19 @@ in our set the diode keeps today's ratio (8.74/3.64 um).
      - 1.011
      - 49.24 to 50.97, ss_cold not converged
 
-At the smaller units ngspice finds no operating point for branch_dc at
-ss_cold, nor for two or three of the 300 Monte Carlo samples there, which
-signoff then leaves not measured. The sigmas over the samples that did
+When this table was made, ngspice found no operating point at the smaller
+units for branch_dc at ss_cold, nor for two or three of the 300 Monte Carlo
+samples there, which signoff then left not measured. The sigmas over the samples that did
 converge are our own count from the run logs (the sample standard deviation),
 which gives signoff's figure to four places on every run where signoff printed
-one. The failures start at the first operating point, which gmin and source
-stepping do not reach, so the bias of cp_bias at these units does not solve
+one. The failures started at the first operating point, which gmin and source
+stepping did not reach, so the bias of cp_bias at these units did not solve
 there as built. cp_bias was not resized with the arrays (its VLP stack source,
-for one, stays at L 2 um on VBP while the sources moved to 1.3 um). cp_quad's
-bias is built with quad_mc, and this must be solved there before the quad rows
-can be measured. With the sqrt(3/8) of R17, a branch sigma of 0.84 % puts a
+for one, stays at L 2 um on VBP while the sources moved to 1.3 um). By 64a423d
+the same copy solved at ss_cold, and with the enlarged rail amplifiers of
+cp_bias (doc/branch.rst, Operating point) it solves branch_dc at ss_cold and
+all 300 samples of branch_mc there with no more than dynamic gmin stepping
+(doc/crossings.rst). With the sqrt(3/8) of R17, a branch sigma of 0.84 % puts a
 phase of cp_quad near 0.5 %, half the 1.0 % limit.
 
 Testbench
@@ -329,7 +331,8 @@ cascodes. doc/branch.rst gives the branch figures.
 The sink pair's sigma of 0.40 to 0.42 % at the cold corners and the source
 pair's 0.30 to 0.31 % add in quadrature to about 0.52 %, close to the 0.48 to
 0.49 % that ``make mc`` gave for the whole branch with the 20/0.13 um switches
-of 2096efe. With the 8.4/0.13 um switches it gives 0.56 and 0.57 %
+of 2096efe. With the 8.4/0.13 um switches it gave 0.56 and 0.57 %, and with
+the enlarged rail amplifiers of cp_bias it gives 0.59 and 0.60 %
 (doc/branch.rst), so the switches add to the sigma.
 
 Not run
@@ -339,5 +342,6 @@ These were not run:
 
 - Monte Carlo on the extracted netlists, and at any corner other than tt,
   ss_cold and ff_cold
-- the crossing corners, and supplies other than each corner's own
+- supplies other than each corner's own, except that mirror_dc runs once at
+  each crossing of doc/crossings.rst
 - DRC and LVS, which are not part of ``signoff sim`` (``make test`` runs them)

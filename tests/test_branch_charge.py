@@ -42,10 +42,10 @@ def test_bad_output_fails(case):
         single_reading((CASES / case).read_text())
 
 
-# Listed miss: at ss_hot UP alone reads 8.96 fC (doc/branch.rst, branch_charge), just under the 9 fC edge.
+# Listed miss: at ss_hot UP alone reads 8.97 fC (doc/branch.rst, branch_charge), just under the 9 fC edge.
 @pytest.mark.parametrize("corner", [
     "tt",
-    pytest.param("ss_hot", marks=pytest.mark.xfail(reason="listed miss: UP alone reads 8.96 fC at ss_hot")),
+    pytest.param("ss_hot", marks=pytest.mark.xfail(reason="listed miss: UP alone reads 8.97 fC at ss_hot")),
 ])
 def test_single_up_pulse_reads_ten_femtocoulomb(corner):
     run = subprocess.run(["signoff", "sim", "signoff/twinpump.toml", "branch_charge", "--schematic",

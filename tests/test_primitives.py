@@ -56,6 +56,16 @@ def test_composite_renders_instances_in_port_order(tmp_path):
     assert not (tmp_path / "magic").exists()
 
 
+def test_composite_renders_a_resistor_with_its_bulk(variant, tmp_path):
+    zero = {"device": "rppd", "plus": "IN", "minus": "OUT", "bulk": "VSS", "w": 0.5, "l": 11.5}
+    path = variant("small_composite", "resistor_composite", devices={"zero": zero})
+    out = tmp_path / "out"
+    assert run_build("--out", out, path).returncode == 0
+    assert "Xzero IN OUT VSS rppd w=0.5u l=11.5u" in (out / "spice" / "resistor_composite.spice").read_text().splitlines()
+    cdl = (out / "cdl" / "resistor_composite.cdl").read_text().splitlines()
+    assert "Rzero IN OUT $SUB=VSS $[res_rppd] l=11.5u w=0.5u" in cdl
+
+
 @pytest.mark.parametrize("changes, message", [
     ({"instances": {"mirror": {"cell": "small_mirror", "nets": {"VBN": "IN", "OUT": "OUT"}}}},
      "unconnected ports VSS"),
@@ -68,6 +78,9 @@ def test_composite_renders_instances_in_port_order(tmp_path):
      "under the 1.14 um minimum"),
     ({"devices": {"tail": {"device": "sg13_lv_nmos", "d": "OUT", "g": "IN", "s": "VSS", "b": "VSS",
                            "w": 0.29, "l": 0.5, "ng": 2}}}, "under the 0.3 um minimum"),
+    ({"devices": {"zero": {"device": "rppd", "plus": "IN", "minus": "OUT", "bulk": "VSS", "w": 0.495, "l": 5.0}}},
+     "under the 0.5 um minimum"),
+    ({"devices": {"zero": {"device": "rppd", "plus": "IN", "minus": "OUT", "w": 0.5, "l": 5.0}}}, "bulk"),
     ({"ports": ["IN", "OUT", "VDD"]}, "ports VDD are on no net"),
 ])
 def test_composite_limits(variant, changes, message):

@@ -2,17 +2,15 @@
 
 import math
 import os
-import re
 import sys
 from pathlib import Path
+
+from twinpump.printed import exactly_once
 
 SIDES = ("up", "down")
 WIDTHS = (50, 100, 200, 400)        # ps
 NAMES = tuple(f"ipump_{side}_ua" for side in SIDES) + tuple(f"{side}_{width}ps_fc" for side in SIDES
                                                            for width in WIDTHS)
-LINE = re.compile(r"\s*(\w+)\s*=(.*)")
-# float() would also take nan, inf and 1_000, none of which ngspice prints for a good measure
-NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 
 
 class PulseError(Exception):
@@ -21,23 +19,7 @@ class PulseError(Exception):
 
 def parse(text: str) -> dict[str, float]:
     """Exactly one finite value for each of NAMES."""
-    found = {name: [] for name in NAMES}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if match and match[1] in found:
-            found[match[1]].append(match[2].strip())
-
-    readings = {}
-    for name, values in found.items():
-        if not values:
-            raise PulseError(f"{name} is missing")
-        if len(values) > 1:
-            raise PulseError(f"{name} is printed {len(values)} times")
-        value = values[0]
-        if not NUMBER.fullmatch(value) or not math.isfinite(float(value)):
-            raise PulseError(f"{name} = {value!r} is not a finite number")
-        readings[name] = float(value)
-    return readings
+    return exactly_once(text, NAMES, PulseError)
 
 
 def side_charges(readings: dict[str, float], side: str) -> dict[int, float]:

@@ -130,8 +130,9 @@ LOOSE = {
     "sg13_lv_nmos": ("d", "g", "s", "b"),
     "sg13_lv_pmos": ("d", "g", "s", "b"),
     "cap_cmim": ("plus", "minus"),
+    "rppd": ("plus", "minus", "bulk"),
 }
-CMIM_MIN = 1140                 # kit minimum side of a cap_cmim
+PASSIVE_MIN = {"cap_cmim": 1140, "rppd": 500}      # kit minimum side of each passive
 
 
 def load(path, _seen=()):
@@ -397,8 +398,8 @@ def _loose(name: str, spec) -> Loose:
             raise _FieldError(f"device {name}: w / ng is off the {kit.GRID} nm grid")
     else:
         ng = 1
-        w = _length(spec, "w", CMIM_MIN, model)
-        l = _length(spec, "l", CMIM_MIN, model)
+        w = _length(spec, "w", PASSIVE_MIN[model], model)
+        l = _length(spec, "l", PASSIVE_MIN[model], model)
     return Loose(name, model, nets, w, l, ng)
 
 

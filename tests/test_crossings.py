@@ -1,0 +1,156 @@
+"""What twinpump.crossings reads from the study file and from signoff's output."""
+from pathlib import Path
+
+import pytest
+
+from conftest import ROOT
+from twinpump import crossings
+from twinpump.crossings import CrossingError
+
+SPECS = {
+    "branch_charge": {"figure": "branch_charge.net_charge_fc", "min": -2.0, "max": 2.0, "unit": "fC"},
+    "pulse_t0": {"figure": "branch_pulse.worst_t0_ps", "max": 30, "unit": "ps"},
+}
+
+PRINTED = """branch_charge ss_cold_hv: net_charge_fc=0.18168
+row branch_charge, met on the schematic: 0.181682 fC (at least -2, at most 2) at ss_cold_hv; 1 value
+row pulse_t0, missed on the schematic: 35.62 ps (at most 30) at ss_cold_hv; 1 value, 1 outside
+Not a sign-off.
+"""
+
+VALUES = """row,where,value,unit,netlist
+branch_charge,ss_cold_hv,0.181682,fC,schematic
+pulse_t0,ss_cold_hv,35.62274775759738,ps,schematic
+branch_charge,ff_hot_lv,-0.00224278,fC,schematic
+"""
+
+MIRROR = """Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
+sink_error_060_pct = 2.3165
+source_error_060_pct = 0.76917
+"""
+
+
+def study(tmp_path, text: str) -> Path:
+    path = tmp_path / "study.toml"
+    path.write_text(text)
+    return path
+
+
+def crossing_folder(tmp_path, values=VALUES, mirror=MIRROR, crossing="ss_cold_hv") -> Path:
+    folder = tmp_path / crossing
+    (folder / "spec" / "mirror_dc" / crossing).mkdir(parents=True)
+    (folder / "spec" / "values.csv").write_text(values)
+    if mirror is not None:
+        (folder / "spec" / "mirror_dc" / crossing / "run.log").write_text(mirror)
+    return folder
+
+
+def test_the_crossings_are_the_corners_beyond_the_locked_ones():
+    signoff = ROOT / "signoff"
+    assert crossings.crossings(signoff / "twinpump.toml", signoff / "crossings.toml") == [
+        "ss_cold_hv", "ff_hot_lv", "sf_cold_lv", "sf_hot_lv", "fs_cold_lv", "fs_hot_lv", "ss_cold_bcs", "ff_hot_wcs"]
+    assert "tt" not in crossings.crossings(signoff / "crossings.toml")
+
+
+@pytest.mark.parametrize("text", ['include = "x.toml"\n', '[[corner]]\nprocess = "ss"\n', "[[corner]\nname = 1\n"])
+def test_a_study_without_named_corners_fails(tmp_path, text):
+    with pytest.raises(CrossingError):
+        crossings.crossings(study(tmp_path, text))
+
+
+def test_a_nameless_corner_fails_beside_a_named_one(tmp_path):
+    (tmp_path / "kept.toml").write_text('[[corner]]\nname = "ss_cold_hv"\n')
+    with pytest.raises(CrossingError, match="without a name"):
+        crossings.crossings(tmp_path / "kept.toml", study(tmp_path, '[[corner]]\nprocess = "ff"\n'))
+
+
+def test_a_missing_study_fails(tmp_path):
+    with pytest.raises(CrossingError, match="cannot read"):
+        crossings.crossings(tmp_path / "none.toml")
+
+
+def test_rows_follow_the_includes_and_leave_the_sampled_rows_out(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    names = set(crossings.rows(Path("signoff/crossings.toml")))
+    assert names == {"branch_mismatch", "branch_charge", "branch_current", "branch_mismatch_single",
+                     "pulse_fraction", "pulse_t0", "pulse_t0_skew", "pulse_slope", "bias_start"}
+
+
+def test_verdicts_are_read_for_every_row():
+    assert crossings.verdicts(PRINTED, SPECS) == {"branch_charge": "met", "pulse_t0": "missed"}
+
+
+@pytest.mark.parametrize("printed", [
+    PRINTED.replace("row pulse_t0, missed", "row pulse_t0, judged"),
+    PRINTED.replace("row pulse_t0", "Row pulse_t0"),
+    "",
+])
+def test_a_row_without_a_verdict_fails(printed):
+    with pytest.raises(CrossingError, match="pulse_t0"):
+        crossings.verdicts(printed, SPECS)
+
+
+def test_values_are_taken_at_the_crossing_only():
+    assert crossings.values(VALUES, "ss_cold_hv", SPECS) == {"branch_charge": 0.181682,
+                                                             "pulse_t0": 35.62274775759738}
+    assert crossings.values(VALUES, "ff_hot_lv", SPECS) == {"branch_charge": -0.00224278}
+
+
+@pytest.mark.parametrize("text", [
+    VALUES.replace("35.62274775759738", "nan"),
+    VALUES.replace("35.62274775759738", "35.6 ps"),
+    VALUES.replace("35.62274775759738", ""),
+    VALUES + "pulse_t0,ss_cold_hv,35.6,ps,schematic\n",
+    "row;where;value\n",
+    "",
+])
+def test_a_garbled_values_file_fails(text):
+    with pytest.raises(CrossingError):
+        crossings.values(text, "ss_cold_hv", SPECS)
+
+
+def test_figures_are_read_once_each():
+    assert crossings.figures(MIRROR) == {"sink_error_060_pct": 2.3165, "source_error_060_pct": 0.76917}
+
+
+@pytest.mark.parametrize("text", [MIRROR + "sink_error_060_pct = 2.4\n", MIRROR.replace("2.3165", "-nan"),
+                                  MIRROR.replace("2.3165", "2.3165 V"), "Doing analysis at TEMP = 27\n"])
+def test_garbled_figures_fail(text):
+    with pytest.raises(CrossingError):
+        crossings.figures(text)
+
+
+def test_a_crossing_is_collected_whole(tmp_path):
+    result = crossings.collect("ss_cold_hv", PRINTED, crossing_folder(tmp_path), SPECS)
+    assert result["verdicts"]["pulse_t0"] == "missed"
+    assert result["values"]["branch_charge"] == 0.181682
+    assert result["figures"]["mirror_dc"]["source_error_060_pct"] == 0.76917
+
+
+def test_a_row_that_was_not_measured_names_its_bench_and_crossing(tmp_path):
+    printed = PRINTED.replace("row pulse_t0, missed on the schematic: 35.62 ps",
+                              "row pulse_t0, not measured: 1 of 1 runs gave no value")
+    with pytest.raises(CrossingError, match=r"branch_pulse gave no value at ss_cold_hv \(pulse_t0 not measured\)"):
+        crossings.collect("ss_cold_hv", printed, crossing_folder(tmp_path), SPECS)
+
+
+def test_a_row_missing_from_values_fails(tmp_path):
+    values = VALUES.replace("pulse_t0,ss_cold_hv,35.62274775759738,ps,schematic\n", "")
+    with pytest.raises(CrossingError, match="no value of pulse_t0 at ss_cold_hv"):
+        crossings.collect("ss_cold_hv", PRINTED, crossing_folder(tmp_path, values=values), SPECS)
+
+
+def test_a_missing_mirror_log_names_the_bench(tmp_path):
+    with pytest.raises(CrossingError, match="mirror_dc gave no value at ss_cold_hv"):
+        crossings.collect("ss_cold_hv", PRINTED, crossing_folder(tmp_path, mirror=None), SPECS)
+
+
+def test_the_table_marks_a_missed_row_and_needs_every_figure(tmp_path):
+    first = crossings.collect("ss_cold_hv", PRINTED, crossing_folder(tmp_path), SPECS)
+    text = crossings.table({"ss_cold_hv": first}, SPECS, "run x")
+    assert "     - 35.62 missed" in text and "     - 0.1817\n" in text
+    assert "   * - pulse_t0 (ps)\n     - at most 30\n" in text
+
+    second = {**first, "figures": {"mirror_dc": {"sink_error_060_pct": 1.0}}}
+    with pytest.raises(CrossingError, match="mirror_dc printed no source_error_060_pct at ff_hot_lv"):
+        crossings.table({"ss_cold_hv": first, "ff_hot_lv": second}, SPECS, "run x")

@@ -11,9 +11,10 @@ array sits in a tied guard ring.
 
 ## Commands
 
-    make          # checks the tools and builds every cell into build/
-    make test     # pytest, the kit's KLayout LVS, the layout checks, the sign-off, then signoff/pending
-    make mc       # 300 Monte Carlo samples of branch_mc at ss_cold and ff_cold, outside CI
+    make            # checks the tools and builds every cell into build/
+    make test       # pytest, the kit's KLayout LVS, the layout checks, the sign-off, then signoff/pending
+    make mc         # 300 Monte Carlo samples of branch_mc at ss_cold and ff_cold, outside CI
+    make crossings  # each block's shortest bench once at every crossing (doc/crossings.rst), outside CI
 
 `make test` runs every stage and fails when any of them fails. `make klvs` runs the KLayout LVS
 alone, `make check` the layout checks on what is built (doc/layout_checks.rst), and `make area`
@@ -46,7 +47,7 @@ list of what is not met or not built yet, which CI prints on every run.
 | steer_n | steering pair | DN and idle switches, sg13_lv_nmos 8.4/0.13 um each (four fingers of 2.1 um), ABBA in one row, ptap ring on VSS |
 | cp_drive | composite | complementary generator (T through two inverters, C through a pass gate and an inverter, a weak latch at the outputs), one for UP and one for DN |
 | cp_branch | composite | one 50 uA UP/DN branch: both mirrors, both pairs, both drives, gate buffers and the replica switches |
-| cp_bias | composite | VBN from IREF, the amplifier that holds the replica's middle node at VCM, and the VLP and VHN rails |
+| cp_bias | composite | VBN from IREF, the amplifier that holds the replica's middle node at VCM, and the VLP and VHN rails, each a buffer with a Miller capacitor and an rppd zero resistor |
 
 The composites have netlists only; their layout is not drawn yet. doc/branch.rst gives their
 circuit and the runs that sized them.
@@ -99,9 +100,9 @@ on the net where the row ends, so `dummy_net` must be the ring's net or that end
 
 | Path | Contents |
 |---|---|
-| `twinpump/` | records, patterns, row code, guard ring, arrays, templates, layout checks, the fit of branch_pulse |
+| `twinpump/` | records, patterns, row code, guard ring, arrays, templates, layout checks, the fit of branch_pulse, the start-up figures of bias_startup, the crossing study |
 | `cells/` | one YAML file per cell |
-| `benches/` | ngspice decks run by `signoff` (branch_pulse is fitted by `python3 -m twinpump.pulse`) |
-| `signoff/` | `twinpump.toml`, the locked limits and `pending` |
+| `benches/` | ngspice decks run by `signoff` (branch_pulse is fitted by `python3 -m twinpump.pulse`, bias_startup read by `python3 -m twinpump.startup`) |
+| `signoff/` | `twinpump.toml`, the locked limits, `pending`, and `crossings.toml` for `make crossings` |
 | `tests/` | pytest tests, with our own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | design notes and the design review |

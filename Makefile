@@ -58,11 +58,12 @@ test: all
 	  signoff run signoff/twinpump.toml || status=1; \
 	  echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-# 300 samples of branch_mc at the cold corners, on the schematic; CI runs 40 through signoff run
+# 300 samples of branch_mc at the cold corners, on the schematic, each corner in build/mc/CORNER; CI runs 40 through signoff run
 MC_CORNERS = ss_cold ff_cold
 mc: all
 	@for corner in $(MC_CORNERS); do \
-	  signoff sim signoff/twinpump.toml branch_mc --schematic --samples 300 --corner $$corner || exit 1; done
+	  signoff sim signoff/twinpump.toml branch_mc --schematic --samples 300 --corner $$corner \
+	    --out build/mc/$$corner || exit 1; done
 
 # the shortest bench of each block once at every crossing of signoff/crossings.toml, outside CI; writes doc/crossings_table.rst
 crossings: all

@@ -152,3 +152,11 @@ width to the 988 um that four branches carry now (two cp_drive of 81.25 um and
 same sums gave 2895 and 3225 um2. The estimate is under 3000 um2 by less than
 the error of its estimated lines, so the row pump_area stays on signoff/pending
 until cp_quad is drawn.
+
+The operating-point mend of cp_bias (doc/branch.rst) made both rail
+amplifiers four times larger, which adds 36.6 um2 of gate (48.8 against
+12.2 um2) and two rppd of 0.5/11.5 um. These fit in the 300 um2 estimate of
+the cp_bias line, which is not drawn yet. The MIM of cp_bias grew from 300 to
+900 um2 (the VBP capacitor of 100 um2 and the two rail capacitors of 400 um2).
+That is more than the cell's own footprint, so in cp_quad the rail capacitors
+must sit above the arrays, beside the MIM of cp_cmfb and of the decoupling.

@@ -438,8 +438,8 @@ to their stacks from sample to sample, which takes about a tenth off the sigma
 and moves the mean by about 0.25 %.
 
 ``make mc`` (``signoff sim signoff/twinpump.toml branch_mc --schematic
---samples 300`` at ss_cold and ff_cold, run on the cells of this commit, each
-corner with its own ``--out`` folder) gave a sigma of 0.586 % (mean 0.00 %) at
+--samples 300`` at ss_cold and ff_cold, each corner in build/mc/CORNER, run on
+the cells of this commit) gave a sigma of 0.586 % (mean 0.00 %) at
 ss_cold and 0.597 % (mean -0.01 %) at ff_cold, against the aim of 0.8 %. Before
 the operating-point mend they were 0.564 and 0.568 %, and with 2096efe 0.48 and
 0.49 %. Every one of the 600 samples found its operating point with no more

@@ -1,4 +1,5 @@
 """What twinpump.crossings reads from the study file and from signoff's output."""
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -154,3 +155,20 @@ def test_the_table_marks_a_missed_row_and_needs_every_figure(tmp_path):
     second = {**first, "figures": {"mirror_dc": {"sink_error_060_pct": 1.0}}}
     with pytest.raises(CrossingError, match="mirror_dc printed no source_error_060_pct at ff_hot_lv"):
         crossings.table({"ss_cold_hv": first, "ff_hot_lv": second}, SPECS, "run x")
+
+
+@pytest.mark.parametrize("code, output, runs", [
+    (0, PRINTED, True),
+    (1, PRINTED, True),
+    (2, PRINTED, False),
+    (1, PRINTED.replace("Not a sign-off.\n", ""), False),
+    (0, "", False),
+])
+def test_a_run_counts_only_when_signoff_sim_ran_to_its_end(tmp_path, monkeypatch, code, output, runs):
+    monkeypatch.setattr(subprocess, "run", lambda *args, **kwargs: subprocess.CompletedProcess(args, code, output, ""))
+    if runs:
+        assert crossings.simulate("ss_cold_hv", Path("study.toml"), tmp_path) == output
+    else:
+        with pytest.raises(CrossingError, match=f"signoff sim ended with {code} at ss_cold_hv"):
+            crossings.simulate("ss_cold_hv", Path("study.toml"), tmp_path)
+    assert (tmp_path / "ss_cold_hv" / "sim.txt").read_text() == output

@@ -126,8 +126,9 @@ def simulate(crossing: str, study: Path, out: Path) -> str:
                             env={**os.environ, "OMP_NUM_THREADS": "1"})
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sim.txt").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        last = (result.stdout + result.stderr).strip().splitlines()[-1:] or ["no output"]
+    # signoff sim ends with 1 when a row is missed; only its closing line shows that it ran to the end
+    last = (result.stdout + result.stderr).strip().splitlines()[-1:] or ["no output"]
+    if result.returncode not in (0, 1) or not last[0].startswith("Not a sign-off."):
         raise CrossingError(f"signoff sim ended with {result.returncode} at {crossing}: {last[0]}")
     return result.stdout
 

@@ -44,7 +44,8 @@ def test_spread_and_drift_against_a_hand_count():
     values, sources = startup.figures(moved)
     assert values["start_spread_mv"] == pytest.approx(2.5, abs=1e-9)
     assert values["start_drift_mv"] == pytest.approx(0.4, abs=1e-9)
-    assert sources == {"start_spread_mv": "vlp", "start_drift_mv": "vlp of copy 6"}
+    assert sources == {"start_spread_mv": "vlp", "start_drift_mv": "vlp of copy 6", "mid_error_mv": "copy 1"}
+    assert values["mid_error_mv"] == pytest.approx(3.439, abs=1e-9)
 
 
 @pytest.mark.parametrize("first, second, widest", [("vbp", "vhn", "vhn"), ("vhn", "vbp", "vbp")])
@@ -120,3 +121,19 @@ def test_the_post_needs_its_run(tmp_path, environment, message):
 def test_a_missing_log_fails(tmp_path):
     result = run(SIGNOFF_DIR=tmp_path, SIGNOFF_VDD="1.2")
     assert result.returncode == 1 and "cannot read" in result.stderr
+
+
+@pytest.mark.parametrize("high, low", [(2, 7), (7, 2)])
+def test_mid_error_takes_the_copy_farthest_from_vcm_either_side(high, low):
+    # STATE leaves MID 3.439 mV above VCM; one copy ends 5 mV above it and another 6 mV below
+    moved = readings(end={("mid", high): 0.605, ("mid", low): 0.594})
+    values, sources = startup.figures(moved)
+    assert values["mid_error_mv"] == pytest.approx(6.0, abs=1e-9)
+    assert sources["mid_error_mv"] == f"copy {low}"
+
+
+def test_copies_that_agree_on_a_wrong_state_show_in_mid_error():
+    wrong = readings(end={("mid", copy): 1.19 for copy in startup.COPIES})
+    values, _ = startup.figures(wrong)
+    assert values["start_spread_mv"] == 0
+    assert values["mid_error_mv"] == pytest.approx(590.0, abs=1e-9)

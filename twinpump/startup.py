@@ -11,6 +11,7 @@ COPIES = range(1, 9)
 # the bench holds VBP, VLP and VHN of copy k at VDD where bits 2, 1 and 0 of k - 1 are set, and at 0 V elsewhere
 STARTS = {copy: {"vbp": (copy - 1) >> 2 & 1, "vlp": (copy - 1) >> 1 & 1, "vhn": (copy - 1) & 1} for copy in COPIES}
 START_TOLERANCE = 0.05      # V, across the 1 ohm of a holding switch
+VCM = 0.6                   # V, the bench's common mode, where the VBP loop holds MID
 NAMES = tuple(f"{time}_{node}_{copy}_v" for time in ("start", "end", "before") for node in NODES for copy in COPIES)
 
 
@@ -33,7 +34,7 @@ def check_starts(readings: dict[str, float], vdd: float) -> None:
 
 
 def figures(readings: dict[str, float]) -> tuple[dict[str, float], dict[str, str]]:
-    """Spread between the copies and drift over the last microsecond, in mV, with the node and copy that set each."""
+    """Spread between the copies, drift over the last microsecond and MID's distance from VCM, in mV, with what set each."""
     spreads = {}
     for node in NODES:
         ends = [readings[f"end_{node}_{copy}_v"] for copy in COPIES]
@@ -41,11 +42,16 @@ def figures(readings: dict[str, float]) -> tuple[dict[str, float], dict[str, str
     drifts = {(node, copy): 1000 * abs(readings[f"end_{node}_{copy}_v"] - readings[f"before_{node}_{copy}_v"])
               for node in NODES for copy in COPIES}
 
+    # eight copies that agree can still agree on a wrong state, so MID must also sit at VCM
+    errors = {copy: 1000 * abs(readings[f"end_mid_{copy}_v"] - VCM) for copy in COPIES}
+
     widest = max(NODES, key=spreads.get)
     moving = max(drifts, key=drifts.get)
-    values = {"start_spread_mv": spreads[widest], "start_drift_mv": drifts[moving]}
+    off = max(errors, key=errors.get)
+    values = {"start_spread_mv": spreads[widest], "start_drift_mv": drifts[moving], "mid_error_mv": errors[off]}
     values.update({f"{node}_v": readings[f"end_{node}_1_v"] for node in NODES})
-    return values, {"start_spread_mv": widest, "start_drift_mv": f"{moving[0]} of copy {moving[1]}"}
+    return values, {"start_spread_mv": widest, "start_drift_mv": f"{moving[0]} of copy {moving[1]}",
+                    "mid_error_mv": f"copy {off}"}
 
 
 def supply() -> float:

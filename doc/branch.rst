@@ -135,9 +135,12 @@ copy at 0 V or at VDD through switches until 1.5 us, and compares the copies at
 10 us. The run starts from uic, so no operating-point search can choose the
 state. twinpump/startup.py checks that every copy was held where its switches
 put it and prints the largest difference between copies (start_spread_mv, our
-row bias_start, at most 1 mV) and the largest change over the last microsecond
-(start_drift_mv). Both read at most 0.001 mV, the last digit that ngspice
-echoes, at the seven corners and at the crossings of doc/crossings.rst.
+row bias_start, at most 1 mV), the largest change over the last microsecond
+(start_drift_mv), and the largest distance of MID from VCM (mid_error_mv, our
+row bias_mid, at most 10 mV), since copies that agree could agree on a wrong
+state. The first two read at most 0.001 mV, the last digit that ngspice
+echoes, at the seven corners and at the crossings of doc/crossings.rst, and
+MID sits 3.5 mV above VCM at tt.
 
 ngspice did not always find that state by its own search. At ss, -40 C and
 1.32 V, during branch_dc's null search at OUT = 0.6 V, the operating point with

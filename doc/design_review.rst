@@ -343,12 +343,15 @@ there.
        of a branch built from the same devices. The seeds are not changed.
      - Partly covered. cp_branch keeps its sizes, and its 40 fixed seeds of
        branch_mc run at every corner in ``signoff run`` (row branch_sigma).
-       They read 0.687 % at ss_cold and 0.695 % at ff_cold, and 300 samples
-       read 0.564 % and 0.568 % (``make mc`` on the cells of this commit).
-       With the 20 um switches of 2096efe they read 0.628 and 0.655 %, and
-       0.480 and 0.492 % (doc/mirrors.rst).
+       With the enlarged rail amplifiers of cp_bias they read 0.613 % at
+       ss_cold and 0.626 % at ff_cold, and 300 samples read 0.586 % and
+       0.597 % (``make mc`` on the cells of this commit). Before that mend
+       they read 0.687 and 0.695 %, and 0.564 and 0.568 %. With the 20 um
+       switches of 2096efe they read 0.628 and 0.655 %, and 0.480 and
+       0.492 % (doc/mirrors.rst).
        quad_p and quad_n are drawn at the smaller units, whose schematic runs
-       in cp_branch are also in doc/mirrors.rst. quad_sigma and its bench
+       in cp_branch are also in doc/mirrors.rst, and with the mended cp_bias
+       they solve at ss_cold (doc/crossings.rst). quad_sigma and its bench
        quad_mc belong to cp_quad and are not built. Pending row
        ``unbuilt:review:R17``.
    * - R18

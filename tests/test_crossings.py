@@ -19,12 +19,6 @@ row pulse_t0, missed on the schematic: 35.62 ps (at most 30) at ss_cold_hv; 1 va
 Not a sign-off.
 """
 
-VALUES = """row,where,value,unit,netlist
-branch_charge,ss_cold_hv,0.181682,fC,schematic
-pulse_t0,ss_cold_hv,35.62274775759738,ps,schematic
-branch_charge,ff_hot_lv,-0.00224278,fC,schematic
-"""
-
 MIRROR = """Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
 sink_error_060_pct = 2.3165
 source_error_060_pct = 0.76917
@@ -37,10 +31,9 @@ def study(tmp_path, text: str) -> Path:
     return path
 
 
-def crossing_folder(tmp_path, values=VALUES, mirror=MIRROR, crossing="ss_cold_hv") -> Path:
+def crossing_folder(tmp_path, mirror=MIRROR, crossing="ss_cold_hv") -> Path:
     folder = tmp_path / crossing
     (folder / "spec" / "mirror_dc" / crossing).mkdir(parents=True)
-    (folder / "spec" / "values.csv").write_text(values)
     if mirror is not None:
         (folder / "spec" / "mirror_dc" / crossing / "run.log").write_text(mirror)
     return folder
@@ -78,12 +71,23 @@ def test_rows_follow_the_includes_and_leave_the_sampled_rows_out(monkeypatch):
 
 
 def test_verdicts_are_read_for_every_row():
-    assert crossings.verdicts(PRINTED, SPECS) == {"branch_charge": "met", "pulse_t0": "missed"}
+    assert crossings.verdicts(PRINTED, SPECS) == {"branch_charge": ("met", 0.181682), "pulse_t0": ("missed", 35.62)}
+
+
+def test_a_row_without_a_unit_keeps_its_value():
+    printed = "row pulse_fraction, missed on the schematic: 0.0001564487 (at least 0.5) at ss_cold_hv\n"
+    assert crossings.verdicts(printed, ["pulse_fraction"]) == {"pulse_fraction": ("missed", 0.0001564487)}
+
+
+def test_a_row_not_measured_has_no_value():
+    printed = "row bias_start, not measured: 1 of 1 runs gave no value: at ss_cold_hv\n"
+    assert crossings.verdicts(printed, ["bias_start"]) == {"bias_start": ("not measured", None)}
 
 
 @pytest.mark.parametrize("printed", [
     PRINTED.replace("row pulse_t0, missed", "row pulse_t0, judged"),
     PRINTED.replace("row pulse_t0", "Row pulse_t0"),
+    PRINTED.replace("missed on the schematic: 35.62 ps (", "missed on the schematic: 35.62 ps "),
     "",
 ])
 def test_a_row_without_a_verdict_fails(printed):
@@ -91,23 +95,10 @@ def test_a_row_without_a_verdict_fails(printed):
         crossings.verdicts(printed, SPECS)
 
 
-def test_values_are_taken_at_the_crossing_only():
-    assert crossings.values(VALUES, "ss_cold_hv", SPECS) == {"branch_charge": 0.181682,
-                                                             "pulse_t0": 35.62274775759738}
-    assert crossings.values(VALUES, "ff_hot_lv", SPECS) == {"branch_charge": -0.00224278}
-
-
-@pytest.mark.parametrize("text", [
-    VALUES.replace("35.62274775759738", "nan"),
-    VALUES.replace("35.62274775759738", "35.6 ps"),
-    VALUES.replace("35.62274775759738", ""),
-    VALUES + "pulse_t0,ss_cold_hv,35.6,ps,schematic\n",
-    "row;where;value\n",
-    "",
-])
-def test_a_garbled_values_file_fails(text):
-    with pytest.raises(CrossingError):
-        crossings.values(text, "ss_cold_hv", SPECS)
+@pytest.mark.parametrize("value", ["nan", "-nan", "35.62ps", "inf"])
+def test_a_garbled_worst_value_fails(value):
+    with pytest.raises(CrossingError, match="is not a finite number"):
+        crossings.verdicts(PRINTED.replace("35.62 ps", f"{value} ps"), SPECS)
 
 
 def test_figures_are_read_once_each():
@@ -124,7 +115,7 @@ def test_garbled_figures_fail(text):
 def test_a_crossing_is_collected_whole(tmp_path):
     result = crossings.collect("ss_cold_hv", PRINTED, crossing_folder(tmp_path), SPECS)
     assert result["verdicts"]["pulse_t0"] == "missed"
-    assert result["values"]["branch_charge"] == 0.181682
+    assert result["values"] == {"branch_charge": 0.181682, "pulse_t0": 35.62}
     assert result["figures"]["mirror_dc"]["source_error_060_pct"] == 0.76917
 
 
@@ -135,12 +126,6 @@ def test_a_row_that_was_not_measured_names_its_bench_and_crossing(tmp_path):
         crossings.collect("ss_cold_hv", printed, crossing_folder(tmp_path), SPECS)
 
 
-def test_a_row_missing_from_values_fails(tmp_path):
-    values = VALUES.replace("pulse_t0,ss_cold_hv,35.62274775759738,ps,schematic\n", "")
-    with pytest.raises(CrossingError, match="no value of pulse_t0 at ss_cold_hv"):
-        crossings.collect("ss_cold_hv", PRINTED, crossing_folder(tmp_path, values=values), SPECS)
-
-
 def test_a_missing_mirror_log_names_the_bench(tmp_path):
     with pytest.raises(CrossingError, match="mirror_dc gave no value at ss_cold_hv"):
         crossings.collect("ss_cold_hv", PRINTED, crossing_folder(tmp_path, mirror=None), SPECS)
@@ -149,7 +134,7 @@ def test_a_missing_mirror_log_names_the_bench(tmp_path):
 def test_the_table_marks_a_missed_row_and_needs_every_figure(tmp_path):
     first = crossings.collect("ss_cold_hv", PRINTED, crossing_folder(tmp_path), SPECS)
     text = crossings.table({"ss_cold_hv": first}, SPECS, "run x")
-    assert "     - 35.62 missed" in text and "     - 0.1817\n" in text
+    assert "     - 35.62 missed\n" in text and "     - 0.1817\n" in text
     assert "   * - pulse_t0 (ps)\n     - at most 30\n" in text
 
     second = {**first, "figures": {"mirror_dc": {"sink_error_060_pct": 1.0}}}

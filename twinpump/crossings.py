@@ -1,7 +1,5 @@
 """The crossing study: the shortest bench of each block once at every crossing of the supply, temperature and corner ranges."""
 
-import csv
-import io
 import os
 import re
 import subprocess
@@ -21,9 +19,10 @@ TABLE = Path("doc/crossings_table.rst")
 
 # the benches without a row of their own, whose printed figures go into the table
 FIGURE_BENCHES = ("mirror_dc",)
-VERDICT = re.compile(r"row (\w+), (met on the schematic|missed on the schematic|not measured)[:;,]")
-WORDS = {"met on the schematic": "met", "missed on the schematic": "missed", "not measured": "not measured"}
-
+# signoff's closing lines, one a row, with the worst value of a measured row:
+#   row branch_charge, met on the schematic: 0.25169 fC (at least -2, at most 2) at ss_cold_hv
+#   row pulse_t0, not measured: 1 of 1 runs gave no value: ...
+VERDICT = re.compile(r"row (\w+), (?:(met|missed) on the schematic: (\S+)[^(]*\(|(not measured):)")
 
 class CrossingError(Exception):
     """A crossing or a bench that gave no value, or an output that can't be read, in one line."""
@@ -77,30 +76,17 @@ def rows(study: Path, benches=BENCHES) -> dict[str, dict]:
     return found
 
 
-def verdicts(text: str, names) -> dict[str, str]:
-    """signoff's word on each row, from what `signoff sim` printed for one crossing."""
+def verdicts(text: str, names) -> dict[str, tuple[str, float | None]]:
+    """signoff's word on each row and the worst value it found, from what `signoff sim` printed for one crossing."""
     found = {}
     for line in text.splitlines():
         match = VERDICT.match(line)
         if match:
-            found[match[1]] = WORDS[match[2]]
+            word = match[2] or match[4]
+            found[match[1]] = (word, number(match[3], match[1]) if match[3] is not None else None)
     missing = [name for name in names if name not in found]
     if missing:
         raise CrossingError(f"signoff printed no verdict for {', '.join(missing)}")
-    return found
-
-
-def values(text: str, crossing: str, names) -> dict[str, float]:
-    """The value of each row at the crossing, from signoff's values.csv."""
-    found = {}
-    reader = csv.DictReader(io.StringIO(text))
-    if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-        raise CrossingError("values.csv has no row, where and value columns")
-    for record in reader:
-        if record["where"] == crossing and record["row"] in names:
-            if record["row"] in found:
-                raise CrossingError(f"values.csv holds {record['row']} twice at {crossing}")
-            found[record["row"]] = number(record["value"] or "", f"{record['row']} at {crossing}")
     return found
 
 
@@ -141,24 +127,21 @@ def read(path: Path) -> str:
 
 
 def collect(crossing: str, printed: str, folder: Path, specs: dict) -> dict:
-    """Verdicts, row values and bench figures of one crossing, or the first thing that gave no value."""
+    """Verdicts and worst values of the rows and the bench figures of one crossing, or what gave no value."""
     said = verdicts(printed, specs)
-    unmeasured = [name for name, word in said.items() if name in specs and word == "not measured"]
+    unmeasured = [name for name in specs if said[name][0] == "not measured"]
     if unmeasured:
         benches = sorted({specs[name]["figure"].split(".")[0] for name in unmeasured})
         raise CrossingError(f"{', '.join(benches)} gave no value at {crossing} "
                             f"({', '.join(unmeasured)} not measured)")
-    measured = values(read(folder / "spec" / "values.csv"), crossing, specs)
-    missing = [name for name in specs if name not in measured]
-    if missing:
-        raise CrossingError(f"values.csv has no value of {', '.join(missing)} at {crossing}")
     benches = {}
     for bench in FIGURE_BENCHES:
         try:
             benches[bench] = figures(read(folder / "spec" / bench / crossing / "run.log"))
         except CrossingError as error:
             raise CrossingError(f"{bench} gave no value at {crossing}: {error}") from None
-    return {"verdicts": said, "values": measured, "figures": benches}
+    return {"verdicts": {name: said[name][0] for name in specs}, "values": {name: said[name][1] for name in specs},
+            "figures": benches}
 
 
 def limit(spec: dict) -> str:

@@ -192,8 +192,8 @@ more.
      - 0
      - 0
 
-Every change that stiffened the rails, or took the drives' load off them, cured
-the crossing, while a stiff IREF did not over the wider sweep. The divergence
+Every change to the rails, or to the drives and gate buffers that load them,
+cured the crossing, while a stiff IREF did not over the wider sweep. The divergence
 was carried by the rail buffers with the gate buffers on them. The VBP
 amplifier was not broken in these runs, because MID has no other DC path. Whole
 branch_dc runs (211 operating points) then sorted the candidates, counting the

@@ -67,17 +67,48 @@ Running the study
 runs ``signoff sim signoff/crossings.toml mirror_dc branch_dc branch_charge
 branch_pulse bias_startup --schematic --corner NAME`` in build/crossings/NAME,
 all crossings at once on the machine's cores with one ngspice thread each.
-signoff judges every row. The script reads signoff's verdict on each row, the
-value from its values.csv and the figures that mirror_dc prints, and writes
-doc/crossings_table.rst. It stops with one line that names the bench and the
-crossing when a row was not measured, when values.csv lacks a value, or when
-mirror_dc printed nothing or a figure that is not a number. The rows of the
-Monte Carlo benches are left out, because the study is one run a crossing.
+signoff judges every row. The script reads signoff's closing line for each row
+(its verdict and the worst value it found) and the figures that mirror_dc
+prints, and writes doc/crossings_table.rst. It stops with one line that names
+the bench and the crossing when a row was not measured, when signoff sim did
+not reach its closing line, or when mirror_dc printed nothing or a figure that
+is not a number. The rows of the Monte Carlo benches are left out, because the
+study is one run a crossing.
 
 Results
 -------
 
 .. include:: crossings_table.rst
+
+cp_branch holds its specification rows at every crossing: branch_mismatch at
+0.07 to 0.86 % (fs_hot_lv the worst), branch_current at 48.44 (fs_cold_lv) to
+50.36 uA (ff_hot_wcs) and branch_charge at -0.20 to 0.29 fC. Our own rows
+fare as at the seven corners. pulse_t0, pulse_fraction and pulse_slope miss at
+the crossings as they do at the slow corners, and stay on signoff/pending with
+the reasons given there. Two of our rows that hold at the seven corners miss
+at one crossing each:
+
+- pulse_t0_skew reads 10.39 ps at sf_hot_lv against its 10 ps (1.2 to 7.0 ps
+  at the seven corners). UP's t0 is 39.0 ps there and DN's 28.6 ps. UP
+  leads DN in the same way at sf (5.4 ps) and ss_hot (6.8 ps).
+- bias_mid reads 11.8 mV at fs_hot_lv against its 10 mV (2.0 to 7.5 mV at the
+  seven corners, ss_hot the worst). MID sits above VCM by the offset of the
+  VBP amplifier. With slow PMOS at 125 C and 1.08 V, VBP sits at 0.59 V, so
+  the input device on the VBP side keeps 0.18 V from drain to source against
+  a saturation voltage of 0.15 V, and the amplifier's gain falls (0.21 V
+  against 0.15 V at ss_hot, 0.36 V against 0.11 V at tt, from scratch
+  operating points on the cells of this commit). The one state is still the
+  right one there (start_spread_mv reads 0.001 mV), and branch_mismatch at
+  fs_hot_lv is 0.86 %.
+
+Neither is mended yet. Both stand on signoff/pending under
+``study:crossings`` with these figures, and no crossing other than ss_cold_hv
+is kept as a corner.
+
+The mirrors' figures at the crossings lie within their spread over the seven
+corners (doc/mirrors.rst, schematic tables). At OUT = 0.85 V the sink's error
+is 4.6 to 7.4 % against 4.3 to 7.8 %, and the source's -3.3 to 0.3 % against
+-3.3 to 0.4 %.
 
 cp_bias at ss_cold_hv
 ---------------------

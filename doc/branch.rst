@@ -138,7 +138,8 @@ put it and prints the largest difference between copies (start_spread_mv, our
 row bias_start, at most 1 mV), the largest change over the last microsecond
 (start_drift_mv), and the largest distance of MID from VCM (mid_error_mv, our
 row bias_mid, at most 10 mV), since copies that agree could agree on a wrong
-state. The first two read at most 0.001 mV, the last digit that ngspice
+state. Both rows are stretch rows while cp_bias has no layout, because the
+locked pending list has no row that could hold them open until then. The first two read at most 0.001 mV, the last digit that ngspice
 echoes, at the seven corners and at the crossings of doc/crossings.rst, and
 MID sits 3.5 mV above VCM at tt.
 

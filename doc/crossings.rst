@@ -86,7 +86,7 @@ cp_branch holds its specification rows at every crossing: branch_mismatch at
 fare as at the seven corners. pulse_t0, pulse_fraction and pulse_slope miss at
 the crossings as they do at the slow corners, and stay on signoff/pending with
 the reasons given there. Two of our rows that hold at the seven corners miss
-at one crossing each:
+at one crossing each, pulse_t0_skew and the stretch row bias_mid:
 
 - pulse_t0_skew reads 10.39 ps at sf_hot_lv against its 10 ps (1.2 to 7.0 ps
   at the seven corners). UP's t0 is 39.0 ps there and DN's 28.6 ps. UP
@@ -101,9 +101,9 @@ at one crossing each:
   right one there (start_spread_mv reads 0.001 mV), and branch_mismatch at
   fs_hot_lv is 0.86 %.
 
-Neither is mended yet. Both stand on signoff/pending under
-``study:crossings`` with these figures, and no crossing other than ss_cold_hv
-is kept as a corner.
+Neither is mended yet. Both are named with these figures in the row
+``unbuilt:study:crossings`` of signoff/pending, which stays open for cp_quad
+too, and no crossing other than ss_cold_hv is kept as a corner.
 
 The mirrors' figures at the crossings lie within their spread over the seven
 corners (doc/mirrors.rst, schematic tables). At OUT = 0.85 V the sink's error

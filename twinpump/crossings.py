@@ -8,7 +8,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from twinpump.printed import LINE, finite
+from twinpump.printed import LINE, finite, read
 
 STUDY = Path("signoff/crossings.toml")
 # crossings that failed once are kept as corners of the sign-off, and run here too
@@ -119,13 +119,6 @@ def simulate(crossing: str, study: Path, out: Path) -> str:
     return result.stdout
 
 
-def read(path: Path) -> str:
-    try:
-        return path.read_text(errors="replace")
-    except OSError as error:
-        raise CrossingError(f"cannot read {path} ({error.strerror or error})") from None
-
-
 def collect(crossing: str, printed: str, folder: Path, specs: dict) -> dict:
     """Verdicts and worst values of the rows and the bench figures of one crossing, or what gave no value."""
     said = verdicts(printed, specs)
@@ -137,7 +130,7 @@ def collect(crossing: str, printed: str, folder: Path, specs: dict) -> dict:
     benches = {}
     for bench in FIGURE_BENCHES:
         try:
-            benches[bench] = figures(read(folder / "spec" / bench / crossing / "run.log"))
+            benches[bench] = figures(read(folder / "spec" / bench / crossing / "run.log", CrossingError))
         except CrossingError as error:
             raise CrossingError(f"{bench} gave no value at {crossing}: {error}") from None
     return {"verdicts": {name: said[name][0] for name in specs}, "values": {name: said[name][1] for name in specs},

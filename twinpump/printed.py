@@ -1,7 +1,9 @@
 """Figures that a bench prints as "name = value" lines."""
 
 import math
+import os
 import re
+from pathlib import Path
 
 LINE = re.compile(r"\s*(\w+)\s*=(.*)")
 # float() would also take nan, inf and 1_000, none of which ngspice prints for a good measure
@@ -30,3 +32,18 @@ def exactly_once(text: str, names, error: type[Exception]) -> dict[str, float]:
             raise error(f"{name} = {values[0]!r} is not a finite number")
         readings[name] = float(values[0])
     return readings
+
+
+def run_log(error: type[Exception]) -> Path:
+    """The run.log of the signoff run that this post script belongs to."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise error("SIGNOFF_DIR is not set, so there is no run.log to read")
+    return Path(folder) / "run.log"
+
+
+def read(path: Path, error: type[Exception]) -> str:
+    try:
+        return path.read_text(errors="replace")
+    except OSError as problem:
+        raise error(f"cannot read {path} ({problem.strerror or problem})") from None

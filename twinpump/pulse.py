@@ -1,11 +1,10 @@
 """Pump current and dead time of cp_branch from the charge of single pulses in branch_pulse."""
 
 import math
-import os
 import sys
 from pathlib import Path
 
-from twinpump.printed import exactly_once
+from twinpump.printed import exactly_once, read, run_log
 
 SIDES = ("up", "down")
 WIDTHS = (50, 100, 200, 400)        # ps
@@ -82,27 +81,13 @@ def figures(readings: dict[str, float]) -> tuple[dict[str, float], dict[str, str
     return values, {"min_fraction": f"{least[0]} {least[1]} ps", "worst_t0_ps": late, "slope_error_pct": off}
 
 
-def run_log() -> Path:
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise PulseError("SIGNOFF_DIR is not set, so there is no run.log to read")
-    return Path(folder) / "run.log"
-
-
-def read(path: Path) -> str:
-    try:
-        return path.read_text(errors="replace")
-    except OSError as error:
-        raise PulseError(f"cannot read {path} ({error.strerror or error})") from None
-
-
 def main(arguments: list[str]) -> int:
     if len(arguments) > 1:
         print("usage: python3 -m twinpump.pulse [RUN_LOG]", file=sys.stderr)
         return 2
     try:
-        path = Path(arguments[0]) if arguments else run_log()
-        values, sources = figures(parse(read(path)))
+        path = Path(arguments[0]) if arguments else run_log(PulseError)
+        values, sources = figures(parse(read(path, PulseError)))
     except PulseError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

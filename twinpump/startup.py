@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from twinpump.printed import NUMBER, exactly_once
+from twinpump.printed import exactly_once, finite, read, run_log
 
 NODES = ("vbp", "mid", "vlp", "vhn")
 COPIES = range(1, 9)
@@ -56,7 +56,7 @@ def figures(readings: dict[str, float]) -> tuple[dict[str, float], dict[str, str
 
 def supply() -> float:
     text = os.environ.get("SIGNOFF_VDD", "")
-    if not NUMBER.fullmatch(text.strip()) or not float(text) > 0:
+    if not finite(text) or not float(text) > 0:
         raise StartupError(f"SIGNOFF_VDD = {text!r} is not a supply voltage")
     return float(text)
 
@@ -66,17 +66,8 @@ def main(arguments: list[str]) -> int:
         print("usage: python3 -m twinpump.startup [RUN_LOG]", file=sys.stderr)
         return 2
     try:
-        if arguments:
-            path = Path(arguments[0])
-        elif os.environ.get("SIGNOFF_DIR"):
-            path = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-        else:
-            raise StartupError("SIGNOFF_DIR is not set, so there is no run.log to read")
-        try:
-            text = path.read_text(errors="replace")
-        except OSError as error:
-            raise StartupError(f"cannot read {path} ({error.strerror or error})") from None
-        readings = parse(text)
+        path = Path(arguments[0]) if arguments else run_log(StartupError)
+        readings = parse(read(path, StartupError))
         check_starts(readings, supply())
         values, sources = figures(readings)
     except StartupError as error:

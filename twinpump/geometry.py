@@ -3,8 +3,9 @@
 from dataclasses import dataclass, field
 
 # Magic paints in this order, so a contact lands on the diffusion or poly beneath it
-PAINT_ORDER = ("nwell", "ndiff", "pdiff", "psd", "nsd", "nfet", "pfet", "poly",
-               "ndc", "pdc", "psc", "nsc", "pc", "m1", "via1", "m2", "via2", "m3")
+PAINT_ORDER = ("nwell", "ndiff", "pdiff", "psd", "nsd", "nfet", "pfet", "poly", "pres",
+               "ndc", "pdc", "psc", "nsc", "pc", "m1", "via1", "m2", "via2", "m3", "via3", "m4",
+               "via4", "m5", "mimcap", "mimcc", "via5", "m6")
 
 
 @dataclass(frozen=True, order=True)

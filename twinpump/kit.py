@@ -98,3 +98,37 @@ GDS = {
     "metal3_text": (30, 25),
     "nwell": (31, 0),
 }
+
+# loose devices drawn as tiles
+POLY_TO_DIFF = 70           # Gat.d, field poly to diffusion
+POLY_CONT_TO_DIFF = 140     # Cnt.e
+WIDE_M2_SPACE = 240         # M2.e, beside a Metal2 line over 390 nm wide for more than 1 um
+CONTACTED_DIFF = CONT + 2 * CONT_IN_DIFF    # narrowest diffusion that holds a contact
+DIFF_WIDTH = 150            # Act.a
+DIFF_SPACE = 210            # Act.b
+PSD_OVER_PDIFF = 180        # Magic's GDS output draws pSD this far around pdiff
+PSD_MERGE = 370             # and fills gaps in it narrower than this
+
+# rppd and cap_cmim
+POLY_OVER_CONT = 70         # Cnt.d
+M1_OVER_RES_CONT = 80       # every side, over the 50 of CntB.h1, and M1.d's 0.09 um2 around one contact
+VIA1_SPACE = 220            # V1.b
+RPPD_CONT_TO_BODY = 200     # Rppd.c asks exactly 200 from the SalBlock, which ends where the body does
+RPPD_MARGIN = 340           # poly to tile edge; a ring's pSD 250 out stays over 370 away, which Magic would bridge
+EXTBLOCK_OVER_POLY = 180    # Rppd.d
+MIM_MIN = 1140              # MIM.a
+M5_OVER_MIM = 600           # MIM.c
+VIA4_TO_MIM = 810           # Magic's MIM.i, Via4 kept off the bottom plate under and near the MIM
+M5_SPACE = 240              # M5.e, next to a wide Metal5 line
+M5_WIDE_SPACE = 600         # M5.f, beside a plate over 10 um
+TM1_WIDTH = 1640            # TM1.a
+TM1_SPACE = 1640            # TM1.b
+TOPVIA1 = 420               # TV1.a
+TOPVIA1_REGION = 620        # Magic's via5 region, cut plus the 100 of TV1.c each side
+TM1_OVER_TOPVIA1 = 420      # TV1.d
+VIA4 = 190                  # V4.a
+VIA4_REGION = 200           # Magic's via4 region holds one cut with a 5 nm border
+VIA4_SPACE = 220            # V4.b
+VIA4_ARRAY_SPACE = 290      # V4.b1, taken along y in every array
+VIA4_END = 50               # V4.c1 and M5.c1
+MIM_MIN_AREA = 1_300_000    # MIM.f, nm2

@@ -401,3 +401,184 @@ def test_command_exit_codes(built):
     assert passing.returncode == 0 and passing.stdout.count(": PASS") == 4
     failing = subprocess.run(command + [str(CASES / "explicit_aabb.yaml")], cwd=ROOT, capture_output=True, text=True)
     assert failing.returncode == 1 and "explicit_aabb centroid: FAIL" in failing.stdout
+
+
+# ratio devices in composites
+
+RATIO_CASES = ("ratio_undeclared", "ratio_declared", "ratio_stale", "ratio_beside")
+
+
+@pytest.fixture(scope="module")
+def composites(tmp_path_factory):
+    out = tmp_path_factory.mktemp("composites") / "build"
+    result = run_build("--out", out, CASES / "small_mirror.yaml", *(CASES / f"{case}.yaml" for case in RATIO_CASES))
+    assert result.returncode == 0, result.stderr
+    return out
+
+
+def shared(case, out, folder=CASES):
+    return invariants.shared_composite_nets(load(folder / f"{case}.yaml"), out)
+
+
+def test_undeclared_device_on_a_groups_nets_fails(composites):
+    result = shared("ratio_undeclared", composites)
+    assert result.verdict == "FAIL"
+    assert result.detail == ("tail (sg13_lv_nmos, gate IN, source VSS) shares gate and source with small_mirror.mirror"
+                             " in mirror and is neither in it nor declared a ratio device to it")
+
+
+def test_declared_ratio_device_passes_and_is_listed(composites):
+    result = shared("ratio_declared", composites)
+    assert result.verdict == "PASS"
+    assert result.detail == ("1 matched group (small_mirror.mirror in mirror); left out of small_mirror.mirror in mirror:"
+                             " tail (sg13_lv_nmos, gate IN, source VSS)")
+
+
+def test_stale_ratio_device_fails(composites):
+    result = shared("ratio_stale", composites)
+    assert result.verdict == "FAIL"
+    assert result.detail == ("ratio device load (sg13_lv_nmos, gate TAIL, source VSS) shares no gate and source"
+                             " with small_mirror.mirror")
+
+
+def test_undeclared_device_beside_a_group_fails(composites):
+    result = shared("ratio_beside", composites)
+    assert result.verdict == "FAIL"
+    assert result.detail.startswith("spare (sg13_lv_nmos, gate VBN, source VSS) shares gate and source with"
+                                    " small_mirror.mirror beside the cell")
+    assert "tail" not in result.detail
+
+
+# the tail of ratio_undeclared moved one net or one model at a time
+@pytest.mark.parametrize("tail, verdict", [
+    ({"d": "TAIL", "g": "IN", "s": "VSS"}, "FAIL"),
+    # its labels swapped, it still has a diffusion on VSS
+    ({"d": "VSS", "g": "IN", "s": "TAIL"}, "FAIL"),
+    ({"d": "VSS", "g": "IN", "s": "VSS"}, "FAIL"),
+    ({"d": "TAIL", "g": "IN", "s": "OUT"}, "PASS"),
+    ({"d": "TAIL", "g": "OUT", "s": "VSS"}, "PASS"),
+    ({"device": "sg13_lv_pmos", "d": "TAIL", "g": "IN", "s": "VSS"}, "PASS"),
+])
+def test_sharing_needs_the_model_the_gate_and_a_diffusion_on_the_source(variant, tmp_path, tail, verdict):
+    device = {"device": "sg13_lv_nmos", "b": "VSS", "w": 2.0, "l": 0.5, "ng": 2, **tail}
+    load_device = {"device": "sg13_lv_nmos", "d": "OUT", "g": "TAIL", "s": "VSS", "b": "VSS", "w": 2.0, "l": 0.5, "ng": 2}
+    path = variant("ratio_undeclared", "moved", devices={"tail": device, "load": load_device})
+    out = tmp_path / "build"
+    assert run_build("--out", out, tmp_path / "small_mirror.yaml", path).returncode == 0
+    result = invariants.shared_composite_nets(load(path), out)
+    assert result.verdict == verdict, result.detail
+    if verdict == "FAIL":
+        assert result.detail.startswith("tail (sg13_lv_nmos, gate IN, source VSS) shares gate and source")
+
+
+def test_second_array_on_the_same_nets_fails(variant, tmp_path):
+    nets = {"VBN": "IN", "OUT": "OUT", "VSS": "VSS"}
+    path = variant("ratio_declared", "two_arrays", instances={"first": {"cell": "small_mirror", "nets": nets},
+                                                               "second": {"cell": "small_mirror", "nets": nets}})
+    out = tmp_path / "build"
+    assert run_build("--out", out, tmp_path / "small_mirror.yaml", path).returncode == 0
+    result = invariants.shared_composite_nets(load(path), out)
+    assert result.verdict == "FAIL"
+    for device, group in (("second.diode", "in first"), ("second.sink", "in first"), ("first.diode", "in second")):
+        assert f"{device} (sg13_lv_nmos, gate IN, source VSS) shares gate and source with small_mirror.mirror {group}" \
+            in result.detail
+
+
+@pytest.mark.parametrize("ratio, verdict", [
+    (["bias.tail", "bias.spare"], "PASS"),
+    (["bias.tail"], "FAIL"),
+])
+def test_devices_of_a_placed_composite_go_by_their_path(variant, tmp_path, ratio, verdict):
+    (tmp_path / "ratio_beside.yaml").write_text((CASES / "ratio_beside.yaml").read_text())
+    instances = {"bias": {"cell": "ratio_beside", "nets": {"IREF": "IREF", "VBN": "VBN", "VSS": "VSS"}},
+                 "mirror": {"cell": "small_mirror", "nets": {"VBN": "VBN", "OUT": "OUT", "VSS": "VSS"}}}
+    path = variant("ratio_declared", "outer", ports=["IREF", "VBN", "OUT", "VSS"], instances=instances, devices=None,
+                   ratio={"small_mirror.mirror": ratio})
+    out = tmp_path / "build"
+    assert run_build("--out", out, tmp_path / "small_mirror.yaml", tmp_path / "ratio_beside.yaml", path).returncode == 0
+    result = invariants.shared_composite_nets(load(path), out)
+    assert result.verdict == verdict, result.detail
+    if verdict == "PASS":
+        assert result.detail.endswith("bias.tail (sg13_lv_nmos, gate VBN, source VSS),"
+                                      " bias.spare (sg13_lv_nmos, gate VBN, source VSS)")
+    else:
+        assert result.detail.startswith("bias.spare (sg13_lv_nmos, gate VBN, source VSS) shares gate and source with"
+                                        " small_mirror.mirror in mirror")
+
+
+BIAS_RATIO = "mirror_n.sink: [tail, feed, vlp_sink, vhn_sink, vhn_tail, vhn_idle, vbn_decap]"
+
+
+@pytest.mark.parametrize("listed, verdict", [
+    (BIAS_RATIO, "PASS"),
+    (BIAS_RATIO.replace(", vhn_idle", ""), "FAIL"),
+])
+def test_bias_beside_the_mirrors(tmp_path, listed, verdict):
+    cells = tmp_path / "cells"
+    shutil.copytree(ROOT / "cells", cells)
+    bias = cells / "cp_bias.yaml"
+    text = bias.read_text()
+    assert BIAS_RATIO in text
+    bias.write_text(text.replace(BIAS_RATIO, listed))
+    out = tmp_path / "build"
+    assert run_build("--out", out, bias).returncode == 0
+    result = invariants.shared_composite_nets(load(bias), out)
+    assert result.verdict == verdict, result.detail
+    if verdict == "PASS":
+        assert "2 matched groups (mirror_n.sink beside the cell, mirror_p.source beside the cell)" in result.detail
+        assert result.detail.count("(sg13_lv_nmos, gate VBN, source VSS)") == 7
+        assert result.detail.endswith("left out of mirror_p.source beside the cell:"
+                                      " vlp_source (sg13_lv_pmos, gate VBP, source VDD)")
+    else:
+        assert result.detail == ("vhn_idle (sg13_lv_nmos, gate VBN, source VSS) shares gate and source with"
+                                 " mirror_n.sink beside the cell and is neither in it nor declared a ratio device to it")
+
+
+def test_composite_reports_shared_nets_between_the_layout_and_repeatable(composites):
+    results = invariants.check(CASES / "ratio_declared.yaml", composites)
+    assert [(result.invariant, result.verdict) for result in results] == [
+        ("centroid", "N/A"), ("dummies", "N/A"), ("guard_ring", "N/A"), ("shared_nets", "PASS"), ("repeatable", "PASS")]
+    command = [sys.executable, "-m", "twinpump.invariants", "--build", str(composites), str(CASES / "ratio_undeclared.yaml")]
+    failing = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    assert failing.returncode == 1 and "ratio_undeclared shared_nets: FAIL tail" in failing.stdout
+
+
+@pytest.fixture
+def composite_copy(composites, tmp_path):
+    out = tmp_path / "build"
+    shutil.copytree(composites, out)
+    return out
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda out: (out / "spice" / "small_mirror.spice").unlink(), "small_mirror.spice is missing"),
+    (lambda out: (out / "spice" / "ratio_declared.spice").unlink(), "ratio_declared.spice is missing"),
+    (lambda out: shutil.copy(CASES / "garbled_gds.txt", out / "spice" / "small_mirror.spice"),
+     "holds no whole subcircuit small_mirror"),
+])
+def test_missing_or_garbled_netlist_fails_shared_nets(composite_copy, change, message):
+    change(composite_copy)
+    result = next(result for result in invariants.check(CASES / "ratio_declared.yaml", composite_copy)
+                  if result.invariant == "shared_nets")
+    assert result.verdict == "FAIL" and message in result.detail
+
+
+@pytest.mark.parametrize("file, old, new, message", [
+    ("small_mirror.spice", " ng=2", " ng=two", "unparsed netlist line"),
+    ("small_mirror.spice", ".subckt small_mirror VBN OUT VSS", ".subckt small_mirror VBN VSS OUT",
+     "has ports VBN VSS OUT, not those of its YAML"),
+    ("small_mirror.spice", "Xdiode_0_0 VBN VBN VSS", "Xdiode_0_0 VBN VBN OUT", "is no device of its YAML"),
+    ("ratio_declared.spice", "Xmirror IN OUT VSS small_mirror", "Xmirror IN OUT small_mirror",
+     "Xmirror connects 2 nets to the 3 ports of small_mirror"),
+    ("ratio_declared.spice", "Xtail TAIL IN VSS VSS", "Xtail TAIL IN VSS", "Xtail has 3 terminals, not 4"),
+    # a netlist older than its YAML
+    ("ratio_declared.spice", "Xtail TAIL IN VSS VSS", "Xtale TAIL IN VSS VSS", "ratio device tail is not in the built netlist"),
+])
+def test_netlist_that_does_not_fit_its_yaml_fails_shared_nets(composite_copy, file, old, new, message):
+    netlist = composite_copy / "spice" / file
+    text = netlist.read_text()
+    assert old in text
+    netlist.write_text(text.replace(old, new, 1))
+    result = next(result for result in invariants.check(CASES / "ratio_declared.yaml", composite_copy)
+                  if result.invariant == "shared_nets")
+    assert result.verdict == "FAIL" and message in result.detail

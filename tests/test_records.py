@@ -13,6 +13,8 @@ from twinpump.records import BuildError, load
     ("dummy_on_drain", "dummy_net OUT would turn the dummies on: row 0 starts on VSS"),
     # stopped by the dummy rule, which comes before the rule that a row ends on a source
     ("three_finger_pullup", "dummy_net VHN would turn the dummies on: row 0 ends on GU"),
+    ("ratio_unknown", "ratio entry small_mirror.mirror: tial is no device"),
+    ("ratio_garbled", "ratio entry small_mirror.mirror must list the devices"),
 ])
 def test_bad_input_stops_the_build(case, message, tmp_path):
     path = CASES / f"{case}.yaml"
@@ -136,3 +138,69 @@ def test_stack_row_ends(tmp_path, units, dummy_net, message):
     else:
         with pytest.raises(BuildError, match=message):
             load(path)
+
+
+# ratio devices of composites
+
+def test_ratio_devices_are_read_in_order():
+    cell = load(CASES / "ratio_declared.yaml")
+    assert [(ratio.cell, ratio.group, ratio.devices) for ratio in cell.ratio] == [("small_mirror", "mirror", ("tail",))]
+
+
+def test_shipped_bias_declares_its_ratio_devices():
+    ratios = {(ratio.cell, ratio.group): ratio.devices for ratio in load(ROOT / "cells" / "cp_bias.yaml").ratio}
+    assert ratios == {("mirror_n", "sink"): ("tail", "feed", "vlp_sink", "vhn_sink", "vhn_tail", "vhn_idle", "vbn_decap"),
+                      ("mirror_p", "source"): ("vlp_source",)}
+
+
+@pytest.mark.parametrize("ratio, message", [
+    ({"small_mirror.mirror": ["tial"]}, "ratio entry small_mirror.mirror: tial is no device"),
+    ({"small_mirror.mirror": ["hold"]}, "ratio entry small_mirror.mirror: hold is a passive device"),
+    # a device of an array sits in that array's own groups
+    ({"small_mirror.mirror": ["mirror.diode"]}, "ratio entry small_mirror.mirror: mirror.diode is no device"),
+    ({"small_mirror.mirror": ["tail", "tail"]}, "ratio entry small_mirror.mirror: tail is listed twice"),
+    ({"small_mirror.mirror": "tail"}, "ratio entry small_mirror.mirror must list the devices"),
+    ({"small_mirror.mirror": []}, "ratio entry small_mirror.mirror must list the devices"),
+    ({"small_mirror.mirror": [{"tail": 1}]}, "ratio entry small_mirror.mirror: {'tail': 1} is no device name"),
+    ({"small_mirror.mirror": [3]}, "ratio entry small_mirror.mirror: 3 is no device name"),
+    ({"small_mirror": ["tail"]}, "ratio entry 'small_mirror' must name a matched group as cell.group"),
+    ({"small_mirror.mirror.x": ["tail"]}, "ratio entry 'small_mirror.mirror.x' must name a matched group"),
+    ({"small_mirror.": ["tail"]}, "ratio entry 'small_mirror.' must name a matched group"),
+    ({"nokit_mirror.mirror": ["tail"]}, "ratio entry nokit_mirror.mirror: nokit_mirror has no file"),
+    ({"small_mirror.sink": ["tail"]}, "ratio entry small_mirror.sink: small_mirror has no matched group sink \\(groups: mirror\\)"),
+    ({"ratio.mirror": ["tail"]}, "ratio entry ratio.mirror: ratio contains this cell"),
+    (["tail"], "ratio must map a matched group"),
+    ({}, "ratio must map a matched group"),
+    ("tail", "ratio must map a matched group"),
+])
+def test_bad_ratio_entry_stops_the_build(variant, ratio, message):
+    with pytest.raises(BuildError, match=f"ratio.yaml: ratio: {message}"):
+        load(variant("ratio_declared", "ratio", ratio=ratio))
+
+
+def test_name_listed_under_two_groups_stops_the_build(variant, tmp_path):
+    (tmp_path / "twin_mirror.yaml").write_text((CASES / "small_mirror.yaml").read_text().replace("small_mirror:", "twin_mirror:"))
+    instances = {"mirror": {"cell": "small_mirror", "nets": {"VBN": "IN", "OUT": "OUT", "VSS": "VSS"}},
+                 "twin": {"cell": "twin_mirror", "nets": {"VBN": "IN", "OUT": "OUT", "VSS": "VSS"}}}
+    ratio = {"small_mirror.mirror": ["tail"], "twin_mirror.mirror": ["tail"]}
+    with pytest.raises(BuildError, match="ratio.yaml: ratio: ratio entry twin_mirror.mirror: tail is listed twice"):
+        load(variant("ratio_declared", "ratio", instances=instances, ratio=ratio))
+
+
+def test_group_beside_must_reach_the_cell_through_its_ports(variant):
+    # small_mirror is on VBN and VSS; without VBN among the ports no net of the cell is the mirror's gate
+    with pytest.raises(BuildError, match="ratio entry small_mirror.mirror: small_mirror is not placed here, and no"
+                                         " device of the group has its gate and source on ports of beside"):
+        load(variant("ratio_beside", "beside", ports=["IREF", "VSS"]))
+    assert load(variant("ratio_beside", "beside")).ratio[0].devices == ("tail",)
+
+
+def test_ratio_device_of_a_placed_composite_is_named_by_its_path(variant, tmp_path):
+    (tmp_path / "ratio_beside.yaml").write_text((CASES / "ratio_beside.yaml").read_text())
+    instances = {"bias": {"cell": "ratio_beside", "nets": {"IREF": "IREF", "VBN": "VBN", "VSS": "VSS"}},
+                 "mirror": {"cell": "small_mirror", "nets": {"VBN": "VBN", "OUT": "OUT", "VSS": "VSS"}}}
+    fields = dict(ports=["IREF", "VBN", "OUT", "VSS"], instances=instances, devices=None)
+    cell = load(variant("ratio_declared", "outer", ratio={"small_mirror.mirror": ["bias.tail", "bias.spare"]}, **fields))
+    assert cell.ratio[0].devices == ("bias.tail", "bias.spare")
+    with pytest.raises(BuildError, match="tail is no device"):
+        load(variant("ratio_declared", "outer", ratio={"small_mirror.mirror": ["tail"]}, **fields))

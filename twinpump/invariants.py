@@ -17,7 +17,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from . import kit
-from .records import BuildError, Composite, load
+from .records import LOOSE, BuildError, Composite, load
 
 INVARIANTS = ("centroid", "dummies", "guard_ring", "repeatable")
 CONNECTIONS = (("diffusion", "cont"), ("poly", "cont"), ("cont", "metal1"), ("metal1", "via1"),
@@ -347,6 +347,161 @@ def shared_nets(cell, netlist: str) -> list[str]:
     return problems
 
 
+# shared nets in a composite
+
+@dataclass(frozen=True)
+class Flat:
+    """A transistor of a composite's flattened netlist, on the composite's nets."""
+    name: str                   # path from the composite: tail, bias.tail, or sinks.leg for an array's device
+    model: str
+    drain: str
+    gate: str
+    source: str
+    array: str                  # path of the array it sits in, "" for a loose device
+
+
+@dataclass(frozen=True)
+class Group:
+    """A matched group placed in a composite, or one beside it that its ratio entries name."""
+    cell: str
+    group: str
+    array: str                  # path of the array, "" for a group beside the composite
+    members: frozenset          # names of its flattened devices
+    nets: frozenset             # model, gate and source of each member
+
+    @property
+    def label(self) -> str:
+        return f"{self.cell}.{self.group} " + (f"in {self.array}" if self.array else "beside the cell")
+
+
+def _subckt(build: Path, cell: str) -> tuple[list[str], list[list[str]]]:
+    """Ports and the device lines, split into words, of the built subcircuit `cell`."""
+    path = build / "spice" / f"{cell}.spice"
+    if not path.is_file():
+        raise CheckError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    try:
+        start = next(number for number, line in enumerate(lines) if line.split()[:2] == [".subckt", cell])
+        end = next(number for number, line in enumerate(lines) if number > start and line.startswith(".ends"))
+    except StopIteration:
+        raise CheckError(f"{path} holds no whole subcircuit {cell}") from None
+    body = [line.split() for line in lines[start + 1:end] if line.strip() and not line.startswith("*")]
+    for words in body:
+        if not words[0].startswith("X") or len(words) < 3:
+            raise CheckError(f"unparsed netlist line '{' '.join(words)}' in {path}")
+    return lines[start].split()[2:], body
+
+
+def flatten(composite: Composite, build) -> tuple[list[Flat], list[Group]]:
+    """Every transistor and every matched group of `composite` as built, with nets mapped through
+    each instance's ports; CheckError when a netlist is missing or does not fit its YAML."""
+    folder, build = Path(composite.path).parent, Path(build)
+    flat, groups = [], []
+
+    def visit(cell_name: str, prefix: str, mapping: dict):
+        def net(name):
+            return mapping.get(name, prefix + name)
+
+        record = load(folder / f"{cell_name}.yaml")
+        ports, body = _subckt(build, cell_name)
+        if ports != list(record.ports):
+            raise CheckError(f"{build}/spice/{cell_name}.spice has ports {' '.join(ports)}, not those of its YAML")
+        if not isinstance(record, Composite):
+            array = prefix[:-1]
+            for instance, model, drain, gate, source in netlist_devices(
+                    (build / "spice" / f"{cell_name}.spice").read_text(), cell_name):
+                if instance.startswith("dummy_"):
+                    continue
+                names = [name for name, device_gate, ends in devices(record)
+                         if device_gate == gate and ends == {source, drain}]
+                if len(names) != 1:
+                    raise CheckError(f"netlist device {instance} of {cell_name} is no device of its YAML")
+                flat.append(Flat(f"{array}.{names[0]}", model, net(drain), net(gate), net(source), array))
+            for group, members in record.matched:
+                chosen = [device for device in flat if device.array == array and device.name[len(array) + 1:] in members]
+                if len({device.name for device in chosen}) != len(members):
+                    raise CheckError(f"group {cell_name}.{group} in {array} lacks devices in the netlist")
+                groups.append(Group(cell_name, group, array, frozenset(device.name for device in chosen),
+                                    frozenset((device.model, device.gate, device.source) for device in chosen)))
+            return
+        for words in body:
+            name = prefix + words[0][1:]
+            positional = [word for word in words[1:] if "=" not in word]
+            model, nets = positional[-1], positional[:-1]
+            if model in kit.DEVICES:
+                if len(nets) != 4:
+                    raise CheckError(f"{cell_name}: {words[0]} has {len(nets)} terminals, not 4")
+                flat.append(Flat(name, model, net(nets[0]), net(nets[1]), net(nets[2]), ""))
+            elif model not in LOOSE:
+                child_ports = load(folder / f"{model}.yaml").ports
+                if len(nets) != len(child_ports):
+                    raise CheckError(f"{cell_name}: {words[0]} connects {len(nets)} nets to the {len(child_ports)}"
+                                     f" ports of {model}")
+                visit(model, name + ".", dict(zip(child_ports, map(net, nets))))
+
+    def beside(ratio) -> Group:
+        cell = load(folder / f"{ratio.cell}.yaml")
+        members = dict(cell.matched)[ratio.group]
+        nets = {(cell.kind.model, device.gate, device.source) for device in cell.devices
+                if device.name in members and device.gate in composite.ports and device.source in composite.ports}
+        return Group(ratio.cell, ratio.group, "", frozenset(), frozenset(nets))
+
+    try:
+        visit(composite.name, "", {port: port for port in composite.ports})
+        placed = {group.cell for group in groups}
+        groups += [beside(ratio) for ratio in composite.ratio if ratio.cell not in placed]
+    except BuildError as error:
+        raise CheckError(str(error)) from None
+    return flat, groups
+
+
+def _shares(device: Flat, group: Group):
+    """Gate and source of `group` that `device` sits on, either diffusion counting as its source, or None."""
+    for model, gate, source in sorted(group.nets):
+        if (device.model, device.gate) == (model, gate) and source in (device.source, device.drain):
+            return gate, source
+    return None
+
+
+def shared_composite_nets(composite: Composite, build) -> Result:
+    """Every transistor on the gate and source of a matched group sits in it or is declared a ratio
+    device to it, and every ratio device sits on the nets of the group it is declared to."""
+    flat, groups = flatten(composite, build)
+    declared = {name: (ratio.cell, ratio.group) for ratio in composite.ratio for name in ratio.devices}
+    by_name = {device.name: device for device in flat}
+    problems, left_out = [], {}
+    for group in groups:
+        for device in flat:
+            shared = _shares(device, group)
+            if device.name in group.members or not shared:
+                continue
+            where = f"{device.name} ({device.model}, gate {shared[0]}, source {shared[1]})"
+            if declared.get(device.name) == (group.cell, group.group):
+                left_out.setdefault(group.label, {})[device.name] = where
+                continue
+            # an array device stands for all its unit lines, so it is named once
+            problem = (f"{where} shares gate and source with {group.label} and is neither in it"
+                       f" nor declared a ratio device to it")
+            if problem not in problems:
+                problems.append(problem)
+
+    for name, (cell, group) in declared.items():
+        device = by_name.get(name)
+        if device is None:
+            problems.append(f"ratio device {name} is not in the built netlist")
+        elif not any(_shares(device, target) for target in groups if (target.cell, target.group) == (cell, group)):
+            problems.append(f"ratio device {name} ({device.model}, gate {device.gate}, source {device.source})"
+                            f" shares no gate and source with {cell}.{group}")
+
+    summary = f"{len(groups)} matched group{'s' * (len(groups) != 1)}"
+    if groups:
+        summary += f" ({', '.join(group.label for group in groups)})"
+    summary += "".join(f"; left out of {label}: {', '.join(listed.values())}" for label, listed in left_out.items())
+    if not left_out:
+        summary += ", no ratio devices"
+    return _result(composite.name, "shared_nets", problems, summary)
+
+
 # dummies
 
 def dummies(cell, drawn: Drawn) -> Result:
@@ -475,7 +630,11 @@ def check(path, build="build") -> list[Result]:
     if isinstance(cell, Composite):
         results = [Result(cell.name, invariant, "N/A", "netlist only, its layout is not drawn yet")
                    for invariant in INVARIANTS[:3]]
-        return results + [repeatable(path, build, layout=False)]
+        try:
+            shared = shared_composite_nets(cell, build)
+        except CheckError as error:
+            shared = Result(cell.name, "shared_nets", "FAIL", str(error))
+        return results + [shared, repeatable(path, build, layout=False)]
 
     try:
         drawn = read(Path(build) / "gds" / f"{cell.name}.gds", cell.name)

@@ -1,6 +1,6 @@
 """Typed records read from the cell YAML, checked before anything is drawn."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import yaml
@@ -89,6 +89,14 @@ class Loose:
 
 
 @dataclass(frozen=True)
+class Ratio:
+    """Transistors of a composite on the gate and source of a matched group, at a size that fits no unit of it."""
+    cell: str                   # primitive that holds the group, placed below or beside the composite
+    group: str
+    devices: tuple[str, ...]    # loose transistors, by path from the composite (bias.tail)
+
+
+@dataclass(frozen=True)
 class Composite:
     name: str
     path: str
@@ -97,6 +105,7 @@ class Composite:
     instances: tuple[Placed, ...]
     devices: tuple[Loose, ...]
     cells: tuple[str, ...]      # every cell used below, deepest first
+    ratio: tuple[Ratio, ...] = ()
 
     @property
     def nets(self) -> list[str]:
@@ -120,7 +129,7 @@ ROW_FIELDS = {
         "optional": ("rows", "bulk"),
     },
 }
-COMPOSITE_FIELDS = {"required": ("primitive", "ports"), "optional": ("instances", "devices")}
+COMPOSITE_FIELDS = {"required": ("primitive", "ports"), "optional": ("instances", "devices", "ratio")}
 UNIT_FIELDS = {"required": ("device", "drain", "count"), "optional": ("gate", "source")}
 TIER_FIELDS = {"required": ("device", "gate", "l"), "optional": ()}
 PRIMITIVES = tuple(ROW_FIELDS) + ("composite",)
@@ -375,7 +384,62 @@ def _composite(path: Path, name: str, fields: dict, seen: tuple) -> Composite:
     missing = [port for port in ports if port not in composite.nets]
     if missing:
         raise _FieldError(f"ports {', '.join(missing)} are on no net of the cell")
+    if "ratio" in fields:
+        composite = replace(composite, ratio=_ratio(path, composite, fields["ratio"], seen))
     return composite
+
+
+def loose_transistors(composite: Composite) -> dict[str, Loose]:
+    """Loose transistors of a composite and of the composites that it places, by path from the composite."""
+    found = {device.name: device for device in composite.devices if device.model in kit.DEVICES}
+    for placed in composite.instances:
+        child = load(Path(composite.path).parent / f"{placed.cell}.yaml")
+        if isinstance(child, Composite):
+            found.update({f"{placed.name}.{name}": device for name, device in loose_transistors(child).items()})
+    return found
+
+
+def _ratio(path: Path, composite: Composite, entries, seen: tuple) -> tuple[Ratio, ...]:
+    if not isinstance(entries, dict) or not entries:
+        raise _FieldError("ratio must map a matched group, written cell.group, to a list of its ratio devices")
+    transistors = loose_transistors(composite)
+    ratios, listed = [], set()
+    for key, names in entries.items():
+        parts = key.split(".") if isinstance(key, str) else []
+        if len(parts) != 2 or not all(part and part.replace("_", "").isalnum() for part in parts):
+            raise _FieldError(f"ratio entry {key!r} must name a matched group as cell.group")
+        cell_name, group = parts
+        if cell_name in seen:
+            raise _FieldError(f"ratio entry {key}: {cell_name} contains this cell")
+        cell_path = path.parent / f"{cell_name}.yaml"
+        if not cell_path.is_file():
+            raise _FieldError(f"ratio entry {key}: {cell_name} has no file {cell_path}")
+        cell = load(cell_path, seen)
+        if isinstance(cell, Composite) or group not in dict(cell.matched):
+            known = ", ".join(name for name, _ in getattr(cell, "matched", ())) or "none"
+            raise _FieldError(f"ratio entry {key}: {cell_name} has no matched group {group} (groups: {known})")
+        if cell_name not in composite.cells:
+            # a group beside the cell reaches it only through the ports
+            reach = [device for device in cell.devices if device.name in dict(cell.matched)[group]
+                     and device.gate in composite.ports and device.source in composite.ports]
+            if not reach:
+                raise _FieldError(f"ratio entry {key}: {cell_name} is not placed here, and no device of the group"
+                                  f" has its gate and source on ports of {composite.name}")
+
+        if not isinstance(names, list) or not names:
+            raise _FieldError(f"ratio entry {key} must list the devices that are ratios to the group")
+        for name in names:
+            if not isinstance(name, str) or not name.replace("_", "").replace(".", "").isalnum():
+                raise _FieldError(f"ratio entry {key}: {name!r} is no device name")
+            if name not in transistors:
+                what = "a passive device" if name in {device.name for device in composite.devices} else "no device"
+                raise _FieldError(f"ratio entry {key}: {name} is {what}; a ratio device is a loose transistor"
+                                  f" of {composite.name} or of a composite that it places")
+            if name in listed:
+                raise _FieldError(f"ratio entry {key}: {name} is listed twice")
+            listed.add(name)
+        ratios.append(Ratio(cell_name, group, tuple(names)))
+    return tuple(ratios)
 
 
 def _loose(name: str, spec) -> Loose:

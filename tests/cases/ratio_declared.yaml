@@ -1,0 +1,12 @@
+# the same tail declared a ratio device to the mirror
+ratio_declared:
+  primitive: composite
+  ports: [IN, OUT, VSS]
+  instances:
+    mirror: {cell: small_mirror, nets: {VBN: IN, OUT: OUT, VSS: VSS}}
+  devices:
+    tail: {device: sg13_lv_nmos, d: TAIL, g: IN, s: VSS, b: VSS, w: 2.0, l: 0.5, ng: 2}
+    load: {device: sg13_lv_nmos, d: OUT, g: TAIL, s: VSS, b: VSS, w: 2.0, l: 0.5, ng: 2}
+    hold: {device: cap_cmim, plus: IN, minus: VSS, w: 5.0, l: 5.0}
+  ratio:
+    small_mirror.mirror: [tail]

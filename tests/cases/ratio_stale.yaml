@@ -1,0 +1,11 @@
+# load is declared a ratio device to the mirror, but its gate is TAIL, not the mirror's IN
+ratio_stale:
+  primitive: composite
+  ports: [IN, OUT, VSS]
+  instances:
+    mirror: {cell: small_mirror, nets: {VBN: IN, OUT: OUT, VSS: VSS}}
+  devices:
+    tail: {device: sg13_lv_nmos, d: TAIL, g: IN, s: VSS, b: VSS, w: 2.0, l: 0.5, ng: 2}
+    load: {device: sg13_lv_nmos, d: OUT, g: TAIL, s: VSS, b: VSS, w: 2.0, l: 0.5, ng: 2}
+  ratio:
+    small_mirror.mirror: [tail, load]

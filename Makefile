@@ -8,7 +8,6 @@ MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := $(basename $(notdir $(wildcard cells/*.yaml)))
 LIBRARY := $(wildcard twinpump/*.py twinpump/templates/*)
 
-# composites have netlists only until their layout is drawn
 LAYOUT_CELLS := $(shell $(PYTHON) -m twinpump --layout-cells $(wildcard cells/*.yaml) || echo FAILED)
 ifneq ($(filter FAILED,$(LAYOUT_CELLS)),)
 $(error a cell YAML is bad, see the line above)
@@ -29,14 +28,18 @@ setup:
 	  command -v $$tool > /dev/null || { echo "setup: $$tool is not on PATH"; exit 1; }; done
 	@$(PYTHON) -c "import yaml, jinja2, pytest, klayout.db" || { echo "setup: install PyYAML, Jinja2, pytest and klayout"; exit 1; }
 
-build/spice/%.spice build/cdl/%.cdl build/magic/%.tcl: cells/%.yaml $(LIBRARY)
+build/spice/%.spice build/cdl/%.cdl build/magic/%.tcl: cells/%.yaml $(wildcard cells/*.yaml) $(LIBRARY)
 	$(PYTHON) -m twinpump --out build $<
 
+# Magic writes rppd without EXTBlock, so the boxes that build/magic/CELL.extblock lists are added to its GDS
 build/gds/%.gds: build/magic/%.tcl
 	@mkdir -p build/log
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > build/log/$*.magic.txt 2>&1 \
 	  || { tail -20 build/log/$*.magic.txt; exit 1; }
-	mv build/gds/$*.part.gds $@
+	@if [ -s build/magic/$*.extblock ]; then \
+	  $(PYTHON) -m twinpump.extblock build/gds/$*.part.gds $@ $* $$(cat build/magic/$*.extblock) \
+	    && rm build/gds/$*.part.gds; \
+	else mv build/gds/$*.part.gds $@; fi
 
 klvs: all
 	$(PYTHON) -m twinpump.klvs $(LAYOUT_CELLS)

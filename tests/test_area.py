@@ -26,9 +26,26 @@ def test_garbled_gds_fails(tmp_path):
     assert area.main(["--build", str(tmp_path), str(CASES / "small_mirror.yaml")]) == 1
 
 
-def test_composite_has_no_area_yet():
-    with pytest.raises(CheckError, match="no layout drawn yet"):
-        area.measure(CASES / "small_composite.yaml")
+def test_composite_gate_area_against_hand_count():
+    # cp_drive: twelve devices of 0.13 um with 81.25 um of gate width between them
+    row = area.measure(ROOT / "cells" / "cp_drive.yaml", ROOT / "build")
+    assert row["gate_um2"] == pytest.approx(81.25 * 0.13)
+    assert row["dummy_gate_um2"] == 0
+    assert sum(row["parts"].values()) == pytest.approx(row["area_um2"])
+
+
+def test_composite_counts_the_dummies_of_its_arrays():
+    # cp_branch holds the dummies of mirror_p, mirror_n, steer_p and steer_n
+    dummies = sum(area.measure(ROOT / "cells" / f"{cell}.yaml", ROOT / "build")["dummy_gate_um2"]
+                  for cell in ("mirror_p", "mirror_n", "steer_p", "steer_n"))
+    row = area.measure(ROOT / "cells" / "cp_branch.yaml", ROOT / "build")
+    assert row["dummy_gate_um2"] == pytest.approx(dummies)
+    assert row["parts"]["arrays"] > row["parts"]["pairs"] > 0
+
+
+def test_composite_without_gds_fails(tmp_path):
+    with pytest.raises(CheckError, match="is missing"):
+        area.measure(CASES / "small_composite.yaml", tmp_path)
 
 
 @pytest.mark.parametrize("cell", ["mirror_p", "quad_p", "quad_n"])

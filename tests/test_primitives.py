@@ -53,7 +53,7 @@ def test_composite_renders_instances_in_port_order(tmp_path):
     assert "Xmirror IN OUT VSS small_mirror" in lines
     assert "Xtail OUT IN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=2" in lines
     assert "Xhold IN VSS cap_cmim w=5u l=5u" in lines
-    assert not (tmp_path / "magic").exists()
+    assert (tmp_path / "magic" / "small_composite.tcl").is_file()
 
 
 def test_composite_renders_a_resistor_with_its_bulk(variant, tmp_path):
@@ -63,7 +63,7 @@ def test_composite_renders_a_resistor_with_its_bulk(variant, tmp_path):
     assert run_build("--out", out, path).returncode == 0
     assert "Xzero IN OUT VSS rppd w=0.5u l=11.5u" in (out / "spice" / "resistor_composite.spice").read_text().splitlines()
     cdl = (out / "cdl" / "resistor_composite.cdl").read_text().splitlines()
-    assert "Rzero IN OUT $SUB=VSS $[res_rppd] l=11.5u w=0.5u" in cdl
+    assert "Rzero IN OUT VSS rppd w=0.5u l=11.5u" in cdl
 
 
 @pytest.mark.parametrize("changes, message", [

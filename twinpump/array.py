@@ -17,7 +17,22 @@ class Array:
     ring: guard_ring.Ring
 
 
-def build(cell: Cell) -> Array:
+@dataclass
+class Content:
+    layout: Layout
+    rows: list[transistor_rows.Row]
+    offsets: list[tuple[int, int]]
+    straps: dict[str, int]          # x of each net's Metal3 strap
+    instances: list[transistor_rows.Instance]
+
+    def vias(self, net: str) -> list[int]:
+        """y of the middle of every bus of `net`, where its strap takes a Via2."""
+        return [dy + (y0 + y1) // 2 for row, (dx, dy) in zip(self.rows, self.offsets)
+                for bus_net, y0, y1 in row.buses if bus_net == net]
+
+
+def content(cell: Cell) -> Content:
+    """Rows and buses of `cell` without ring or straps, which an array or a composite adds."""
     plans = [transistor_rows.plan(cell, index, sequence) for index, sequence in enumerate(cell.rows)]
     gate_nets = list(dict.fromkeys(net for gates, _, _ in plans for device, net, _ in gates if device))
     diffusion_nets = list(dict.fromkeys(net for _, diffusions, _ in plans for net in diffusions))
@@ -56,9 +71,16 @@ def build(cell: Cell) -> Array:
         for net, y0, y1 in row.buses:
             if reach_x0 < dx or reach_x1 > dx + row.width:
                 layout.add("m2", min(reach_x0, dx), dy + y0, max(reach_x1, dx + row.width), dy + y1)
-    content = layout.bbox()
+    instances = [instance for row in drawn for instance in row.instances]
+    return Content(layout, drawn, offsets, straps, instances)
 
-    ring_layout, ring = guard_ring.draw(cell.ring, cell.ring_net, content)
+
+def build(cell: Cell) -> Array:
+    inside = content(cell)
+    layout, drawn, offsets, straps = inside.layout, inside.rows, inside.offsets, inside.straps
+    box = layout.bbox()
+
+    ring_layout, ring = guard_ring.draw(cell.ring, cell.ring_net, box)
     layout.extend(ring_layout)
 
     # rail buses run over the ring and drop onto its metal at both sides
@@ -73,7 +95,7 @@ def build(cell: Cell) -> Array:
                            x + kit.VIA // 2, dy + y1 - kit.VIA_END - kit.GRID)
 
     # straps run from the lowest bus to the ring's outer edge, with a via on every bus of their net
-    bottom = content[1]
+    bottom = box[1]
     top = ring.outer[3]
     for net, x in straps.items():
         layout.add("m3", x - kit.STRAP // 2, bottom, x + kit.STRAP // 2, top)
@@ -93,5 +115,4 @@ def build(cell: Cell) -> Array:
         layout.labels.append(Label(cell.ring_net, "m1", middle - kit.STRAP // 2, y1 - kit.RING_METAL,
                                    middle + kit.STRAP // 2, y1))
 
-    instances = [instance for row in drawn for instance in row.instances]
-    return Array(cell, layout, drawn, offsets, instances, ring)
+    return Array(cell, layout, drawn, offsets, inside.instances, ring)

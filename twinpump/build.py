@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import array, netlist
+from . import array, composite, netlist
 from .records import BuildError, Composite, load
 from .rows import RowError
 
@@ -16,9 +16,7 @@ def views(path, out="build") -> dict[Path, str]:
     cell = load(path)
     out = Path(out)
     if isinstance(cell, Composite):
-        # composites have no layout generator yet, only their netlists
-        return {out / "spice" / f"{cell.name}.spice": netlist.composite_spice(cell),
-                out / "cdl" / f"{cell.name}.cdl": netlist.composite_cdl(cell)}
+        return composite_views(path, cell, out)
     try:
         built = GENERATORS[cell.primitive](cell)
     except RowError as error:
@@ -36,11 +34,37 @@ def views(path, out="build") -> dict[Path, str]:
     }
 
 
+def composite_views(path, cell: Composite, out: Path) -> dict[Path, str]:
+    cells = {name: load(Path(path).parent / f"{name}.yaml") for name in cell.cells}
+    try:
+        drawn = composite.draw(cell, cells)
+    except (RowError, composite.LayoutError, ValueError) as error:
+        raise BuildError(path, cell.name, str(error)) from None
+    script = out / "magic" / f"{cell.name}.tcl"
+    gds = out / "gds" / f"{cell.name}.part.gds"
+    boxes = "".join(f"{x0},{y0},{x1},{y1}\n" for x0, y0, x1, y1 in drawn.extblock)
+    return {out / "spice" / f"{cell.name}.spice": netlist.composite_spice(cell),
+            out / "cdl" / f"{cell.name}.cdl": composite_cdl(cell, cells),
+            script: netlist.magic(drawn, script=str(script), gds=str(gds)),
+            out / "magic" / f"{cell.name}.extblock": boxes}
+
+
+def composite_cdl(cell: Composite, cells: dict) -> str:
+    """The composite's LVS netlist after every cell below it, deepest first, which the kit's deck
+    reads from one file."""
+    parts = []
+    for name in cell.cells:
+        child = cells[name]
+        parts.append(netlist.composite_cdl(child) if isinstance(child, Composite)
+                     else netlist.cdl(GENERATORS[child.primitive](child)))
+    return "".join(parts) + netlist.composite_cdl(cell)
+
+
 def outputs(path, out="build") -> list[Path]:
     name = Path(path).stem
     out = Path(out)
     return [out / "spice" / f"{name}.spice", out / "cdl" / f"{name}.cdl", out / "magic" / f"{name}.tcl",
-            out / "gds" / f"{name}.gds"]
+            out / "magic" / f"{name}.extblock", out / "gds" / f"{name}.gds"]
 
 
 def write(files: dict[Path, str]):
@@ -53,8 +77,8 @@ def write(files: dict[Path, str]):
 
 
 def layout_cells(paths) -> list[str]:
-    """Names of the cells that have a layout generator; raises BuildError on bad input."""
-    return [cell.name for cell in map(load, paths) if not isinstance(cell, Composite)]
+    """Names of the cells that are drawn, every one of them; raises BuildError on bad input."""
+    return [cell.name for cell in map(load, paths)]
 
 
 def main(arguments: list[str]) -> int:

@@ -628,13 +628,14 @@ def check(path, build="build") -> list[Result]:
     except BuildError as error:
         return [Result(path.stem, invariant, "FAIL", str(error)) for invariant in INVARIANTS]
     if isinstance(cell, Composite):
-        results = [Result(cell.name, invariant, "N/A", "netlist only, its layout is not drawn yet")
+        results = [Result(cell.name, invariant, "N/A", "not judged on the composite's GDS yet, only on its"
+                          " primitives as each is drawn alone")
                    for invariant in INVARIANTS[:3]]
         try:
             shared = shared_composite_nets(cell, build)
         except CheckError as error:
             shared = Result(cell.name, "shared_nets", "FAIL", str(error))
-        return results + [shared, repeatable(path, build, layout=False)]
+        return results + [shared, repeatable(path, build)]
 
     try:
         drawn = read(Path(build) / "gds" / f"{cell.name}.gds", cell.name)

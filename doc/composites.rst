@@ -1,0 +1,66 @@
+Composite layouts
+=================
+
+A composite is drawn from the same YAML entry that gives its netlist
+(twinpump/composite.py). Every placed primitive keeps its rows, dummies and
+buses exactly as it is drawn on its own, but loses its guard ring. Every loose
+transistor and rppd becomes a tile (twinpump/tile.py, twinpump/passive.py): all
+its fingers in one row, no dummies, and one Metal2 bar across the tile for each
+of its nets. The MIM capacitors lie over the cell.
+
+Well groups
+-----------
+
+Parts are sorted by the ring they need: PMOS on VDD in one ntap ring, NMOS and
+rppd on VSS in one ptap ring, and the PMOS whose body is VHN (the NMOS gate
+buffers of cp_branch) in an ntap ring of their own. Each group has one ring,
+and the groups stand side by side, with a substrate group between two wells
+wherever there is one, because wells on different nets must be 1.8 um apart
+(NW.b1). Every ring is as tall as the tallest group, so that a Metal4 track at
+any height can drop onto the side of its ring.
+
+Columns and straps
+------------------
+
+Inside a group each primitive is a column of its own. The tiles are packed
+into columns, widest first, up to the height of the tallest part, or of the
+tallest capacitor when there is one. A column is as wide as its widest tile or
+as its straps need, whichever is more, and every tile in it is rebuilt at that
+width so that its bars span the column. Each net of a column has one Metal3
+strap at its own x, 300 nm wide at a 600 nm pitch, with a Via2 on every bar of
+that net. A primitive keeps the straps it has on its own (400 nm at 1 um).
+
+Columns never overlap in x, so two straps of different nets never meet, and
+nothing but tracks is drawn on Metal4.
+
+Tracks
+------
+
+Every net that has straps in more than one column, or that is a port or a
+capacitor pin, has one Metal4 track across the columns that it joins. Tracks
+are 300 nm wide on a 600 nm pitch over the whole cell, and two nets share a
+row when their spans are at least a pitch apart. A strap takes a Via3 only
+where it crosses its own net's track. Each ring reaches its net's track with
+a via stack on its left side. Ports are labelled on their tracks.
+
+Capacitors
+----------
+
+cap_cmim is drawn between Metal5 and TopMetal1. The bottom plate carries a
+tab, and the top plate is brought down through TopVia1 onto a Metal5 island
+beside it. The capacitors stand in a row from the lower left corner of the
+cell. The track of each capacitor net runs under its tab or island and takes
+Via4s there. rppd is written by Magic without EXTBlock, so the boxes that the
+kit's deck needs are listed in build/magic/CELL.extblock and added to the GDS
+after Magic (twinpump/extblock.py).
+
+Checks
+------
+
+signoff's drc and lvs judge the drawn cells, and `make klvs` runs the kit's
+KLayout deck on them with an LVS netlist that holds every cell below the
+composite. tests/test_composite.py holds the labels, the track rows and the
+column spacing. The centroid, dummy and ring checks of `make check` read the
+primitives as they are drawn on their own, since a composite places them
+unchanged apart from the ring; the composite's own ring is not checked by
+`make check` yet.

@@ -15,7 +15,7 @@ endif
 
 .DELETE_ON_ERROR:
 .SECONDARY:
-.PHONY: all setup views klvs check area test mc crossings clean
+.PHONY: all setup views klvs check area test mc crossings startup clean
 
 all: setup $(CELLS:%=build/spice/%.spice) $(LAYOUT_CELLS:%=build/gds/%.gds)
 
@@ -71,6 +71,13 @@ mc: all
 # the shortest bench of each block once at every crossing of signoff/crossings.toml, outside CI; writes doc/crossings_table.rst
 crossings: all
 	$(PYTHON) -m twinpump.crossings
+
+# cp_bias's start-up bench at the corners of the sign-off, on the schematic, outside CI; writes build/startup/CORNER
+STARTUP_CORNERS = tt ss_cold ss_hot ff_cold ff_hot sf fs ss_cold_hv
+startup: all
+	@for corner in $(STARTUP_CORNERS); do \
+	  signoff sim signoff/crossings.toml bias_startup --schematic --corner $$corner \
+	    --out build/startup/$$corner || exit 1; done
 
 clean:
 	rm -rf build spec

@@ -69,6 +69,33 @@ which a shared ring in cp_quad would hold.
      - 2.2
      - 0.5
      - 0.066
+   * - cp_drive
+     - 33.56 x 4.88
+     - 163.9
+     - 100.3
+     - 10.6
+     - 0.0
+     - 0.064
+   * - cp_branch
+     - 193.44 x 11.38
+     - 2200.4
+     - 1833.5
+     - 734.7
+     - 119.1
+     - 0.334
+   * - cp_bias
+     - 97.31 x 21.68
+     - 2109.7
+     - 1893.1
+     - 728.1
+     - 0.0
+     - 0.345
+
+For a composite, inside the ring is the sum of the holes of its rings (one a
+well group, doc/composites.rst), its device gate is W x L over every device of
+the flattened netlist, and its dummy gate is that of the arrays that it places.
+``make area`` stops unless the gate area drawn in the composite's GDS, less
+those dummies, is the device gate within 0.1 %.
 
 The rows are dense (doc/mirrors.rst), with their buses over the fingers. Before
 that, the same mirror_p measured 1234.8 um2 (0.272) and mirror_n 1165.4 um2
@@ -89,13 +116,65 @@ their well. With the 20/0.13 um switches of the previous commit they measured
 61.5 um2 (steer_p) and 53.3 um2 (steer_n), 38.9 um2 inside the ring; the
 switches are 8.4/0.13 um now, for pulse width (doc/branch.rst).
 
+Composites by part
+------------------
+
+``make area`` also splits each composite by part. A part counts as its
+column's width times its own height, since a column of tiles is as wide as its
+widest tile or its straps. What is left of the box is rings, the space between
+columns and groups, and the Metal4 tracks above the tallest column. The MIM
+capacitors of cp_bias lie over the cell and cost no area of their own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - cp_branch (um2)
+     - cp_bias (um2)
+   * - Arrays (mirror_p and mirror_n with their dummies)
+     - 1157.4
+     -
+   * - Steering pairs and the replica switches
+     - 54.4
+     -
+   * - Drives and gate buffers
+     - 298.5
+     -
+   * - Bias core (IREF diode and filter, the VBP amplifier, the PMOS feed)
+     -
+     - 377.0
+   * - Rail buffers (VLP and VHN levels and amplifiers, the two rppd)
+     -
+     - 698.3
+   * - Decoupling (vbn_decap, vlp_decap, vhn_decap)
+     -
+     - 509.2
+   * - Rings, spacing and routing
+     - 690.1
+     - 525.1
+   * - Total
+     - 2200.4
+     - 2109.7
+   * - MIM over the cell (three capacitor boxes, plates and tabs)
+     -
+     - 1087.6
+
+The drives and gate buffers hold 32 um2 of gate in 298.5 um2. Their devices
+are 0.13 um long, so each finger takes 0.38 um of contacted diffusion beside
+it, and a tile with three Metal2 bars beside narrow fingers is 1.68 um tall.
+Each column also widens to hold one strap for each of its nets. cp_bias is
+large for another reason: its long-channel devices hold 728 um2 of gate, and
+the three MOS decoupling devices alone hold 380 um2 of it.
+
 cp_quad budget
 --------------
 
 The budget of the architecture (twinpump architecture, Third review round), with
-each line filled by a drawn or an estimated figure. The two arrays are drawn
-and taken inside their rings, since cp_quad has one ring per well group and the
-rings line holds it. Every other line is an estimate.
+each line filled from a drawn cell. The two arrays are taken inside their
+rings, since cp_quad has one ring per well group and the rings line holds it.
+The pairs, drive and bias lines come from the parts of cp_branch and cp_bias
+above, which are drawn the way cp_quad will be drawn. Only the CMFB and the
+rings line are still estimates.
 
 .. list-table::
    :header-rows: 1
@@ -114,49 +193,46 @@ rings line holds it. Every other line is an estimate.
      - drawn, quad_n inside its ring
    * - Eight steering pairs and the replica switches
      - 300
-     - 194
-     - estimate: nine pairs' worth (eight pairs, and the two replica switches
-       as one more) at the 21.6 um2 that steer_p and steer_n hold inside their
-       rings
+     - 218
+     - drawn, four times the pairs and replica switches of cp_branch, which
+       counts the replica switches four times where cp_quad has them once
    * - Eight drive stages with their gate buffers
      - 400
-     - 400
-     - estimate: the budget's line, which assumes the drives sized against the
-       pulse rows; today's netlists, with the drive rebuilt for pulse width,
-       would draw about 640 um2 (R16)
+     - 1194
+     - drawn, four times the drives and gate buffers of cp_branch
    * - cp_bias without decoupling
      - 300
-     - 300
-     - estimate: the budget's line
+     - 1075
+     - drawn, the bias core and rail buffers of cp_bias
    * - Decoupling on VLP, VHN and VBN that does not fit as MIM above
      - 100
-     - 100
-     - estimate: the budget's line
+     - 509
+     - drawn, the three MOS decoupling devices of cp_bias
    * - cp_cmfb, its capacitors as MIM above
      - 150
      - 150
-     - estimate: the budget's line
+     - estimate: the budget's line, as cp_cmfb is not built
    * - Rings, well spacing and routing
      - 400
      - 400
-     - estimate: the budget's line
+     - estimate: the budget's line; in cp_branch and cp_bias this share is
+       690 and 525 um2
    * - Total
      - 2750
-     - 2739
-     - 1195 drawn, 1544 estimated
+     - 4741
+     - 4191 drawn, 550 estimated
 
-With today's drives in place of the 400 um2 line the estimate is about 2980
-um2. The drive line scales the 730 um2 that R16 counted for 1121 um of gate
-width to the 988 um that four branches carry now (two cp_drive of 81.25 um and
-84.5 um of gate buffers a branch). With the switches and drives of 2096efe the
-same sums gave 2895 and 3225 um2. The estimate is under 3000 um2 by less than
-the error of its estimated lines, so the row pump_area stays on signoff/pending
-until cp_quad is drawn.
+The drawn parts put the pump at about 4740 um2 against the 3000 um2 of
+pump_area, and the row stays on signoff/pending. The drives and gate buffers
+(1194 against 400 um2) and cp_bias (1584 against 400 um2 with its
+decoupling) are where it is lost. The drive tiles hold a tenth of their area as
+gate, so rows of drive devices that share their diffusion and their Metal2
+bars, as standard cells do, are the first step. In cp_bias the long-channel
+devices themselves are large, and the MOS decoupling (380 um2 of gate) can move
+to MIM over the arrays once the capacitors of cp_quad are placed. No sigma,
+headroom or charge row is given up for the area.
 
-The operating-point mend of cp_bias (doc/branch.rst) made both rail
-amplifiers four times larger, which adds 36.6 um2 of gate (48.8 against
-12.2 um2) and two rppd of 0.5/11.5 um. These fit in the 300 um2 estimate of
-the cp_bias line, which is not drawn yet. The MIM of cp_bias grew from 300 to
-900 um2 (the VBP capacitor of 100 um2 and the two rail capacitors of 400 um2).
-That is more than the cell's own footprint, so in cp_quad the rail capacitors
-must sit above the arrays, beside the MIM of cp_cmfb and of the decoupling.
+The MIM of cp_bias comes to 1088 um2 of capacitor boxes (the VBP capacitor of
+100 um2 and the two rail capacitors of 400 um2, with their plates and tabs),
+which fits over cp_bias's own 2110 um2. In cp_quad it must share the area above
+the arrays with the MIM of cp_cmfb.

@@ -2,8 +2,9 @@ Pump branch and bias
 ====================
 
 cp_branch is one UP/DN branch of the pump, and cp_bias sets its gate levels.
-Both exist as netlists rendered from cells/cp_branch.yaml and cells/cp_bias.yaml.
-Their layout is not drawn yet, so every figure below is from the schematic.
+Both are rendered from cells/cp_branch.yaml and cells/cp_bias.yaml, as
+netlists and as layouts (doc/composites.rst). The figures under Runs are from
+the schematic, and After extraction sets them beside the extracted ones.
 
 The branch
 ----------
@@ -124,7 +125,8 @@ replica leg, of which about 38 uA is the two rail buffers at rest. The rails sit
 within 7.4 mV of their stacks at every corner (VHN at ff_hot). These figures
 are bias_supply_ua and the rail and stack levels that bias_startup prints for
 its first copy, from ``signoff sim signoff/twinpump.toml drive_width
-bias_startup --schematic`` on the cells of this commit.
+bias_startup --schematic`` at 1ebd947, where the bench was still part of the
+sign-off.
 
 Operating point
 ---------------
@@ -138,10 +140,17 @@ put it and prints the largest difference between copies (start_spread_mv, our
 row bias_start, at most 1 mV), the largest change over the last microsecond
 (start_drift_mv), and the largest distance of MID from VCM (mid_error_mv, our
 row bias_mid, at most 10 mV), since copies that agree could agree on a wrong
-state. Both rows are stretch rows while cp_bias has no layout, because the
-locked pending list has no row that could hold them open until then. The first two read at most 0.001 mV, the last digit that ngspice
-echoes, at the seven corners and at the crossings of doc/crossings.rst, and
-MID sits 3.5 mV above VCM at tt.
+state. Both are stretch rows, because the locked pending list has no row that
+could hold them open. The first two read at most 0.001 mV, the last digit that
+ngspice echoes, at the seven corners and at the crossings of doc/crossings.rst,
+and MID sits 3.5 mV above VCM at tt.
+
+The bench and its rows live in signoff/crossings.toml and run outside CI, on
+the schematic: ``make startup`` at the corners of the sign-off and ``make
+crossings`` at the crossings. On the extracted cp_bias the eight-copy
+transient had not finished at any corner after 14 minutes of one core each,
+which the hour of CI cannot hold beside the other benches, so no extracted
+figure of bias_start or bias_mid exists.
 
 ngspice did not always find that state by its own search. At ss, -40 C and
 1.32 V, during branch_dc's null search at OUT = 0.6 V, the operating point with
@@ -376,9 +385,9 @@ shared arrays quad_p and quad_n are drawn at smaller units (doc/mirrors.rst).
 Runs
 ----
 
-Unless named otherwise, the figures come from ``make test`` on the tree of this
-commit, which runs ``signoff run signoff/twinpump.toml`` with signoff 1.6c and
-ngspice-45 on the schematics of cp_branch and cp_bias.
+Unless named otherwise, the figures come from ``make test`` at 1ebd947, which
+ran ``signoff run signoff/twinpump.toml`` with signoff 1.6c and ngspice-45 on
+the schematics of cp_branch and cp_bias. Their netlists are unchanged since.
 
 branch_dc
 ~~~~~~~~~
@@ -701,11 +710,52 @@ the gates, not of the charge: at tt the UP side crosses 4.6 ps longer, while a
 pairs do not hand their current over at the crossing. branch_charge is the
 figure that counts, and it holds. R7 stays pending until quad_charge is built.
 
+After extraction
+----------------
+
+``signoff run signoff/twinpump.toml`` on the tree of this commit extracts
+cp_branch and cp_bias with parasitics = "rc" and runs every bench on the
+extracted netlists, with the KLU solver (one branch_mc sample at tt gave
+mismatch_pct -0.104092 with both solvers). Schematic figures are those of the
+tables above; mismatch and sigma in %, charge in fC, t0 in ps.
+
+=========  ===========  ===========  ============  =============  ============  ============
+Corner     mismatch     sigma        pump (uA)     charge         worst t0      t0 skew
+           sch / ext    sch / ext    ext           sch / ext      sch / ext     sch / ext
+=========  ===========  ===========  ============  =============  ============  ============
+tt         0.15 / 0.20  0.54 / 0.46  48.85-49.05   0.12 / -1.40   35.0 / 90.3   3.6 / 14.6
+ss_cold    0.50 / 0.57  0.61 / 0.54  47.74-48.11   0.23 / -0.00   42.2 / 103.0  1.6 / 0.05
+ss_hot     1.11 / 1.27  0.48 / 0.41  48.00-49.04   -0.12 / -0.02  41.4 / 103.0  6.9 / 1.0
+ff_cold    0.17 / 0.21  0.63 / 0.55  48.60-48.71   0.17 / 6.30    16.9 / 66.4   3.8 / 1.0
+ff_hot     0.72 / 0.81  0.47 / 0.38  49.37-49.81   0.16 / 4.82    17.8 / 68.4   6.9 / 4.3
+sf         0.09 / 0.12  0.52 / 0.43  48.99-49.14   -0.00 / -2.38  37.1 / 92.2   5.4 / 20.5
+fs         0.22 / 0.27  0.57 / 0.49  48.69-48.92   0.25 / 0.29    33.1 / 86.1   1.2 / 3.4
+=========  ===========  ===========  ============  =============  ============  ============
+
+The DC rows hold after extraction. branch_mismatch reads 1.27 % at ss_hot
+against 1.5 %, branch_current stays within 47.7 to 49.8 uA, and branch_sigma
+reads 0.38 to 0.55 % over the same 40 seeds. The sigma is lower at every
+corner, by about a seventh. The extracted netlist holds each finger as a
+device of its own, so each seed draws another set of mismatch values, and the
+40 samples scatter by about 11 %.
+
+The switching rows do not. branch_charge misses at ff_cold (6.30 fC), ff_hot
+(4.82 fC) and sf (-2.38 fC) against 2 fC, and every pulse row misses at every
+corner: no corner passes a 50 ps pulse, t0 is 66 to 103 ps, and the UP/DN skew
+of t0 reaches 20.5 ps at sf. We take the wiring of the drive nets to be the
+cause, although no run has isolated it yet. The composite joins every part by
+Metal4 tracks across the 193 um cell, so the drive outputs and pair gates
+carry 23 to 76 fF each (total capacitance of the net in the extracted
+cp_branch: TU 68, CU 76, TD 76, CD 59, GU 59, GD 23 fF), where the schematic
+has none, and the drives were sized for the schematic. GU runs from the PMOS
+group over mirror_n to the NMOS gate buffers, while GD stays near its pair, so
+the two pairs see different loads. A floorplan that keeps each drive and its
+gate buffers beside its pair, with the arrays outside, is the next step, and it
+is not built. These rows stay on signoff/pending with their extracted figures.
+
 Not run
 -------
 
-- Any bench on an extracted netlist, because cp_branch and cp_bias are not laid
-  out.
 - The crossing corners, and supplies other than each corner's own.
 - The VBP loop's phase margin (quad_biasloop) and start-up from VBP at either
   rail. The branch benches start from an operating point.

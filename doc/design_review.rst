@@ -324,7 +324,10 @@ there.
        pulse-width rows with the bench branch_pulse: 247 um of gate width a
        branch against 280 um, about 640 um2 for four branches, which brings
        the estimate to about 2980 um2. Three of the four pulse rows are still
-       not met (doc/branch.rst). cp_branch, cp_bias and cp_quad are not
+       not met (doc/branch.rst). cp_branch and cp_bias are now drawn: the
+       drives and gate buffers take 298.5 um2 a branch, about 1194 um2 for
+       four, and cp_bias 1075 um2 without its decoupling, which puts the
+       cp_quad budget at about 4740 um2 (doc/area.rst). cp_quad is not
        drawn. Pending rows ``unbuilt:review:R16`` and
        ``twinpump:spec:pump_area``.
    * - R17
@@ -389,13 +392,17 @@ there.
        check lists them and leaves them out of the centroid, and the netlist
        cross-check of R5 is narrowed to the devices that drive the pump's
        outputs. The AABB fault stays as it is.
-     - Partly built. Ratio devices are not yet declared in the YAML, nor
-       listed by the centroid check. The case of an undeclared device that
-       shares the group's nets (tests/cases/ungrouped_sink.yaml, run in
-       tests/test_invariants.py) exists for primitives only. It will be
-       covered by ``make check`` on cp_bias, cp_branch and cp_quad with their
-       ratio devices declared. Pending rows ``unbuilt:review:R19`` and
-       ``unbuilt:invariant:ratio_devices``.
+     - Partly built. cp_bias declares its seven NMOS on VBN and VSS as ratio
+       devices of mirror_n's group and vlp_source as one of mirror_p's, and
+       ``make check`` lists them in the shared_nets line of each composite,
+       from the netlist flattened through every placed cell. That check
+       covers every transistor on a group's nets, not only those that drive
+       the outputs. A composite with an undeclared device on the group's
+       nets (tests/cases/ratio_undeclared.yaml, ratio_beside.yaml) and one
+       with a stale declaration (ratio_stale.yaml) fail in
+       tests/test_invariants.py. cp_quad is not built, and the drawn
+       composites are not read by the centroid check yet. Pending rows
+       ``unbuilt:review:R19`` and ``unbuilt:invariant:ratio_devices``.
    * - R20
      - A cp_quad model with 1 pF a side and UP[0:3] held high for 5 ns (a
        start-up or a large step) moves 200 uA into OUTP when it holds only

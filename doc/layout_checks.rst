@@ -51,6 +51,14 @@ The invariants
        the ring net. Along every inner side, no stretch without a contact is
        wider than 0.680 um, twice the 0.340 um pitch at which Magic cuts the
        ring's contacts. Every finger lies inside a ring.
+   * - shared_nets
+     - Composites only. In the netlist flattened through every placed cell,
+       each transistor of a matched group's model with its gate on the
+       group's gate and a diffusion on its source is in that group or is
+       declared in the YAML as a ratio device of it, and every declared ratio
+       device shares the group's nets. A group may sit in a placed cell or
+       beside the composite (mirror_n beside cp_bias). The line lists the
+       ratio devices that it left out.
    * - repeatable
      - Two fresh builds of the YAML, under the Python hash seeds 1 and 2, give
        byte-identical SPICE and CDL netlists and Magic Tcl, and the netlists
@@ -66,8 +74,10 @@ and fails.
 
 "Less than one grid step" means that a device exactly 5 nm off fails. Drawn
 shapes sit on the 5 nm grid, so a centroid can land half way between grid
-points, and 2.5 nm still passes. A composite that has no layout yet gets N/A
-for the three layout invariants and is still rebuilt for the fourth.
+points, and 2.5 nm still passes. A composite gets N/A for the three layout
+invariants, because they read the primitives as each is drawn alone, and the
+composite places them unchanged apart from their rings (doc/composites.rst).
+It is rebuilt for the fourth, and its netlist gets a fifth line, shared_nets.
 
 Faults
 ------
@@ -110,9 +120,10 @@ asks. The widest stretch without a contact on any ring side is 0.180 um in all
 six, which is the spacing between neighbouring contacts. The two ends of
 every side leave less than that. The dummies of steer_p and steer_n sit on the
 pair's source (SP, SN), which is the net that each row ends on, and those of
-the four mirrors on the ring's net. cp_drive,
-cp_branch and cp_bias have netlists only, so they get N/A for the layout
-invariants and PASS for repeatable. ``signoff run`` catches both faults.
+the four mirrors on the ring's net. cp_drive, cp_branch and cp_bias get N/A
+for the layout invariants and PASS for shared_nets and repeatable. cp_bias
+leaves seven NMOS out of mirror_n's group and vlp_source out of mirror_p's.
+``signoff run`` catches both layout faults.
 
 The first run of the check found steer_p and steer_n drawn interdigitated in
 one row (ABAB), which leaves each switch 510 nm (one finger pitch) off the
@@ -161,12 +172,14 @@ gate stops the build.
 Limits of the checks
 --------------------
 
-An array is told apart by the ring around it. Once a composite places several
-arrays inside one ring per well group, the check will see them as one array
-until the composite's own arrays are told apart, for example by their Magic
-subcells. The contact gap is measured along each side, in the band of tap
+An array is told apart by the ring around it. A composite places several
+arrays inside one ring per well group, so the check would see them as one
+array, and its GDS is not read by the layout invariants yet. The composite's
+rings, and the centroids of the arrays where they stand in it, are therefore
+not checked by ``make check``; signoff's drc and lvs and the kit's KLayout LVS
+are the checks on the drawn composites. The contact gap is measured along each side, in the band of tap
 that holds the side's contacts, and the corner squares are not judged. The
 check does not ask for Metal1 over each contact, only that the Metal1 loop is
-closed and on the ring net. The netlist cross-check reads only the
-primitives' flat netlists, and ratio devices of the composites are not
-declared yet.
+closed and on the ring net. If the ratio key is deleted from cp_bias, its
+shared_nets line passes with no group, because nothing else names the groups
+beside it; a test on the real cp_bias declaration holds it.

@@ -15,6 +15,7 @@ array sits in a tied guard ring.
     make test       # pytest, the kit's KLayout LVS, the layout checks, the sign-off, then signoff/pending
     make mc         # 300 Monte Carlo samples of branch_mc at ss_cold and ff_cold, outside CI
     make crossings  # each block's shortest bench once at every crossing (doc/crossings.rst), outside CI
+    make startup    # cp_bias's start-up bench at the sign-off corners on the schematic, outside CI
 
 `make test` runs every stage and fails when any of them fails. `make klvs` runs the KLayout LVS
 alone, `make check` the layout checks on what is built (doc/layout_checks.rst), and `make area`
@@ -49,8 +50,8 @@ list of what is not met or not built yet, which CI prints on every run.
 | cp_branch | composite | one 50 uA UP/DN branch: both mirrors, both pairs, both drives, gate buffers and the replica switches |
 | cp_bias | composite | VBN from IREF, the amplifier that holds the replica's middle node at VCM, and the VLP and VHN rails, each a buffer with a Miller capacitor and an rppd zero resistor |
 
-The composites have netlists only; their layout is not drawn yet. doc/branch.rst gives their
-circuit and the runs that sized them.
+The composites are drawn by twinpump/composite.py (doc/composites.rst). doc/branch.rst gives their
+circuit, the runs that sized them and their figures before and after extraction.
 
 A new cell is a new YAML file. For example, a mirror with its rows written out:
 
@@ -89,6 +90,20 @@ my_buffer:
     hold: {device: cap_cmim, plus: OUT, minus: VSS, w: 5.0, l: 5.0}
 ```
 
+A loose transistor that shares the gate and source of a matched group at a size that fits no unit
+of the array, such as a bias tail or the decoupling on VBN, is declared a ratio device of that group.
+`ratio` maps each group, written as cell.group, to its ratio devices, and a device of a placed
+composite is named by its path (bias.tail). The group may sit in a cell that the composite places,
+or beside it in the level above, as mirror_n sits beside cp_bias. `make check` fails every
+transistor of the group's model on the group's gate and source that is neither in the group nor
+declared, and every declared device that shares neither:
+
+```yaml
+  ratio:
+    mirror_n.sink: [tail, feed, vlp_sink, vhn_sink, vhn_tail, vhn_idle, vbn_decap]
+    mirror_p.source: [vlp_source]
+```
+
 Rows are drawn exactly as written, with their Metal2 buses over the fingers and each gate
 contacted at one end (doc/mirrors.rst). A bad entry stops the build with one line that names the file
 and the entry, and leaves none of that cell's views in `build/`. One such entry is a dummy net that
@@ -100,7 +115,7 @@ on the net where the row ends, so `dummy_net` must be the ring's net or that end
 
 | Path | Contents |
 |---|---|
-| `twinpump/` | records, patterns, row code, guard ring, arrays, templates, layout checks, the fit of branch_pulse, the start-up figures of bias_startup, the crossing study |
+| `twinpump/` | records, patterns, row code, guard ring, arrays, loose-device tiles, passives, composite placement, templates, layout checks, the fit of branch_pulse, the start-up figures of bias_startup, the crossing study |
 | `cells/` | one YAML file per cell |
 | `benches/` | ngspice decks run by `signoff` (branch_pulse is fitted by `python3 -m twinpump.pulse`, bias_startup read by `python3 -m twinpump.startup`) |
 | `signoff/` | `twinpump.toml`, the locked limits, `pending`, and `crossings.toml` for `make crossings` |

@@ -739,7 +739,22 @@ corner, by about a seventh. The extracted netlist holds each finger as a
 device of its own, so each seed draws another set of mismatch values, and the
 40 samples scatter by about 11 %.
 
-The switching rows do not. branch_charge misses at ff_cold (6.30 fC), ff_hot
+The operating point is not found in every run, though. In the clean-clone CI
+of c262c16, one operating point of branch_dc's null search at ss_cold failed
+after gmin stepping and the transient operating point (timestep too small), and
+the run at ss_cold_hv gave no value either, so both runs were void. The run
+above had found every point at both corners, with the same netlists up to
+Magic's naming of the inner nodes. The extracted netlist adds about 1400
+resistors and 1200 capacitors to cp_branch, and its operating points go
+through gmin stepping as those of the schematic do (Operating point). With
+``rshunt=1e15`` added to the options (1 fS from every node to ground), the two
+void decks of that CI, rerun alone with ngspice, found every point. At
+ss_cold none needed gmin or source stepping, at ss_cold_hv two fell through
+gmin stepping to source stepping, and mismatch_pct agreed with the run above
+within 0.0003 % at every point. The option is now part of the sign-off, and
+no clean-clone CI has run with it yet.
+
+The switching rows do not hold. branch_charge misses at ff_cold (6.30 fC), ff_hot
 (4.82 fC) and sf (-2.38 fC) against 2 fC, and every pulse row misses at every
 corner: no corner passes a 50 ps pulse, t0 is 66 to 103 ps, and the UP/DN skew
 of t0 reaches 20.5 ps at sf. We take the wiring of the drive nets to be the

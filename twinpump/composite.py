@@ -10,8 +10,7 @@ from dataclasses import dataclass, field
 
 from . import array, kit, passive, ring as guard_ring, tile
 from .geometry import Label, Layout
-from .records import Composite, load
-from .rows import RowError
+from .records import Composite
 
 STRAP = 260                 # Metal3 strap width in a column of tiles
 STRAP_PITCH = 480

@@ -15,7 +15,7 @@ endif
 
 .DELETE_ON_ERROR:
 .SECONDARY:
-.PHONY: all setup views klvs check area test mc crossings startup clean
+.PHONY: all setup views klvs check area test mc characterise crossings startup clean
 
 all: setup $(CELLS:%=build/spice/%.spice) $(LAYOUT_CELLS:%=build/gds/%.gds)
 
@@ -52,13 +52,17 @@ check:
 area: all
 	$(PYTHON) -m twinpump.area $(LAYOUT_CELLS:%=cells/%.yaml)
 
+# each stage's wall, user and system seconds in build/times/STAGE.txt, read by twinpump.ci_time
+timed = /usr/bin/time -o build/times/$(1).txt -f "%e %U %S"
+
 # every stage runs even after one fails, so that CI prints them all
 test: all
-	@status=0; \
-	  $(PYTHON) -m pytest -q tests || status=1; \
-	  $(PYTHON) -m twinpump.klvs $(LAYOUT_CELLS) || status=1; \
-	  $(MAKE) --no-print-directory check || status=1; \
-	  signoff run signoff/twinpump.toml || status=1; \
+	@mkdir -p build/times; status=0; \
+	  $(call timed,pytest) $(PYTHON) -m pytest -q tests || status=1; \
+	  $(call timed,klvs) $(PYTHON) -m twinpump.klvs $(LAYOUT_CELLS) || status=1; \
+	  $(call timed,check) $(MAKE) --no-print-directory check || status=1; \
+	  $(call timed,signoff) signoff run signoff/twinpump.toml || status=1; \
+	  $(PYTHON) -m twinpump.ci_time build/times build/signoff/twinpump || status=1; \
 	  echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # 300 samples of branch_mc at the cold corners, on the schematic, each corner in build/mc/CORNER; CI runs 40 through signoff run
@@ -67,6 +71,15 @@ mc: all
 	@for corner in $(MC_CORNERS); do \
 	  signoff sim signoff/twinpump.toml branch_mc --schematic --samples 300 --corner $$corner \
 	    --out build/mc/$$corner || exit 1; done
+
+# The full forms of the branch benches beside the short ones that CI runs, at every corner, outside CI, for the
+# tables of doc/branch.rst and doc/ci_time.rst. signoff sim ends with 1 whenever a row is missed, as the pulse
+# rows are, so its status is not taken; twinpump.forms then reads every run and fails on one without its figures.
+CHARACTERISE_CORNERS = tt,ss_cold,ss_hot,ff_cold,ff_hot,sf,fs,ss_cold_hv
+characterise: all
+	-signoff sim signoff/characterise.toml branch_dc branch_pulse branch_charge branch_dc_full branch_pulse_full \
+	  branch_charge_full branch_train --corner $(CHARACTERISE_CORNERS) --out build/characterise
+	$(PYTHON) -m twinpump.forms build/characterise/spec build/characterise/spec branch_dc branch_pulse branch_charge
 
 # the shortest bench of each block once at every crossing of signoff/crossings.toml, outside CI; writes doc/crossings_table.rst
 crossings: all

@@ -1,4 +1,4 @@
-branch_charge: net charge into OUT per period with identical 200 ps UP and DN pulses, outputs held
+branch_charge: net charge into OUT of one cycle with identical 200 ps UP and DN pulses from rest, outputs held
 
 .param dn_pulse = 1
 
@@ -13,19 +13,19 @@ Vout out 0 0.6
 Voutb outb 0 0.6
 
 * 200 ps at half swing: 180 ps flat plus two 20 ps edges; dn_pulse = 0 leaves DN low
-Vup up 0 pulse(0 {vdd} 0.5n 20p 20p 180p 1.6667n)
-Vdn dn 0 pulse(0 {vdd * dn_pulse} 0.5n 20p 20p 180p 1.6667n)
+Vup up 0 pulse(0 {vdd} 0.5n 20p 20p 180p 1u)
+Vdn dn 0 pulse(0 {vdd * dn_pulse} 0.5n 20p 20p 180p 1u)
 
-* eight periods from the operating point; the last is the figure, the one before shows settling
+* one cycle from the operating point, as in branch_pulse; twinpump.settle checks that the period
+* after it carries no more than 0.1 fC
 .control
-option maxstep = 2p
-tran 1p 13.334n
-meas tran charge integ i(Vout) from = 11.667n to = 13.334n
-meas tran charge_before integ i(Vout) from = 10n to = 11.667n
+tran 5p 3.3334n
+meas tran charge integ i(Vout) from = 0 to = 1.6667n
+meas tran after integ i(Vout) from = 1.6667n to = 3.3334n
 let net = 1e15 * charge
-let before = 1e15 * charge_before
+let next = 1e15 * after
 echo "net_charge_fc = $&net"
-echo "previous_period_fc = $&before"
+echo "after_charge_fc = $&next"
 .endc
 
 .end

@@ -1,4 +1,4 @@
-branch_pulse: charge into OUT per period from single UP or DN pulses of 50 to 400 ps, outputs held
+branch_pulse: charge into OUT of single UP or DN pulses of 50 to 400 ps from rest, outputs held
 
 .param width = 200p
 .param up_on = 1
@@ -14,10 +14,11 @@ Xbranch out outb up dn vbp vbp vbn vlp vhn mid vdd vss cp_branch
 Vout out 0 0.6
 Voutb outb 0 0.6
 
-* width at half swing: flat top plus one 20 ps edge; the DC sources in series set the levels for op
-Vup up up_level pulse(0 {vdd * up_on} 0.5n 20p 20p {width - 20p} 1.6667n)
+* one pulse at 0.5 ns, its width at half swing a flat top plus one 20 ps edge; the DC sources in
+* series set the levels for op
+Vup up up_level pulse(0 {vdd * up_on} 0.5n 20p 20p {width - 20p} 1u)
 Vup_level up_level 0 0
-Vdn dn dn_level pulse(0 {vdd * dn_on} 0.5n 20p 20p {width - 20p} 1.6667n)
+Vdn dn dn_level pulse(0 {vdd * dn_on} 0.5n 20p 20p {width - 20p} 1u)
 Vdn_level dn_level 0 0
 
 .control
@@ -41,8 +42,11 @@ alter Vdn_level dc = 0
 echo "ipump_up_ua = $up_ua"
 echo "ipump_down_ua = $down_ua"
 
-* eight periods from the operating point, the last one integrated
-option maxstep = 2p
+* Each pulse starts from the operating point and its charge is taken over the first 1.6667 ns
+* period. A train of pulses does not settle in a few periods here, because the VBP loop of
+* cp_bias rings for some 100 ns after each pulse. The period after the pulse must carry no more
+* than 0.1 fC, which twinpump.pulse checks. A 5 ps step moves no charge by more than 0.02 fC
+* from a 1 ps step (benches/full/branch_pulse.sp).
 foreach up_on 1 0
   let dn_on = 1 - $up_on
   set dn_on = "$&dn_on"
@@ -57,13 +61,13 @@ foreach up_on 1 0
     set seconds = "$&seconds"
     alterparam width = $seconds
     reset
-    tran 1p 13.334n
-    meas tran charge integ i(Vout) from = 11.667n to = 13.334n
-    meas tran charge_before integ i(Vout) from = 10n to = 11.667n
+    tran 5p 3.3334n
+    meas tran charge integ i(Vout) from = 0 to = 1.6667n
+    meas tran after integ i(Vout) from = 1.6667n to = 3.3334n
     let net = 1e15 * charge
-    let before = 1e15 * charge_before
+    let next = 1e15 * after
     echo "{$side}_{$ps}ps_fc = $&net"
-    echo "previous period, $side $ps ps: $&before fC"
+    echo "{$side}_{$ps}ps_after_fc = $&next"
     destroy all
   end
 end

@@ -1,4 +1,4 @@
-"""Hand anchor of branch_charge: one 200 ps UP pulse of 50 uA a period carries 10 fC into OUT."""
+"""Hand anchor of branch_charge: one 200 ps UP pulse of 50 uA carries 10 fC into OUT."""
 import re
 import subprocess
 
@@ -42,10 +42,10 @@ def test_bad_output_fails(case):
         single_reading((CASES / case).read_text())
 
 
-# Listed miss: at ss_hot UP alone reads 8.97 fC (doc/branch.rst, branch_charge), just under the 9 fC edge.
+# Listed miss: at ss_hot UP alone reads 8.82 fC on the schematic (doc/branch.rst, branch_charge), under the 9 fC edge.
 @pytest.mark.parametrize("corner", [
     "tt",
-    pytest.param("ss_hot", marks=pytest.mark.xfail(reason="listed miss: UP alone reads 8.97 fC at ss_hot")),
+    pytest.param("ss_hot", marks=pytest.mark.xfail(reason="listed miss: UP alone reads 8.82 fC at ss_hot")),
 ])
 def test_single_up_pulse_reads_ten_femtocoulomb(corner):
     run = subprocess.run(["signoff", "sim", "signoff/twinpump.toml", "branch_charge", "--schematic",

@@ -26,10 +26,12 @@ def line(slope_ua: float, t0_ps: float = 0.0) -> dict[int, float]:
     return {width: slope_ua * (width - t0_ps) / 1000 for width in pulse.WIDTHS}
 
 
-def readings(up=None, down=None, ipump_up=50.0, ipump_down=50.0) -> dict[str, float]:
+def readings(up=None, down=None, ipump_up=50.0, ipump_down=50.0, after=None) -> dict[str, float]:
     values = {"ipump_up_ua": ipump_up, "ipump_down_ua": ipump_down}
     for side, sign, charges in (("up", 1, up or line(50)), ("down", -1, down or line(50))):
         values.update({f"{side}_{width}ps_fc": sign * charge for width, charge in charges.items()})
+    values.update({name: 0.0 for name in pulse.AFTER})
+    values.update(after or {})
     return values
 
 
@@ -174,6 +176,8 @@ def test_side_that_does_not_pump(charges):
     ("pulse_twice.txt", "down_400ps_fc is printed 2 times"),
     ("pulse_zero_current.txt", "ipump_down_ua"),
     ("pulse_no_charge.txt", "down side does not pump"),
+    ("pulse_unsettled.txt", "down_400ps_after_fc = -0.1002 fC, more than 0.1 fC"),
+    ("pulse_after_missing.txt", "up_200ps_after_fc is missing"),
 ])
 def test_bad_run_log_fails(capsys, case, names):
     assert pulse.main([str(CASES / case)]) == 1
@@ -208,6 +212,40 @@ def test_good_run_log(capsys):
     assert "min_fraction is set by down 50 ps" in out.splitlines()
     assert "worst_t0_ps is set by down" in out.splitlines()
     assert "slope_error_pct is set by down" in out.splitlines()
+    assert "up_50ps_after_fc is the largest charge after a pulse, within 0.1 fC" in out.splitlines()
+
+
+# the period after each pulse
+@pytest.mark.parametrize("value, settled", [(0.0999, True), (-0.0999, True), (0.1001, False), (-0.1001, False)])
+def test_charge_after_a_pulse_edges(tmp_path, capsys, value, settled):
+    path = tmp_path / "run.log"
+    path.write_text(run_log_text(readings(after={"down_200ps_after_fc": value})))
+    assert pulse.main([str(path)]) == (0 if settled else 1)
+    out, err = capsys.readouterr()
+    if settled:
+        assert "down_200ps_after_fc is the largest charge after a pulse" in out
+    else:
+        assert out == "" and err.startswith("error: down_200ps_after_fc")
+
+
+@pytest.mark.parametrize("after, worst", [
+    ({"up_400ps_after_fc": 0.06, "down_50ps_after_fc": -0.08}, "down_50ps_after_fc"),
+    ({"up_400ps_after_fc": -0.08, "down_50ps_after_fc": 0.06}, "up_400ps_after_fc"),
+])
+def test_largest_charge_after_a_pulse_is_named(tmp_path, capsys, after, worst):
+    path = tmp_path / "run.log"
+    path.write_text(run_log_text(readings(after=after)))
+    assert pulse.main([str(path)]) == 0
+    assert f"{worst} is the largest charge after a pulse" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("text", ["nan", "", "0.01 fC"])
+def test_garbled_charge_after_a_pulse_fails(tmp_path, text):
+    values = readings()
+    values.pop("up_100ps_after_fc")
+    path = tmp_path / "run.log"
+    path.write_text(run_log_text(values) + f"up_100ps_after_fc = {text}\n")
+    assert pulse.main([str(path)]) == 1
 
 
 def test_module_reads_signoff_dir(tmp_path):

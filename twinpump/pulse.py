@@ -5,11 +5,14 @@ import sys
 from pathlib import Path
 
 from twinpump.printed import exactly_once, read, run_log
+from twinpump.settle import LIMIT_FC, SettleError, largest
 
 SIDES = ("up", "down")
 WIDTHS = (50, 100, 200, 400)        # ps
-NAMES = tuple(f"ipump_{side}_ua" for side in SIDES) + tuple(f"{side}_{width}ps_fc" for side in SIDES
-                                                           for width in WIDTHS)
+CHARGES = tuple(f"{side}_{width}ps_fc" for side in SIDES for width in WIDTHS)
+# charge of the period after each pulse's own
+AFTER = tuple(f"{side}_{width}ps_after_fc" for side in SIDES for width in WIDTHS)
+NAMES = tuple(f"ipump_{side}_ua" for side in SIDES) + CHARGES + AFTER
 
 
 class PulseError(Exception):
@@ -87,8 +90,10 @@ def main(arguments: list[str]) -> int:
         return 2
     try:
         path = Path(arguments[0]) if arguments else run_log(PulseError)
-        values, sources = figures(parse(read(path, PulseError)))
-    except PulseError as error:
+        readings = parse(read(path, PulseError))
+        settled = largest(readings, AFTER)
+        values, sources = figures(readings)
+    except (PulseError, SettleError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
@@ -98,6 +103,7 @@ def main(arguments: list[str]) -> int:
     print(f"min_fraction is set by {sources['min_fraction']}")
     print(f"worst_t0_ps is set by {sources['worst_t0_ps']}")
     print(f"slope_error_pct is set by {sources['slope_error_pct']}")
+    print(f"{settled} is the largest charge after a pulse, within {LIMIT_FC} fC")
     return 0
 
 

@@ -14,19 +14,27 @@ array sits in a tied guard ring.
     make            # checks the tools and builds every cell into build/
     make test       # pytest, the kit's KLayout LVS, the layout checks, the sign-off, then signoff/pending
     make mc         # 300 Monte Carlo samples of branch_mc at ss_cold and ff_cold, outside CI
+    make characterise  # the full forms of the branch benches beside the short ones, outside CI
     make crossings  # each block's shortest bench once at every crossing (doc/crossings.rst), outside CI
     make startup    # cp_bias's start-up bench at the sign-off corners on the schematic, outside CI
 
-`make test` runs every stage and fails when any of them fails. `make klvs` runs the KLayout LVS
-alone, `make check` the layout checks on what is built (doc/layout_checks.rst), and `make area`
-prints each layout's area and gate density (doc/area.rst). `.ci/run` installs what both commands
-use and runs them.
+`make test` runs every stage and fails when any of them fails. It times each stage with GNU time
+into build/times/ and prints where the time went (twinpump/ci_time.py, doc/ci_time.rst). `make klvs`
+runs the KLayout LVS alone, `make check` the layout checks on what is built (doc/layout_checks.rst),
+and `make area` prints each layout's area and gate density (doc/area.rst). `.ci/run` installs what
+both commands use and runs them.
+
+CI runs the short form of each bench, which measures what its rows judge and no more. `make
+characterise` runs the full forms of benches/full/ (every output voltage with the trim null, 1 ps
+steps and more periods, and the 600 MHz pulse trains) at every corner into build/characterise, and
+`python3 -m twinpump.forms` requires each short form to agree with its full form (doc/ci_time.rst).
 
 ## Tools
 
 | Tool | Used for |
 |---|---|
 | Python 3.11 with PyYAML, Jinja2, pytest and klayout | the library, its tests, and the kit's KLayout LVS deck (`make klvs`) |
+| GNU time (`/usr/bin/time`) | the seconds of each stage of `make test` |
 | Magic with the kit's `ihp-sg13g2.magicrc` | drawing the GDS from each cell's Tcl |
 | `signoff` | the project's sign-off: the kit's KLayout DRC deck, LVS by Magic and netgen, RC extraction and the benches in ngspice |
 | ngspice, netgen, KLayout | run by `signoff` |
@@ -115,9 +123,9 @@ on the net where the row ends, so `dummy_net` must be the ring's net or that end
 
 | Path | Contents |
 |---|---|
-| `twinpump/` | records, patterns, row code, guard ring, arrays, loose-device tiles, passives, composite placement, templates, layout checks, the fit of branch_pulse, the start-up figures of bias_startup, the crossing study |
+| `twinpump/` | records, patterns, row code, guard ring, arrays, loose-device tiles, passives, composite placement, templates, layout checks, the fit of branch_pulse, the settle check of single pulses, the start-up figures of bias_startup, the crossing study, the comparison of short and full bench forms, the CI times |
 | `cells/` | one YAML file per cell |
-| `benches/` | ngspice decks run by `signoff` (branch_pulse is fitted by `python3 -m twinpump.pulse`, bias_startup read by `python3 -m twinpump.startup`) |
-| `signoff/` | `twinpump.toml`, the locked limits, `pending`, and `crossings.toml` for `make crossings` |
+| `benches/` | ngspice decks run by `signoff` (branch_pulse is fitted by `python3 -m twinpump.pulse`, branch_charge checked by `python3 -m twinpump.settle`, bias_startup read by `python3 -m twinpump.startup`); `benches/full/` holds the full forms |
+| `signoff/` | `twinpump.toml`, the locked limits, `pending`, `crossings.toml` for `make crossings` and `characterise.toml` for `make characterise` |
 | `tests/` | pytest tests, with our own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | design notes and the design review |

@@ -161,9 +161,11 @@ with the ngspice debug output on, showed two things. Newton's first step from 0
 V never converges: with the IREF diode off, the 25 uA of IREF drives its node
 to a voltage at which the PSP model returns NaN, as the compiled model does not
 limit its voltage steps. So every operating point of these benches, at every
-corner, goes on to gmin stepping. There the failing point stalled at a gmin of
-3.9e-7 S, a conductance comparable to that of the nodes of the rail amplifiers,
-which ran at 0.4 to 0.6 uA a side.
+corner, goes on to gmin stepping. Its first iterations also find the matrix
+singular at nets that only transistors off at 0 V hold, and a current-limited
+IREF alone did not avoid the stepping (doc/ci_time.rst, Levers). There the
+failing point stalled at a gmin of 3.9e-7 S, a conductance comparable to that
+of the nodes of the rail amplifiers, which ran at 0.4 to 0.6 uA a side.
 
 To find the loop that carried it, the same operating point was solved with one
 part changed at a time, at 40 trim offsets from 0 to 19.5 mV at 1.32 V, and
@@ -389,15 +391,39 @@ Unless named otherwise, the figures come from ``make test`` at 1ebd947, which
 ran ``signoff run signoff/twinpump.toml`` with signoff 1.6c and ngspice-45 on
 the schematics of cp_branch and cp_bias. Their netlists are unchanged since.
 
+At 2bd9960 the benches took the short forms that CI runs (doc/ci_time.rst).
+branch_dc takes its operating points from DC sweeps and gives the same figures.
+branch_charge and branch_pulse used to send each stimulus as a train of eight
+periods from the operating point and take the eighth, but the trains do not
+settle in eight periods (Pulse trains, below). Each now sends one cycle from
+the operating point and takes the charge into OUT over that cycle's own period
+of 1.667 ns, and the period after it must carry no more than 0.1 fC, or the run
+fails. The tables of branch_charge and Pulse width that say so are from the
+eight-period trains. Those of the single cycles come from ``signoff sim
+signoff/twinpump.toml branch_pulse branch_charge branch_dc --schematic`` on the
+decks and cells of 2bd9960, with ``--at dn_pulse=0`` for UP alone.
+
 branch_dc
 ~~~~~~~~~
 
-OUT is forced to v and OUTB to 1.2 V - v. mismatch_pct is taken with the trim
-gate tied to VBP, so a ratio error between source and sink shows in it
-(case C1 of the design review). The nulled figure repeats the measurement after
-a trim search has brought the idle differential current to zero at that v. It
-shows the slope of each side and is printed, not gated. Currents in uA,
-mismatch in %.
+OUT is swept from 0.35 to 0.85 V in steps of 50 mV, and a controlled source
+holds OUTB at 1.2 V - OUT. One sweep runs with UP and DN low, one with UP high
+and one with DN high, and each point after the first of a sweep starts from
+the one before, so the deck needs four gmin steppings instead of 211
+(Operating point). Such a point stops iterating sooner than a fresh one, so the
+deck tightens reltol to 1e-5, and the currents then agree with those of fresh
+operating points to the printed digit. mismatch_pct is taken with the trim
+gate tied to VBP, so a ratio error between source and sink shows in it (case
+C1 of the design review). The trim must still be able to null the idle
+current: a fourth sweep sets the trim offset to each end of its range (-0.4
+and +0.4 V about VBP), and the idle current must change sign between them at
+every output voltage, or the deck prints mismatch_pct = 100. The nulled figure
+comes from the full form (benches/full/branch_dc.sp, ``make characterise``),
+which searches the null in 24 steps at seven output voltages. It shows the
+slope of each side and is printed, not gated. The table is from that form at
+1ebd947. The short form on the schematic at 2bd9960 gives the same worst
+mismatch (1.107 % at ss_hot) and the same range of pump current over the
+corners (48.53 to 50.36 uA). Currents in uA, mismatch in %.
 
 =========  ==================  ==================  ===========  ========  ============  ===============
 Corner     UP/DN at 0.35 V     UP/DN at 0.85 V     mismatch     nulled    single-ended  pump current
@@ -421,10 +447,10 @@ averages OUT and OUTB. With the 20 um switches of 2096efe this table read
 the stretch row branch_mismatch_single, now misses 1.5 % at tt, ss_cold,
 ss_hot, ff_hot and fs (5.30 % at ss_hot), where it missed at ss_hot, ss_cold
 and ff_hot before. The architecture's remedy for the range ends is headroom (a
-regulated cascode, R15), which is not built. Every operating point of this
-bench goes through gmin stepping, for the reason given under Operating point,
-and none needs more. The printed points are smooth in v and agree between
-corners, so no node was left floating that we could see.
+regulated cascode, R15), which is not built. Every fresh operating point of
+this bench goes through gmin stepping, for the reason given under Operating
+point, and none needs more. The printed points are smooth in v and agree
+between corners, so no node was left floating that we could see.
 
 branch_mc
 ~~~~~~~~~
@@ -462,14 +488,31 @@ than dynamic gmin stepping. The first 40 of those 300 samples are the 40 of
 branch_charge
 ~~~~~~~~~~~~~
 
-Identical 200 ps UP and DN pulses, one a period of 1.667 ns, outputs held at
-0.6 V, charge into OUT over the eighth period. The UP-only line comes from the
-same deck with ``--at dn_pulse=0``, and the DN-only line from the 200 ps DN run
-of branch_pulse, which has the same stimulus. The first is from ``make test``,
-the second from ``signoff sim signoff/twinpump.toml branch_charge --schematic
---at dn_pulse=0`` and the third from branch_pulse in ``make test``, all on the
-cells of this commit. The figures before the operating-point mend (64a423d) are in
-brackets.
+Identical 200 ps UP and DN pulses with the outputs held at 0.6 V. The UP-only
+line comes from the same deck with ``--at dn_pulse=0``, and the DN-only line
+from the 200 ps DN run of branch_pulse, which has the same stimulus. The short
+form sends one cycle from the operating point and takes the charge into OUT
+over its period:
+
+==========  =========  =========  =========
+Corner      both (fC)  UP only    DN only
+==========  =========  =========  =========
+tt          0.52       9.19       -8.75
+ss_cold     0.45       8.76       -8.39
+ss_hot      0.46       8.82       -8.45
+ff_cold     0.52       9.13       -8.66
+ff_hot      0.69       9.37       -8.75
+sf          0.33       9.00       -8.74
+fs          0.67       9.28       -8.69
+ss_cold_hv  0.32       8.94       -8.67
+==========  =========  =========  =========
+
+The row holds at every corner, with 0.69 fC at ff_hot the worst, and the
+period after the cycle carries at most 0.009 fC. The figures below are the
+eighth period of a train of eight from 1ebd947. The first is from ``make
+test``, the second from ``signoff sim signoff/twinpump.toml branch_charge
+--schematic --at dn_pulse=0`` and the third from branch_pulse in ``make
+test``. The figures before the operating-point mend (64a423d) are in brackets.
 
 =========  ==============  ==============  ================
 Corner     both (fC)       UP only         DN only
@@ -483,31 +526,36 @@ sf         -0.00 (-0.13)   9.19 (9.20)     -8.84 (-8.84)
 fs         0.25 (0.15)     9.49 (9.51)     -8.78 (-8.75)
 =========  ==============  ==============  ================
 
-The row holds at every corner, with 0.25 fC at fs the worst. The period
-before the last differs by up to 0.06 fC, so the run is close to but not quite
-at its steady state. With the larger rail amplifiers the balanced charge moved
-by up to 0.15 fC (ss_cold), while each side alone moved by at most 0.05 fC.
+The row held at every corner in the trains too, with 0.25 fC at fs the worst.
+The period before the last differed by up to 0.06 fC there, but that is no
+sign of a steady state: a scratch run of the same train on the schematic at tt
+swings between 0.12 and 0.59 fC over 30 periods (Pulse trains). With the larger rail
+amplifiers the balanced charge moved by up to 0.15 fC (ss_cold), while each
+side alone moved by at most 0.05 fC.
 
 A single pulse still does not deliver its full 50 uA x 200 ps = 10 fC. UP
-alone gives 8.97 to 9.55 fC and DN alone 8.46 to 8.88 fC, the loss of the next
-section: the charge follows I x (t - t0) with t0 of 10 to 42 ps. The balanced
-row is met because the losses of UP and DN are close, as their t0 are.
+alone gives 8.76 to 9.37 fC and DN alone 8.39 to 8.75 fC in one cycle from
+rest, the loss of the next section: the charge follows I x (t - t0) with t0 of
+15 to 42 ps. The balanced row is met because the losses of UP and DN are
+close, as their t0 are.
 
 The hand anchor is tests/test_branch_charge.py. It runs the UP-only case at tt
 and at ss_hot and requires 10 fC with the sign of UP within 10 %. It reads
-9.38 fC at tt. ss_hot reads 8.97 fC, just under the 9.0 fC edge, and stays a
-listed miss (it read 8.0 fC with 2096efe).
+9.19 fC at tt. ss_hot reads 8.82 fC, under the 9.0 fC edge, and stays a
+listed miss (8.97 fC in the eight-period train, 8.0 fC with 2096efe).
 
 Pulse width
 ~~~~~~~~~~~
 
 benches/branch_pulse.sp sends single UP pulses and then single DN pulses of
-50, 100, 200 and 400 ps at half swing (20 ps edges, one a period of 1.667 ns)
-into the branch with both outputs held at 0.6 V, each width in its own
-transient of eight periods, and integrates the charge into OUT over the last
-one. It also takes the pump current of each side at OUT = OUTB = 0.6 V from
-three operating points, as branch_dc does. twinpump/pulse.py then fits a
-straight line Q = I x (t - t0) to the four widths of each side by least
+50, 100, 200 and 400 ps at half swing (20 ps edges) into the branch with both
+outputs held at 0.6 V. Each pulse starts 0.5 ns into its own transient from
+the operating point, and the charge into OUT is integrated over that first
+period of 1.667 ns. twinpump/pulse.py fails the run when the period after any
+pulse carries more than 0.1 fC, since that pulse has not ended within its
+period. The deck also takes the pump current of each side at OUT = OUTB =
+0.6 V from three operating points, as branch_dc does. twinpump/pulse.py then
+fits a straight line Q = I x (t - t0) to the four widths of each side by least
 squares and prints the figures of our own rows:
 
 ==============  ======================================================  =========
@@ -519,10 +567,72 @@ pulse_t0_skew   magnitude of the difference of t0 between UP and DN     <= 10 ps
 pulse_slope     larger error of the fitted slope from the pump current  <= 5 %
 ==============  ======================================================  =========
 
-The table gives the charge in fC at each width, then the fitted slope and t0
-of each side. It comes from ``make test`` on the cells of this commit, and the
-last column from the same bench on a scratch clone of 2096efe, the commit
-before the drive, the buffers and the switches were changed for pulse width.
+On the schematic, single pulses from rest give the charge in fC at each width,
+then the fitted slope and t0 of each side:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - UP at 50 / 100 / 200 / 400 ps (fC)
+     - DN at 50 / 100 / 200 / 400 ps (fC)
+     - slope UP / DN (uA)
+     - t0 UP / DN (ps)
+   * - tt
+     - 0.02 / 4.08 / 9.19 / 19.17
+     - -0.03 / -4.20 / -8.75 / -18.35
+     - 53.3 / 50.6
+     - 35.1 / 32.7
+   * - ss_cold
+     - 0.00 / 3.49 / 8.76 / 18.63
+     - 0.00 / -3.18 / -8.39 / -17.94
+     - 52.4 / 50.6
+     - 40.1 / 41.8
+   * - ss_hot
+     - 0.00 / 3.43 / 8.82 / 18.92
+     - 0.00 / -3.80 / -8.45 / -17.67
+     - 53.3 / 49.1
+     - 41.2 / 35.1
+   * - ff_cold
+     - 1.72 / 4.17 / 9.13 / 19.02
+     - -1.68 / -4.07 / -8.66 / -18.50
+     - 49.4 / 48.0
+     - 15.4 / 16.2
+   * - ff_hot
+     - 1.52 / 4.25 / 9.37 / 19.46
+     - -1.56 / -4.26 / -8.75 / -18.32
+     - 51.1 / 47.5
+     - 18.2 / 14.5
+   * - sf
+     - 0.01 / 3.88 / 9.00 / 18.99
+     - -0.03 / -4.18 / -8.74 / -18.43
+     - 53.0 / 50.9
+     - 37.1 / 33.3
+   * - fs
+     - 0.26 / 4.20 / 9.28 / 19.24
+     - -0.04 / -4.07 / -8.69 / -18.24
+     - 52.9 / 50.4
+     - 31.6 / 33.6
+   * - ss_cold_hv
+     - 0.02 / 3.97 / 8.94 / 18.80
+     - -0.02 / -3.99 / -8.67 / -18.41
+     - 52.3 / 51.0
+     - 35.8 / 35.2
+
+This is within 0.45 fC of the eight-period trains below at every width and
+corner, with the 400 ps UP pulse 0.3 to 0.45 fC lower alone than in a train,
+and t0 within 3.6 ps (ff_hot, DN). On the schematic a train moves much less
+from period to period than after extraction (Pulse trains), so the two methods
+stay close here. t0 is 14.5 to 41.8 ps, a 50 ps pulse moves 0.68 of I x t at
+ff_cold and 0.60 at ff_hot, the skew of t0 is 0.5 to 6.1 ps, and the slope is
+3.0 to 7.4 % over the pump current (48.86 to 50.36 uA). The rows stand as in
+the trains: only pulse_t0_skew is met.
+
+The table below gives the same figures from eight-period trains, where each
+width ran as a train of eight and the charge was taken over the eighth period.
+It comes from ``make test`` at 1ebd947, and the last column from the same
+bench on a scratch clone of 2096efe, the commit before the drive, the buffers
+and the switches were changed for pulse width.
 
 .. list-table::
    :header-rows: 1
@@ -710,27 +820,152 @@ the gates, not of the charge: at tt the UP side crosses 4.6 ps longer, while a
 pairs do not hand their current over at the crossing. branch_charge is the
 figure that counts, and it holds. R7 stays pending until quad_charge is built.
 
+Pulse trains
+------------
+
+branch_charge and branch_pulse sent their stimulus as a train, one pulse every
+1.667 ns from the operating point, and took the charge of the eighth period.
+benches/full/branch_train.sp runs the same 200 ps trains for 60 periods on the
+extracted cells, with 5 ps steps. The table gives the charge in fC of the first
+period (which is what the single cycle now measures), of the eighth (the old
+figure) and the range over periods 41 to 60, from the command of ``make
+characterise`` with the deck of the commit after 2bd9960, which mended the
+selection of DN alone and both in 2bd9960's copy:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - UP alone, periods 1 / 8 / 41 to 60
+     - DN alone
+     - both
+   * - tt
+     - 4.27 / 3.99 / 4.80 to 5.02
+     - -5.55 / -5.33 / -5.98
+     - -1.53 / -1.42 / -1.68 to -1.57
+   * - ss_cold
+     - 0.01 / -0.03 / -0.03
+     - -0.04 / -0.01 / -0.01
+     - -0.04 / -0.04 / -0.04
+   * - ss_hot
+     - 0.03 / -0.02 / -0.02
+     - -0.61 / -0.18 / -0.70 to -0.63
+     - -0.08 / -0.05 / -0.09
+   * - ff_cold
+     - 12.14 / 12.63 / 12.12 to 12.64
+     - -7.34 / -7.55 / -7.40 to -7.35
+     - 6.79 / 6.28 / 6.24 to 6.72
+   * - ff_hot
+     - 11.64 / 12.19 / 11.70 to 11.96
+     - -7.02 / -7.08 / -7.37
+     - 4.90 / 4.78 / 4.23 to 4.66
+   * - sf
+     - 3.26 / 3.33 / 3.43 to 3.59
+     - -5.96 / -6.02 / -6.17
+     - -2.15 / -2.40 / -2.21 to -2.16
+   * - fs
+     - 5.99 / 5.39 / 6.81 to 7.06
+     - -4.28 / -3.96 / -4.85
+     - 0.57 / 0.28 / 0.54 to 0.73
+   * - ss_cold_hv
+     - 2.35 / 2.44 / 2.52 to 2.67
+     - -5.29 / -5.23 / -5.66
+     - -0.81 / -0.66 / -1.17 to -1.15
+
+The eighth period is no steady state. At tt UP alone falls from 4.27 to about
+3.5 fC over the first three periods, then climbs to 5.0 fC by period 30 and
+swings about it with a period of some 20 periods (35 ns), at ff_cold it still
+swings by 0.5 fC after 60, and at fs it ends 1.0 fC above the first period. DN
+alone settles within about 40 periods, up to 0.57 fC (fs) beyond its first
+period. The balanced train, which branch_charge judges, stays within 0.7 fC of
+its first period over periods 41 to 60 (ff_hot the furthest), and it meets or
+misses the 2 fC limit at the same corners either way. Two periods in a row can
+agree within 0.1 fC anywhere on that swing, so the old check of the last period
+against the one before could not tell a settled train from one 1 fC away from
+its end. A scratch run of the same train on the schematic at tt swings between
+9.18 and 9.38 fC for UP alone and between 0.12 and 0.59 fC for both, so the
+schematic rings too, only less.
+
+Two things carry the swing, as scratch copies of the tt train with the bias
+nodes written out show. Each edge of GU dumps its gate and wire charge into
+VLP, which rises by about 60 mV during the first UP pulse. In a train it is 67
+mV high at the end of the third period, and the rail amplifier brings it back
+only by period 30. And the VBP loop of cp_bias rings: sampled at the end of
+each period, MID swings by 45 mV peak to peak over the first 30 ns and by 19 mV
+over the last ten periods. A scratch deck (not committed) broke the loop at the
+gate of the amplifier's MID input on the schematic of cp_branch with cp_bias,
+drove that gate through a series voltage source and read the loop gain as
+-v(MID)/v(gate):
+
+==========  ======================  ==================================
+Corner      as built (UGF, margin)  20 x 20 um with 10 kohm (scratch)
+==========  ======================  ==================================
+tt          31.0 MHz, 12.6          13.9 MHz, 75.7
+ss_cold     34.9 MHz, 11.4          16.2 MHz, 80.4
+ss_hot      20.6 MHz, 28.9          8.4 MHz, 78.8
+ff_cold     40.0 MHz, 2.7           19.7 MHz, 72.6
+ff_hot      26.0 MHz, 15.5          11.5 MHz, 71.1
+sf          not run                 13.9 MHz, 75.5
+fs          not run                 14.0 MHz, 75.8
+ss_cold_hv  not run                 16.8 MHz, 80.6
+==========  ======================  ==================================
+
+R11 asks for 60 degrees. The loop is Miller compensated by a 10 x 10 um MIM
+from VBP to MID, but the source gates on VBP and the replica at MID leave its
+second pole near the crossover, so it rings at the 20 to 40 MHz that the trains
+show. A four times larger capacitor alone gave 42 to 61 degrees in the same
+deck, and with a 10 kohm resistor in series, whose zero sits near the second
+pole, 71 to 80 degrees at 8 to 20 MHz. With that change the UP train on the
+schematic came within 0.02 fC of its final value after 11 periods, while the
+balanced one still crept from 0.14 to 0.40 fC over 20 periods, so the rail
+recovery is the slower part there. The change is not built: it moves every
+switching figure and the cell's MIM, and it belongs with the floorplan and rail
+work of the next issues (pending row ``unbuilt:review:R11``). Until then a
+charge per period of a train is not a figure that a short bench can reach, and
+the benches take single cycles from rest.
+
 After extraction
 ----------------
 
-``signoff run signoff/twinpump.toml`` on the tree of this commit extracts
-cp_branch and cp_bias with parasitics = "rc" and runs every bench on the
-extracted netlists, with the KLU solver (one branch_mc sample at tt gave
-mismatch_pct -0.104092 with both solvers). Schematic figures are those of the
-tables above; mismatch and sigma in %, charge in fC, t0 in ps.
+``signoff run signoff/twinpump.toml`` extracts cp_branch and cp_bias with
+parasitics = "rc" and runs every bench on the extracted netlists, with the KLU
+solver (one branch_mc sample at tt gave mismatch_pct -0.104092 with both
+solvers). The extracted figures below are the short forms of 2bd9960 from the
+command of ``make characterise`` (sigma from the clean-clone CI of the same
+commit), the schematic ones those of the single-cycle tables above. Mismatch
+and sigma in %, charge in fC, t0 in ps; ss_hot gives no extracted pulse
+figures, because its run fails the settle check (below).
 
-=========  ===========  ===========  ============  =============  ============  ============
-Corner     mismatch     sigma        pump (uA)     charge         worst t0      t0 skew
-           sch / ext    sch / ext    ext           sch / ext      sch / ext     sch / ext
-=========  ===========  ===========  ============  =============  ============  ============
-tt         0.15 / 0.20  0.54 / 0.46  48.85-49.05   0.12 / -1.40   35.0 / 90.3   3.6 / 14.6
-ss_cold    0.50 / 0.57  0.61 / 0.54  47.74-48.11   0.23 / -0.00   42.2 / 103.0  1.6 / 0.05
-ss_hot     1.11 / 1.27  0.48 / 0.41  48.00-49.04   -0.12 / -0.02  41.4 / 103.0  6.9 / 1.0
-ff_cold    0.17 / 0.21  0.63 / 0.55  48.60-48.71   0.17 / 6.30    16.9 / 66.4   3.8 / 1.0
-ff_hot     0.72 / 0.81  0.47 / 0.38  49.37-49.81   0.16 / 4.82    17.8 / 68.4   6.9 / 4.3
-sf         0.09 / 0.12  0.52 / 0.43  48.99-49.14   -0.00 / -2.38  37.1 / 92.2   5.4 / 20.5
-fs         0.22 / 0.27  0.57 / 0.49  48.69-48.92   0.25 / 0.29    33.1 / 86.1   1.2 / 3.4
-=========  ===========  ===========  ============  =============  ============  ============
+==========  ===========  ===========  ============  =============  ============  ============
+Corner      mismatch     sigma        pump (uA)     charge         worst t0      t0 skew
+            sch / ext    sch / ext    ext           sch / ext      sch / ext     sch / ext
+==========  ===========  ===========  ============  =============  ============  ============
+tt          0.15 / 0.20  0.54 / 0.46  48.85-49.05   0.52 / -1.51   35.1 / 88.7   2.4 / 15.7
+ss_cold     0.50 / 0.57  0.61 / 0.54  47.74-48.11   0.45 / -0.04   41.8 / 103.3  1.7 / 0.6
+ss_hot      1.11 / 1.27  0.48 / 0.41  48.00-49.04   0.46 / -0.08   41.2 / none   6.1 / none
+ff_cold     0.17 / 0.21  0.63 / 0.55  48.60-48.71   0.52 / 6.77    16.2 / 65.1   0.8 / 0.3
+ff_hot      0.72 / 0.81  0.47 / 0.38  49.37-49.81   0.69 / 4.91    18.2 / 66.9   3.7 / 3.4
+sf          0.09 / 0.12  0.52 / 0.43  48.99-49.14   0.33 / -2.15   37.1 / 92.4   3.8 / 22.6
+fs          0.22 / 0.27  0.57 / 0.49  48.69-48.92   0.67 / 0.62    33.6 / 82.7   2.0 / 2.6
+ss_cold_hv  0.07 / 0.10  none         48.47-48.53   0.32 / -0.81   35.8 / 95.9   0.5 / 21.9
+==========  ===========  ===========  ============  =============  ============  ============
+
+Before 2bd9960 the extracted charge was taken over the eighth period of a train
+(-1.40 at tt, -0.00 at ss_cold, -0.02 at ss_hot, 6.30 at ff_cold, 4.82 at
+ff_hot, -2.38 at sf and 0.29 fC at fs), and t0 ranged over 66.4 to 103.0 ps
+with a skew of 0.05 to 20.5 ps. The single cycle moves the charge by up to
+0.47 fC (ff_cold) and t0 by up to 3.4 ps (fs). ss_cold_hv has no sigma, as
+branch_sigma runs at the seven corners of the specification.
+
+At ss_hot the 400 ps UP pulse leaves 0.103 fC in the period after its own, so
+twinpump.pulse fails that run. UP falls at 0.92 ns, but GU rises back through
+VDD - 0.2 V only at about 1.6 ns, because its gate buffer is weak towards the
+off level and carries the extracted wiring, so the switch conducts into the
+next period (a scratch copy of the run with GU, SP, VLP and MID written out,
+not committed). The same pulse also lifts VLP from 0.16 to 0.23 V. This is the
+drive's problem that the floorplan of the next issue is to mend, and the check
+is doing its job. The pulse rows are on signoff/pending, so the failed run
+leaves the sign-off open rather than failed.
 
 The DC rows hold after extraction. branch_mismatch reads 1.27 % at ss_hot
 against 1.5 %, branch_current stays within 47.7 to 49.8 uA, and branch_sigma
@@ -751,29 +986,35 @@ through gmin stepping as those of the schematic do (Operating point). With
 void decks of that CI, rerun alone with ngspice, found every point. At
 ss_cold none needed gmin or source stepping, at ss_cold_hv two fell through
 gmin stepping to source stepping, and mismatch_pct agreed with the run above
-within 0.0003 % at every point. The option is now part of the sign-off, and
-no clean-clone CI has run with it yet.
+within 0.0003 % at every point. The option is part of the sign-off, and the
+clean-clone CIs of 730ba95 and 2bd9960 found every operating point with it.
 
-The switching rows do not hold. branch_charge misses at ff_cold (6.30 fC), ff_hot
-(4.82 fC) and sf (-2.38 fC) against 2 fC, and every pulse row misses at every
-corner: no corner passes a 50 ps pulse, t0 is 66 to 103 ps, and the UP/DN skew
-of t0 reaches 20.5 ps at sf. We take the wiring of the drive nets to be the
-cause, although no run has isolated it yet. The composite joins every part by
-Metal4 tracks across the 193 um cell, so the drive outputs and pair gates
+The switching rows do not hold. branch_charge misses at ff_cold (6.77 fC), ff_hot
+(4.91 fC) and sf (-2.15 fC) against 2 fC, and every pulse row misses at every
+corner that gives a figure: no corner passes a 50 ps pulse, t0 is 65 to 103 ps,
+and the UP/DN skew of t0 reaches 22.6 ps at sf. The composite joins every part
+by Metal4 tracks across the 193 um cell, so the drive outputs and pair gates
 carry 23 to 76 fF each (total capacitance of the net in the extracted
 cp_branch: TU 68, CU 76, TD 76, CD 59, GU 59, GD 23 fF), where the schematic
-has none, and the drives were sized for the schematic. GU runs from the PMOS
-group over mirror_n to the NMOS gate buffers, while GD stays near its pair, so
-the two pairs see different loads. A floorplan that keeps each drive and its
-gate buffers beside its pair, with the arrays outside, is the next step, and it
-is not built. These rows stay on signoff/pending with their extracted figures.
+has none, and the drives were sized for the schematic. Reruns of signoff's run
+folders with one change at a time to the extracted netlist (twinpump
+architecture, Fifth review round) found two causes: at the fast corners the UP
+and DN drive nets couple along parallel tracks, and at the slow corners the
+wire capacitance itself loads the drives. A floorplan that keeps each drive and
+its gate buffers beside its pair, with the arrays outside, is the next step,
+and it is not built. These rows stay on signoff/pending with their extracted
+figures.
 
 Not run
 -------
 
 - The crossing corners, and supplies other than each corner's own.
-- The VBP loop's phase margin (quad_biasloop) and start-up from VBP at either
-  rail. The branch benches start from an operating point.
+- The VBP loop's phase margin after extraction, and any committed bench for
+  it (quad_biasloop). Its margin on the schematic comes from the scratch deck
+  of Pulse trains. Start-up from VBP at either rail is not run either, as the
+  branch benches start from an operating point.
+- Trains of pulses of other widths than 200 ps, and trains on the schematic in
+  a committed bench.
 - Rail droop with four phases at 600 MHz, which needs cp_quad.
 - The pulse rows on one phase of cp_quad, which is not built.
 - The output conductance of the branch at the range ends with the 8.4 um

@@ -17,7 +17,11 @@ netlists. That deck gave the figures of R15. When the views (LEF, symbol,
 behavioural model, datasheet) and two rules of the layout checks were added
 to the plan, one reviewer read that change in a fourth round, which found R20
 to R24. That reviewer ran short scratch decks with the kit's models, OpenVAF
-and ngspice, and read the branch's pulse figures from our documents. Apart from these and the DC check given
+and ngspice, and read the branch's pulse figures from our documents. After
+cp_drive, cp_bias and cp_branch were drawn and extracted, the plan changed for
+the reset pulse, the floorplan, area and CI time (twinpump architecture, Fifth
+review round), and one reviewer read that change in a fifth round, which found
+R25 to R29 by hand calculation and a short script over the kit's logic cells. Apart from these and the DC check given
 under R1, nothing in the review was simulated. Figures that R16 and R17
 take from the drawn cells, the built netlists or our own runs are given as
 such, and every other figure in the table is an estimate that the named run
@@ -220,10 +224,16 @@ there.
      - blocker
      - Miller compensation from VBP to the replica's middle node, and no plain
        decoupling on VBP. Every bias except VBP is derived from IREF alone.
-     - Not built yet. It will be covered by the new binding row
-       bias_phase_margin (quad_biasloop, loop broken at VBP, at least
-       60 degrees) and by quad_startup run with VBP starting at VDD as
-       well. Pending row ``unbuilt:review:R11``.
+     - Partly built, and not met. cp_bias carries a 10 x 10 um MIM from VBP
+       to MID and nothing else on VBP. A scratch deck that breaks the loop
+       at the gate of the amplifier's MID input, on the schematic of
+       cp_branch with cp_bias, reads 2.7 degrees of margin at ff_cold to
+       29 at ss_hot (12.6 at tt) at 21 to 40 MHz, so each pulse into the
+       branch rings MID and VBP for some 100 ns (doc/branch.rst, Pulse
+       trains). In the same deck a 20 x 20 um capacitor with a 10 kohm
+       zero resistor gave 71 to 80 degrees, which is not built. The row
+       bias_phase_margin (quad_biasloop) and quad_startup with VBP starting
+       at VDD are not built either. Pending row ``unbuilt:review:R11``.
    * - R12
      - At any corner, a replica that copies the 85/15 split of the sources
        lets the VBP loop cancel every move of VTP. The DC gain of the
@@ -486,6 +496,77 @@ there.
        covered by cases for each failure in tests/cases/ and a page for
        every cell in CI. Pending rows ``unbuilt:review:R24`` and
        ``unbuilt:view:datasheet``.
+   * - R25
+     - The branch benches alone took 211 of the 283 CPU minutes of a
+       clean-clone CI at 730ba95. quad_startup with PFD pulses would run
+       2 us, 1200 periods at 600 MHz, which at the extracted branch's
+       rate of about 5 CPU seconds per simulated nanosecond is over
+       20,000 s a run for cp_quad, and quad_charge settling through a
+       clocked refresh over 5,000 s.
+     - blocker
+     - CPU time is the budget, at most 110 minutes for all of ``.ci/run``
+       so that two cores meet the specification's 60 minutes, planned
+       bench by bench from runs, simulated time and the measured rate
+       before a bench is written. CI runs short forms and ``make
+       characterise`` the full ones. The common mode's DC path settles
+       without pulses, and the pulsed start-up is one recorded run outside
+       CI.
+     - Partly built. The branch benches have short forms in CI and full
+       forms in ``make characterise`` (benches/full/), and doc/ci_time.rst
+       gives the time of every stage, bench and fault of a clean-clone
+       run. The cp_quad benches are not planned or built. Pending row
+       ``unbuilt:review:R25``.
+   * - R26
+     - The drive line assumed logic at a gate density of 0.2, while the
+       kit's own logic cells reach 0.044 to 0.117 and today's drive tiles
+       0.107. With the other lines at budget, 3000 um2 leaves about
+       590 um2 for eight drive stages, about 16 um2 of gate a branch
+       against today's 32, and today's drive already swallows 200 ps after
+       extraction.
+     - serious
+     - The drive line is 550 um2 at a density of about 0.11, so gate area
+       is the lever, which the shorter wiring of a floorplan must allow.
+       The arrays are the margin.
+     - Not built yet. It will be covered by the extracted branch_pulse at
+       ss_cold and ss_hot with the drive at about 16 um2 of gate and by
+       the density of the drive part from ``make area``. Pending row
+       ``unbuilt:review:R26``.
+   * - R27
+     - cp_quad extracted at ss_cold with its drives cut for area and its
+       rails decoupled for eight edges a period: a 200 ps pulse that
+       vanishes there leaves quad_charge near 0 fC, which passes, while
+       the DC rows cannot see pulses and quad_gain is a stretch row.
+     - serious
+     - pulse_reset is a row of cp_quad too, from quad_pulse on phase 0 and
+       on phase 1 after extraction, at every corner.
+     - Not built yet. It will be covered by quad_pulse at ss_cold and
+       ss_hot after extraction. Pending row ``unbuilt:review:R27``.
+   * - R28
+     - The locked pending list covered every pulse row of ours with one
+       wildcard, so pulse_reset could stay pending for good, and a drive
+       cut for area that lost the 200 ps pulse again would still end
+       SIGNOFF OPEN with exit 0.
+     - serious
+     - The locked list names pulse_fraction, pulse_t0, pulse_slope and
+       pulse_reset apart, and pulse_reset's row leaves it once met. A
+       planted fault that starves one gate buffer must fail pulse_reset.
+     - Not built yet. The row pulse_reset and the fault reset_pulse_lost
+       are not written. Pending rows ``unbuilt:review:R28`` and
+       ``unbuilt:fault:reset_pulse_lost``.
+   * - R29
+     - quad_dc and quad_mc held the outputs about a floating VX with the
+       loop closed. MIM sensing is open at DC and a clocked refresh is
+       static in an operating point, so VX floats or is set by gmin, VTP
+       runs to a rail, and with UP[0] high the refresh state changes, so
+       phase 0's change from idle includes a move of VTP.
+     - blocker
+     - quad_dc and quad_mc hold VX at VCM and set VTP by a trim search that
+       nulls the common-mode current, with no .nodeset on VX or the sense
+       node, and VTP reachable from the bench.
+     - Not built yet. It will be covered by quad_dc at tt on the schematic,
+       whose UP current of phase 0 must equal the steady-state current of
+       quad_charge's bench within 0.2 %. Pending row
+       ``unbuilt:review:R29``.
 
 Two remarks were recorded without a fix. Resistive sensing of the common mode
 loads the outputs and limits the differential output resistance to about twice

@@ -20,17 +20,17 @@ Vdn dn 0 pulse(0 {vdd * dn_on} 0.5n 20p 20p 180p 1.6667n)
 * UP alone, DN alone and both, from the operating point; period 8 is the figure that branch_pulse
 * and branch_charge took before they moved to single pulses
 .control
-foreach mode up down both
-  if $mode = up
-    alterparam up_on = 1
-    alterparam dn_on = 0
-  end
-  if $mode = down
+foreach mode 1 2 3
+  set name = up
+  alterparam up_on = 1
+  alterparam dn_on = 0
+  if $mode = 2
+    set name = down
     alterparam up_on = 0
     alterparam dn_on = 1
   end
-  if $mode = both
-    alterparam up_on = 1
+  if $mode = 3
+    set name = both
     alterparam dn_on = 1
   end
   reset
@@ -42,15 +42,15 @@ foreach mode up down both
     meas tran charge integ i(Vout) from = $&start to = $&stop
     let number = period + 1
     let net = 1e15 * charge
-    echo "$mode train, period $&number: $&net fC"
+    echo "$name train, period $&number: $&net fC"
     if number = 8
-      echo "{$mode}_period_8_fc = $&net"
+      echo "{$name}_period_8_fc = $&net"
     end
     if number = 59
-      echo "{$mode}_period_59_fc = $&net"
+      echo "{$name}_period_59_fc = $&net"
     end
     if number = 60
-      echo "{$mode}_period_60_fc = $&net"
+      echo "{$name}_period_60_fc = $&net"
     end
     let period = period + 1
   end

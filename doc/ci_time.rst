@@ -57,17 +57,17 @@ for drc, 9 s for lvs, 11 s for pex, 1190 s for spec and 90 s for the faults.
 The run seconds of each bench and fault, summed over their runs, before and
 after:
 
-================  ======  =============  =============  ==========================
+================  ======  =============  =============  ===============================
 Bench or fault    runs    730ba95 (s)    2bd9960 (s)    longest run at 2bd9960
-================  ======  =============  =============  ==========================
+================  ======  =============  =============  ===============================
 branch_mc         280     1949           1783           13 s (ss_cold, sample 26)
 branch_pulse      8       5251           400            61 s (ss_cold)
 branch_dc         8       3743           80             12 s (fs)
 branch_charge     8       599            51             8 s (ss_cold_hv)
-dn_sink_cut       8       4061           135            81 s wall in all
-abba_as_aabb                             9 s wall       16 s wall before
-ring_segment_cut                         4 s wall       6 s wall before
-================  ======  =============  =============  ==========================
+dn_sink_cut       8       4061           135            20 s; 81 s of wall in all
+abba_as_aabb      none    16             9              wall seconds of the fault
+ring_segment_cut  none    6              4              wall seconds of the fault
+================  ======  =============  =============  ===============================
 
 branch_mc is now three quarters of the sign-off. It is the same deck as before,
 and each of its 280 samples needs three fresh operating points (Levers).
@@ -105,13 +105,13 @@ clean-clone CI of 730ba95 within 0.00015 % as well.
 The full forms of branch_pulse and branch_charge take the same single cycles
 with a 1 ps step and three more periods, so they show what the 5 ps step and
 the one period after the pulse cost. The charge of the period after each pulse,
-which the settle check reads, agrees between the forms within 0.0004 fC (ss_hot,
-UP 400 ps, where both forms fail the check with 0.103 fC). Against the old figures, the eighth period
-of a train, the single cycles differ by up to 0.47 fC (branch_charge at
-ff_cold) and up to 1.5 fC for a 400 ps UP pulse at tt. That is not a
-tolerance of the short form. The trains do not settle (doc/branch.rst, Pulse
-trains), and branch_train in ``make characterise`` reproduces the old figure
-as its period 8.
+which the settle check reads, agrees between the forms within 0.0004 fC
+(ss_hot, UP 400 ps, where both forms fail the check with 0.103 fC). Against the
+old figures, the eighth period of a train, the single cycles differ by up to
+0.47 fC (branch_charge at ff_cold) and by 1.5 to 1.7 fC for the 400 ps UP pulse
+at every corner. That is not a tolerance of the short form. The trains do not
+settle (doc/branch.rst, Pulse trains), and branch_train in ``make
+characterise`` reproduces the old figure as its period 8.
 
 branch_mc has one form, the deck that CI ran before. ``python3 -m
 twinpump.forms`` with branch_mc on the run folders of the two clean-clone CIs
@@ -138,7 +138,8 @@ tried, with what it gave at tt on the extracted cells:
    * - Lever
      - Result
    * - branch_dc from DC sweeps of OUT, each point starting from the one before
-     - about 475 s to 14 s a corner, four gmin steppings in place of 211
+     - 471 s to 11 s at tt in the two clean-clone CIs, four gmin steppings in
+       place of 211
    * - reltol 1e-5 in those sweeps
      - needed: at the default reltol a continued point stopped up to 6.5 nA and
        0.008 % from a fresh operating point; with 1e-5 they agree to the
@@ -162,9 +163,11 @@ tried, with what it gave at tt on the extracted cells:
    * - noopiter
      - 710 iterations against 811, no time saved
    * - gminfactor 3, 5, 30 and 100
-     - 7.5 to 8.9 s a branch_mc sample against 6.8 s
+     - 7.5 to 8.9 s a branch_mc sample against 6.8 s for the first three, and
+       1016 iterations against 811 for one operating point with 100
    * - gmin of 1e-10 and 1e-8
-     - slower, and the mismatch moved by 5e-5 %
+     - 7.7 and 7.4 s a branch_mc sample against 6.5 s, and the mismatch
+       moved by up to 2e-5 %
    * - transient step of 5 ps in place of 1 ps
      - 73 s to 20.5 s for 13.3 ns, the charge of a period 0.02 fC low; the
        step never exceeds the tran step, so 1 ps ran every point at 1 ps
@@ -173,8 +176,8 @@ tried, with what it gave at tt on the extracted cells:
        16.2 s; Gear worse than the trapezoidal rule at 5 and 10 ps
    * - one cycle from rest in branch_pulse and branch_charge, in place of
        trains of eight periods
-     - 583 s to 50 s a corner for branch_pulse, 75 s to 6.4 s for
-       branch_charge
+     - 693 s to 53 s at tt for branch_pulse and 69 s to 7 s for branch_charge
+       in the two clean-clone CIs
    * - several widths in one transient
      - not usable: after a pulse the bias rings for some 100 ns, and a second
        200 ps pulse 10 ns after the first moved 0.12 fC more than it
@@ -186,8 +189,8 @@ Rate
 
 The extracted cp_branch with cp_bias takes 1.37 s of run per simulated
 nanosecond at 5 ps steps, from 1.11 s at fs to 1.50 s at tt (``python3 -m
-twinpump.ci_time --runs SPEC branch_train=300`` on the trains that the
-command of ``make characterise`` ran, 300 ns a run), and about 5.2 s at 1 ps steps
+twinpump.ci_time --runs SPEC branch_train=300`` on the trains that the command
+of ``make characterise`` ran, 300 ns a run), and about 5.2 s at 1 ps steps
 (branch_pulse_full, with its eleven operating points taken off). A fresh
 operating point costs about 1.6 s at tt and each run of ngspice 0.9 s more to
 read the kit's libraries, so a branch_mc sample costs 6.4 s. These are the

@@ -45,8 +45,8 @@ echo "ipump_down_ua = $down_ua"
 * Each pulse starts from the operating point and its charge is taken over the first 1.6667 ns
 * period. A train of pulses does not settle in a few periods here, because the VBP loop of
 * cp_bias rings for some 100 ns after each pulse. The period after the pulse must carry no more
-* than 0.1 fC, which twinpump.pulse checks. A 5 ps step moves no charge by more than 0.02 fC
-* from a 1 ps step (benches/full/branch_pulse.sp).
+* than 0.1 fC, which twinpump.pulse checks. A 5 ps step moved no charge by more than 0.07 fC
+* from a 1 ps step at any corner (benches/full/branch_pulse.sp, doc/ci_time.rst).
 foreach up_on 1 0
   let dn_on = 1 - $up_on
   set dn_on = "$&dn_on"

@@ -94,7 +94,7 @@ def runs(spec: Path, bench: str) -> list[str]:
 
 
 def compare(short: Path, full: Path, bench: str) -> list[tuple[str, str, float, float]]:
-    """For every run of the full form: each figure, its short and full values, worst first within its kind."""
+    """For every run of the full form: each figure it prints, with the short and the full value."""
     rows = []
     short_runs = set(runs(short, bench))
     for run in runs(full, PAIRS[bench]):

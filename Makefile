@@ -52,6 +52,11 @@ check:
 area: all
 	$(PYTHON) -m twinpump.area $(LAYOUT_CELLS:%=cells/%.yaml)
 
+# wiring capacitance and UP/DN coupling of cp_branch, from the netlist of the last signoff run; nothing is rerun first
+.PHONY: wiring
+wiring:
+	$(PYTHON) -m twinpump.wiring build/signoff/twinpump/netlists/cp_branch.spice
+
 # each stage's wall, user and system seconds in build/times/STAGE.txt, read by twinpump.ci_time
 timed = /usr/bin/time -o build/times/$(1).txt -f "%e %U %S"
 
@@ -62,6 +67,7 @@ test: all
 	  $(call timed,klvs) $(PYTHON) -m twinpump.klvs $(LAYOUT_CELLS) || status=1; \
 	  $(call timed,check) $(MAKE) --no-print-directory check || status=1; \
 	  $(call timed,signoff) signoff run signoff/twinpump.toml || status=1; \
+	  $(call timed,wiring) $(PYTHON) -m twinpump.wiring build/signoff/twinpump/netlists/cp_branch.spice || status=1; \
 	  $(PYTHON) -m twinpump.ci_time build/times build/signoff/twinpump || status=1; \
 	  echo "signoff/pending:"; cat signoff/pending; exit $$status
 

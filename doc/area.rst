@@ -77,12 +77,12 @@ which a shared ring in cp_quad would hold.
      - 0.0
      - 0.064
    * - cp_branch
-     - 193.44 x 11.38
-     - 2200.4
-     - 1833.5
-     - 734.7
+     - 104.38 x 24.41
+     - 2547.9
+     - 1846.6
+     - 735.7
      - 119.1
-     - 0.334
+     - 0.289
    * - cp_bias
      - 97.31 x 21.68
      - 2109.7
@@ -135,10 +135,10 @@ capacitors of cp_bias lie over the cell and cost no area of their own.
      - 1157.4
      -
    * - Steering pairs and the replica switches
-     - 54.4
+     - 46.9
      -
    * - Drives and gate buffers
-     - 298.5
+     - 278.2
      -
    * - Bias core (IREF diode and filter, the VBP amplifier, the PMOS feed)
      -
@@ -150,16 +150,21 @@ capacitors of cp_bias lie over the cell and cost no area of their own.
      -
      - 509.2
    * - Rings, spacing and routing
-     - 690.1
+     - 1065.4
      - 525.1
    * - Total
-     - 2200.4
+     - 2547.9
      - 2109.7
    * - MIM over the cell (three capacitor boxes, plates and tabs)
      -
      - 1087.6
 
-The drives and gate buffers hold 32 um2 of gate in 298.5 um2. Their devices
+cp_branch is floorplanned in two rows (doc/composites.rst), which keeps the
+UP and DN paths apart but costs area: with the columns in one row it measured
+2200.4 um2, of which 690.1 um2 was rings, spacing and routing. The two rows
+need seven rings instead of three, and the drive sections are shorter than the
+arrays beside them. The drives and gate buffers hold 33 um2 of gate in
+278.2 um2. Their devices
 are 0.13 um long, so each finger takes 0.38 um of contacted diffusion beside
 it, and a tile with three Metal2 bars beside narrow fingers is 1.68 um tall.
 Each column also widens to hold one strap for each of its nets. cp_bias is
@@ -193,12 +198,12 @@ rings line are still estimates.
      - drawn, quad_n inside its ring
    * - Eight steering pairs and the replica switches
      - 300
-     - 218
+     - 188
      - drawn, four times the pairs and replica switches of cp_branch, which
        counts the replica switches four times where cp_quad has them once
    * - Eight drive stages with their gate buffers
      - 400
-     - 1194
+     - 1113
      - drawn, four times the drives and gate buffers of cp_branch
    * - cp_bias without decoupling
      - 300
@@ -216,15 +221,15 @@ rings line are still estimates.
      - 400
      - 400
      - estimate: the budget's line; in cp_branch and cp_bias this share is
-       690 and 525 um2
+       1065 and 525 um2
    * - Total
      - 2750
-     - 4741
-     - 4191 drawn, 550 estimated
+     - 4630
+     - 4080 drawn, 550 estimated
 
-The drawn parts put the pump at about 4740 um2 against the 3000 um2 of
+The drawn parts put the pump at about 4630 um2 against the 3000 um2 of
 pump_area, and the row stays on signoff/pending. The drives and gate buffers
-(1194 against 400 um2) and cp_bias (1584 against 400 um2 with its
+(1113 against 400 um2) and cp_bias (1584 against 400 um2 with its
 decoupling) are where it is lost. The drive tiles hold a tenth of their area as
 gate, so rows of drive devices that share their diffusion and their Metal2
 bars, as standard cells do, are the first step. In cp_bias the long-channel

@@ -63,7 +63,10 @@ VHN, through transmission gates to the rail so that the full level is reached
 at every corner. The buffer is strong towards the level that turns a switch on
 and weak towards the one that turns it off, so each pair makes before it
 breaks. The PMOS of the NMOS-side buffer sits in its own well on VHN, because
-with its body on VDD it could not pull GD up to VHN in time at ss_cold.
+with its body on VDD it could not pull GD up to VHN in time at ss_cold. Its
+gate sees at most VHN, about 0.8 V at ss_cold, so the PMOS that turns GD on is
+28 um wide against 8 um for the one that turns GDB back on, and the ratio of
+the two sets the DN charge of a pulse against UP's (After extraction).
 
 UP and DN each load the input of cp_drive with the first inverter and, through
 the pass gate, the C-side output inverter, 40 um of gate in all. Whatever
@@ -355,8 +358,8 @@ Sizes
      - 2.18 um2
    * - drives and gate buffers
      - cp_branch
-     - two cp_drive (10.6 um2 each) and twelve buffer devices (11.0 um2)
-     - 34.3 um2 with the replicas
+     - two cp_drive (10.6 um2 each) and twelve buffer devices (12.0 um2)
+     - 35.4 um2 with the replicas
    * - bias
      - cp_bias
      - 691 um2 of gate, of which 380 um2 is MOS decoupling on VBN, VLP and VHN
@@ -565,10 +568,17 @@ pulse_fraction  least charge of any width as a fraction of I x t        >= 0.5
 pulse_t0        larger magnitude of t0 of UP and DN                     <= 30 ps
 pulse_t0_skew   magnitude of the difference of t0 between UP and DN     <= 10 ps
 pulse_slope     larger error of the fitted slope from the pump current  <= 5 %
+pulse_reset     charge of the 200 ps pulse as a fraction of I x 200 ps  >= 0.8
+                with the sign of its side, worse of UP and DN
 ==============  ======================================================  =========
 
-On the schematic, single pulses from rest give the charge in fC at each width,
-then the fitted slope and t0 of each side:
+pulse_reset binds after extraction, because the PFD's reset pulse is about
+200 ps wide, and a pump that swallows it has a dead zone at lock. The other
+four rows are our own open rows while the area row decides the drive.
+
+On the schematic of 2bd9960, before the gate buffers were resized for the
+floorplanned layout (After extraction), single pulses from rest give the
+charge in fC at each width, then the fitted slope and t0 of each side:
 
 .. list-table::
    :header-rows: 1
@@ -918,9 +928,10 @@ deck, and with a 10 kohm resistor in series, whose zero sits near the second
 pole, 71 to 80 degrees at 8 to 20 MHz. With that change the UP train on the
 schematic came within 0.02 fC of its final value after 11 periods, while the
 balanced one still crept from 0.14 to 0.40 fC over 20 periods, so the rail
-recovery is the slower part there. The change is not built: it moves every
-switching figure and the cell's MIM, and it belongs with the floorplan and rail
-work of the next issues (pending row ``unbuilt:review:R11``). Until then a
+recovery is the slower part there. The change is not built, with the
+floorplan of cp_branch or since: it moves every switching figure and the cell's
+MIM, and it belongs with the rail work of cp_quad (pending row
+``unbuilt:review:R11``). Until then a
 charge per period of a train is not a figure that a short bench can reach, and
 the benches take single cycles from rest.
 
@@ -930,80 +941,172 @@ After extraction
 ``signoff run signoff/twinpump.toml`` extracts cp_branch and cp_bias with
 parasitics = "rc" and runs every bench on the extracted netlists, with the KLU
 solver (one branch_mc sample at tt gave mismatch_pct -0.104092 with both
-solvers). The extracted figures below are the short forms of 2bd9960 from the
-command of ``make characterise`` (sigma from the clean-clone CI of the same
-commit), the schematic ones those of the single-cycle tables above. Mismatch
-and sigma in %, charge in fC, t0 in ps; ss_hot gives no extracted pulse
-figures, because its run fails the settle check (below).
+solvers) and ``rshunt=1e15`` (1 fS from every node to ground). Without that
+option one operating point of branch_dc's null search at ss_cold failed in the
+clean-clone CI of c262c16. With it, the two void decks of that CI found every
+point, and mismatch_pct agreed within 0.0003 % with a run that had converged
+without it.
 
-==========  ===========  ===========  ============  =============  ============  ============
-Corner      mismatch     sigma        pump (uA)     charge         worst t0      t0 skew
-            sch / ext    sch / ext    ext           sch / ext      sch / ext     sch / ext
-==========  ===========  ===========  ============  =============  ============  ============
-tt          0.15 / 0.20  0.54 / 0.46  48.85-49.05   0.52 / -1.51   35.1 / 88.7   2.4 / 15.7
-ss_cold     0.50 / 0.57  0.61 / 0.54  47.74-48.11   0.45 / -0.04   41.8 / 103.3  1.7 / 0.6
-ss_hot      1.11 / 1.27  0.48 / 0.41  48.00-49.04   0.46 / -0.08   41.2 / none   6.1 / none
-ff_cold     0.17 / 0.21  0.63 / 0.55  48.60-48.71   0.52 / 6.77    16.2 / 65.1   0.8 / 0.3
-ff_hot      0.72 / 0.81  0.47 / 0.38  49.37-49.81   0.69 / 4.91    18.2 / 66.9   3.7 / 3.4
-sf          0.09 / 0.12  0.52 / 0.43  48.99-49.14   0.33 / -2.15   37.1 / 92.4   3.8 / 22.6
-fs          0.22 / 0.27  0.57 / 0.49  48.69-48.92   0.67 / 0.62    33.6 / 82.7   2.0 / 2.6
-ss_cold_hv  0.07 / 0.10  none         48.47-48.53   0.32 / -0.81   35.8 / 95.9   0.5 / 21.9
-==========  ===========  ===========  ============  =============  ============  ============
+The extracted figures below come from a whole ``signoff run`` of the cells of
+this commit into a scratch folder. The schematic's DC figures are those of Runs,
+since the gate buffers do not move a DC level. Its switching figures come from
+``signoff sim signoff/twinpump.toml branch_pulse branch_charge --schematic`` on
+the cells of this commit. Mismatch and sigma are in %, and the pump current is
+the range over OUT of both sides:
 
-Before 2bd9960 the extracted charge was taken over the eighth period of a train
-(-1.40 at tt, -0.00 at ss_cold, -0.02 at ss_hot, 6.30 at ff_cold, 4.82 at
-ff_hot, -2.38 at sf and 0.29 fC at fs), and t0 ranged over 66.4 to 103.0 ps
-with a skew of 0.05 to 20.5 ps. The single cycle moves the charge by up to
-0.47 fC (ff_cold) and t0 by up to 3.4 ps (fs). ss_cold_hv has no sigma, as
-branch_sigma runs at the seven corners of the specification.
+==========  ===========  ===========  ============
+Corner      mismatch     sigma        pump (uA)
+            sch / ext    sch / ext    ext
+==========  ===========  ===========  ============
+tt          0.15 / 0.21  0.54 / 0.46  48.23-48.43
+ss_cold     0.50 / 0.57  0.61 / 0.52  47.01-47.37
+ss_hot      1.11 / 1.25  0.48 / 0.44  47.56-48.58
+ff_cold     0.17 / 0.22  0.63 / 0.52  47.82-47.94
+ff_hot      0.72 / 0.84  0.47 / 0.41  48.88-49.33
+sf          0.09 / 0.14  0.52 / 0.43  48.36-48.52
+fs          0.22 / 0.28  0.57 / 0.51  48.06-48.29
+ss_cold_hv  0.07 / 0.10  none         47.71-47.78
+==========  ===========  ===========  ============
 
-At ss_hot the 400 ps UP pulse leaves 0.103 fC in the period after its own, so
-twinpump.pulse fails that run. UP falls at 0.92 ns, but GU rises back through
-VDD - 0.2 V only at about 1.6 ns, because its gate buffer is weak towards the
-off level and carries the extracted wiring, so the switch conducts into the
-next period (a scratch copy of the run with GU, SP, VLP and MID written out,
-not committed). The same pulse also lifts VLP from 0.16 to 0.23 V. This is the
-drive's problem that the floorplan of the next issue is to mend, and the check
-is doing its job. The pulse rows are on signoff/pending, so the failed run
-leaves the sign-off open rather than failed.
+The switching rows: branch_charge in fC, the charge of a single 200 ps pulse
+of each side as a fraction of I x 200 ps (pulse_reset takes the worse), and
+the worst t0 and the skew of t0 in ps:
 
-The DC rows hold after extraction. branch_mismatch reads 1.27 % at ss_hot
-against 1.5 %, branch_current stays within 47.7 to 49.8 uA, and branch_sigma
-reads 0.38 to 0.55 % over the same 40 seeds. The sigma is lower at every
-corner, by about a seventh. The extracted netlist holds each finger as a
-device of its own, so each seed draws another set of mismatch values, and the
-40 samples scatter by about 11 %.
+==========  =============  =============  =============  =============  ============
+Corner      charge (fC)    UP 200 ps      DN 200 ps      worst t0       t0 skew
+            sch / ext      sch / ext      sch / ext      sch / ext      sch / ext
+==========  =============  =============  =============  =============  ============
+tt          -1.69 /  0.79  0.992 / 0.997  1.176 / 0.979   28.7 /  49.3  17.6 / 17.7
+ss_cold     -2.04 /  0.15  0.990 / 0.996  1.213 / 1.014   31.8 /  64.2  16.3 /  2.2
+ss_hot      -1.81 /  1.01  0.951 / 0.945  1.150 / 0.886   35.6 /  65.2  21.3 /  1.2
+ff_cold     -1.42 /  0.12  1.002 / 1.004  1.157 / 1.058   30.8 /  24.1  28.9 / 13.2
+ff_hot      -0.87 /  1.12  0.976 / 0.975  1.075 / 0.938   18.7 /  26.0  26.1 /  3.6
+sf          -1.61 /  0.48  0.973 / 0.973  1.149 / 0.989   30.3 /  37.3  17.1 /  0.8
+fs          -1.82 /  1.20  0.998 / 1.012  1.195 / 0.953   25.9 /  58.1  15.8 / 29.3
+ss_cold_hv  -1.94 /  0.50  1.006 / 1.017  1.213 / 1.029   26.6 /  53.0  16.3 / 18.1
+==========  =============  =============  =============  =============  ============
 
-The operating point is not found in every run, though. In the clean-clone CI
-of c262c16, one operating point of branch_dc's null search at ss_cold failed
-after gmin stepping and the transient operating point (timestep too small), and
-the run at ss_cold_hv gave no value either, so both runs were void. The run
-above had found every point at both corners, with the same netlists up to
-Magic's naming of the inner nodes. The extracted netlist adds about 1400
-resistors and 1200 capacitors to cp_branch, and its operating points go
-through gmin stepping as those of the schematic do (Operating point). With
-``rshunt=1e15`` added to the options (1 fS from every node to ground), the two
-void decks of that CI, rerun alone with ngspice, found every point. At
-ss_cold none needed gmin or source stepping, at ss_cold_hv two fell through
-gmin stepping to source stepping, and mismatch_pct agreed with the run above
-within 0.0003 % at every point. The option is part of the sign-off, and the
-clean-clone CIs of 730ba95 and 2bd9960 found every operating point with it.
+Every row of cp_branch holds after extraction at every corner: branch_mismatch
+1.25 % at ss_hot against 1.5 %, branch_sigma 0.52 % at ss_cold against 1 %,
+branch_charge 1.20 fC at fs against 2 fC, branch_current 47.01 uA at ss_cold
+against 45 uA, and pulse_reset 0.886 at ss_hot (DN) against 0.8. Each period
+after a pulse carries at most 0.04 fC. The 50 ps rows do not: no corner moves
+anything with a 50 ps pulse, and t0 reaches 65 ps. They stay on
+signoff/pending with these figures.
 
-The switching rows do not hold. branch_charge misses at ff_cold (6.77 fC), ff_hot
-(4.91 fC) and sf (-2.15 fC) against 2 fC, and every pulse row misses at every
-corner that gives a figure: no corner passes a 50 ps pulse, t0 is 65 to 103 ps,
-and the UP/DN skew of t0 reaches 22.6 ps at sf. The composite joins every part
-by Metal4 tracks across the 193 um cell, so the drive outputs and pair gates
-carry 23 to 76 fF each (total capacitance of the net in the extracted
-cp_branch: TU 68, CU 76, TD 76, CD 59, GU 59, GD 23 fF), where the schematic
-has none, and the drives were sized for the schematic. Reruns of signoff's run
-folders with one change at a time to the extracted netlist (twinpump
-architecture, Fifth review round) found two causes: at the fast corners the UP
-and DN drive nets couple along parallel tracks, and at the slow corners the
-wire capacitance itself loads the drives. A floorplan that keeps each drive and
-its gate buffers beside its pair, with the arrays outside, is the next step,
-and it is not built. These rows stay on signoff/pending with their extracted
-figures.
+The gate buffers are sized on the extracted layout, not on the schematic. On
+the schematic the DN pulse now moves 1.08 to 1.21 of I x 200 ps, and
+branch_charge reads -2.04 fC at ss_cold, just past its limit. That miss is on
+a netlist that signoff does not judge, and it shows how much the wiring of the
+DN gate nets still moves the DN charge (2.3 fC at ss_cold). A redraw that
+changes that wiring, such as the smaller drive of R26, must set the ratio of
+the two DN gate PMOS again.
+
+How the layout lost the reset pulse
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before the floorplan (14b7c36), the composite joined every part by Metal4
+tracks across a cell of 193 x 11.4 um, and a single 200 ps UP pulse moved
+0.01 fC at ss_cold, where the schematic moved 8.76 fC, while branch_charge read
++6.79 fC at ff_cold. Scratch reruns of that commit's extracted netlists with
+ngspice, one change to cp_branch at a time, show two causes. (A) is one cycle
+of identical 200 ps UP and DN pulses at ff_cold, (B) one 200 ps UP pulse at
+ss_cold, both in fC over the period of the pulse. A coupling moved to ground
+became one capacitor of the same value from each of its nets to VSS:
+
+==========================================================  ======  ======
+Change to the extracted cp_branch                           (A)     (B)
+==========================================================  ======  ======
+none                                                        6.79    0.01
+every coupling moved to ground                              -1.30   -0.00
+couplings among the drive and gate nets moved to ground     -1.53   0.01
+only those between the UP and the DN path                   4.40    0.02
+only those within one path                                  -0.54   0.00
+couplings to VLP and VHN moved to ground                    6.57
+couplings to SP and SN moved to ground                      7.12
+couplings to the bias nets moved to ground                  6.65
+couplings to OUT and OUTB moved to ground                   6.75
+every resistor shorted (1 mohm)                             8.68    0.15
+schematic                                                   0.52    8.76
+schematic with the 14 nets' extracted capacitance to VSS    -0.86   0.07
+==========================================================  ======  ======
+
+The drive and gate nets (UP, DN, TU, CU, TD, CD, GU, GUB, GD, GDB and the two
+inner nets of each cp_drive) carried 23 to 76 fF each. At ff_cold their
+couplings set the charge: moving them to ground takes (A) from 6.79 to
+-1.53 fC, and nothing else moves it by more than 0.33 fC. The couplings
+within one path (a drive net beside its complement) weigh more than those
+between the paths. At ss_cold the load itself swallows the pulse: with the
+same capacitance lumped to VSS on the schematic, (B) falls from 8.76 to
+0.07 fC, and moving the couplings to ground gives nothing back. Shorting every
+resistor makes (A) worse, so resistance is not a cause.
+
+Floorplan
+~~~~~~~~~
+
+The floorplan of cells/cp_branch.yaml puts the sources, the UP pair, its gate
+buffers and its drive in the top row and the sinks, the DN pair, its buffers
+and its drive below (doc/composites.rst). twinpump/wiring.py reads the wiring
+capacitance of each net and the coupling between the paths from the extracted
+netlist (``make wiring``, run by ``make test`` after the sign-off), and the
+figures below come from the extracted netlist of each step in fF:
+
+==============================================  ====  ====  ====  ====  ====  ====  ====  ====  ==========
+Layout                                          TU    CU    TD    CD    GU    GUB   GD    GDB   UP to DN
+==============================================  ====  ====  ====  ====  ====  ====  ====  ====  ==========
+one row, tracks across the cell (14b7c36)       68.2  76.0  75.7  58.5  58.9  58.9  22.6  22.7  27.4
+two rows, tracks from the bottom of each row    29.0  30.7  30.7  35.9  23.3  20.8  18.7  14.2  under 0.05
+tracks nearest the landings                     25.0  22.5  25.0  26.3  15.3  14.5  16.0  13.7  0.11
+NMOS gate buffers beside the ring's edge        24.5  23.4  25.1  26.3  12.6  12.3  16.0  13.7  0.07
+gate buffers resized (this commit)              23.4  24.7  23.9  25.8  12.9  11.3  17.8  11.6  0.06
+==============================================  ====  ====  ====  ====  ====  ====  ====  ====  ==========
+
+No net of one path couples more than 0.06 fF to a net of the other (GU to GDB),
+against the 1 fF aimed at. The wiring of the drive and gate nets fell to 11 to
+26 fF, but not to the 10 fF aimed at, and GD carries 1.58 times GUB's against
+1.2. These two targets are missed after the three attempts above, and the
+miss is written in R26's row of signoff/pending. Most of what is left lies in
+the tiles themselves. cp_drive extracted on its own carries 18.3 fF on T and
+18.9 fF on C, and a single tile of 16 um in 8 fingers carries 3.6 fF from its
+drain to its source, about 0.2 fF per um of width, in the Metal1 of its
+fingers and the Metal2 bars across them. So the drive nets reach 10 fF only
+with smaller devices, which is the drive of R26.
+
+The wiring figures were held once against a hand count of net MID, which
+runs from the replica PMOS up a Metal5 spine of 12.86 x 0.30 um to the replica
+NMOS. Its shapes were traced in the extracted GDS with KLayout, layer by layer,
+and counted with the area, perimeter and sidewall capacitances of the kit's
+Magic extraction file (Metal5, for example, 7.136 aF/um2 and 27.527 aF/um, so
+the spine alone comes to 12.86 x (0.30 x 7.136 + 2 x 27.527) = 736 aF). The
+lone wire gives 2.29 fF and the sidewall to its neighbours 4.24 fF, mostly its
+Metal1 fingers 0.25 um from those of RP and RN, so 6.53 fF against the 6.14 fF
+that twinpump.wiring reads, 6 % high. The count leaves out the fringe that a
+near neighbour takes off the substrate, and a doubled sidewall or a missed
+layer would have shown as 10 fF or more. The scratch scripts of that count are
+not committed.
+
+Sizing the gate buffers
+~~~~~~~~~~~~~~~~~~~~~~~
+
+With the first floorplan, a single 200 ps pulse at ss_cold moved 0.82 (UP)
+and 0.64 (DN) of I x 200 ps. Removing the extracted capacitance of one group of
+nets at a time from that netlist showed where the charge still went: GD and
+GDB took the DN pulse to 0.84, SN to 0.74 and VHN to 0.71, while TD and CD
+gave 0.01. On the UP side GU and GUB took it to 0.95, and TU and CU gave
+nothing. So the drives are strong enough now, and the pair gates are where the
+wiring still costs. GD rises through the PMOS from VHN, whose gate swings to
+VSS from a source at about 0.8 V at ss_cold, and its edge is the slowest of
+the four.
+
+The gate buffers were then resized by scaling the widths of the extracted
+devices in the same netlists (a DN pulse at ss_cold and ff_cold, the cycle of
+branch_charge at fs, ss_hot, ff_cold and ss_cold_hv) and drawn again. The PMOS
+that turns GD on went from 16 to 28 um, the one that turns GDB back on from
+16 to 8 um, and the NMOS that turns GU on from 8 to 12 um. Each step was
+checked on a fresh extraction at eight corners: with 24 and 12 um on the DN
+side, branch_charge read up to 2.32 fC (fs), with 30 and 8 um on the DN side
+and 10 um on the UP side it read down to -1.47 fC (ss_cold) with UP at 0.866
+(ss_hot), and the sizes of this commit centre it at 0.12 to 1.20 fC.
 
 Not run
 -------

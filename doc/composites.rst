@@ -27,7 +27,7 @@ into columns, widest first, up to the height of the tallest part, or of the
 tallest capacitor when there is one. A column is as wide as its widest tile or
 as its straps need, whichever is more, and every tile in it is rebuilt at that
 width so that its bars span the column. Each net of a column has one Metal3
-strap at its own x, 300 nm wide at a 600 nm pitch, with a Via2 on every bar of
+strap at its own x, 260 nm wide at a 480 nm pitch, with a Via2 on every bar of
 that net. A primitive keeps the straps it has on its own (400 nm at 1 um).
 
 Columns never overlap in x, so two straps of different nets never meet, and
@@ -38,10 +38,40 @@ Tracks
 
 Every net that has straps in more than one column, or that is a port or a
 capacitor pin, has one Metal4 track across the columns that it joins. Tracks
-are 300 nm wide on a 600 nm pitch over the whole cell, and two nets share a
+are 300 nm wide on a 520 nm pitch over the whole cell, and two nets share a
 row when their spans are at least a pitch apart. A strap takes a Via3 only
 where it crosses its own net's track. Each ring reaches its net's track with
 a via stack on its left side. Ports are labelled on their tracks.
+
+Floorplans
+----------
+
+A composite may give its floorplan in its YAML: a list of rows from the top
+down, each a list of its parts (instances and loose devices, by name) from the
+left. Every instance and every loose device but the capacitors must be named
+exactly once, or the build stops with one line naming the part. A cell without
+a floorplan is drawn as above.
+
+In a row, parts on the same well that follow each other share a ring, so the
+order of the list decides the rings as well as the placement. A placed
+composite such as cp_drive first joins the ring that is open, and then opens
+one for each of its other wells, in the order its devices list them. Inside a
+ring, primitives take a column each and tiles stack in their listed order into
+columns as tall as the tallest part of the cell. Rows stand as close as the
+wells that face each other allow.
+
+A net's Metal4 tracks stay inside the rows that it lands in, on the free track
+row nearest its landings, and a track with no neighbour over its span is taken
+before one with. A net that lands in more than one row has one track in each
+and a Metal5 spine, 300 nm wide, that joins them with a Via4 on each track.
+Capacitors over a floorplanned cell are not drawn yet, since they would share
+Metal5 with the spines, and such a cell stops the build.
+
+cp_branch has a floorplan of two rows: the sources, the UP pair, its gate
+buffers and its drive in the top row, and the sinks, the DN pair, its buffers
+and its drive below. No net of the UP path lands in the DN row or the other way
+round, so no track of one path runs beside one of the other
+(tests/test_composite.py).
 
 Capacitors
 ----------
@@ -59,8 +89,8 @@ Checks
 
 signoff's drc and lvs judge the drawn cells, and `make klvs` runs the kit's
 KLayout deck on them with an LVS netlist that holds every cell below the
-composite. tests/test_composite.py holds the labels, the track rows and the
-column spacing. The centroid, dummy and ring checks of `make check` read the
+composite. tests/test_composite.py holds the labels, the track rows, the
+column spacing and the rows and spines of a floorplan. The centroid, dummy and ring checks of `make check` read the
 primitives as they are drawn on their own, since a composite places them
 unchanged apart from the ring; the composite's own ring is not checked by
 `make check` yet.

@@ -527,10 +527,13 @@ there.
      - The drive line is 550 um2 at a density of about 0.11, so gate area
        is the lever, which the shorter wiring of a floorplan must allow.
        The arrays are the margin.
-     - Not built yet. It will be covered by the extracted branch_pulse at
-       ss_cold and ss_hot with the drive at about 16 um2 of gate and by
-       the density of the drive part from ``make area``. Pending row
-       ``unbuilt:review:R26``.
+     - Partly built. cp_branch is floorplanned in two rows (doc/composites.rst),
+       and after extraction pulse_reset holds at every corner, 0.886 at
+       worst (DN at ss_hot), with the drives and gate buffers at 33 um2
+       of gate a branch (doc/branch.rst, After extraction). The drive at
+       about 16 um2 is not built, and the drive and gate nets still carry
+       11.3 to 25.8 fF of wiring against the 10 fF the floorplan aims at.
+       Pending row ``unbuilt:review:R26``.
    * - R27
      - cp_quad extracted at ss_cold with its drives cut for area and its
        rails decoupled for eight edges a period: a 200 ps pulse that
@@ -550,9 +553,11 @@ there.
      - The locked list names pulse_fraction, pulse_t0, pulse_slope and
        pulse_reset apart, and pulse_reset's row leaves it once met. A
        planted fault that starves one gate buffer must fail pulse_reset.
-     - Not built yet. The row pulse_reset and the fault reset_pulse_lost
-       are not written. Pending rows ``unbuilt:review:R28`` and
-       ``unbuilt:fault:reset_pulse_lost``.
+     - Built. pulse_reset is our own row in signoff/twinpump.toml, read by
+       twinpump/pulse.py from branch_pulse, and it has no row on
+       signoff/pending. The fault reset_pulse_lost cuts gate_up_n, the
+       device that turns GU on, to 0.15 um in one finger, and must fail
+       spec:pulse_reset (tests/faults/reset_pulse_lost.patch).
    * - R29
      - quad_dc and quad_mc held the outputs about a floating VX with the
        loop closed. MIM sensing is open at DC and a clocked refresh is

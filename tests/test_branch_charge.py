@@ -42,11 +42,8 @@ def test_bad_output_fails(case):
         single_reading((CASES / case).read_text())
 
 
-# Listed miss: at ss_hot UP alone reads 8.82 fC on the schematic (doc/branch.rst, branch_charge), under the 9 fC edge.
-@pytest.mark.parametrize("corner", [
-    "tt",
-    pytest.param("ss_hot", marks=pytest.mark.xfail(reason="listed miss: UP alone reads 8.82 fC at ss_hot")),
-])
+# ss_hot was a listed miss at 8.82 fC until the UP gate buffer was widened for the floorplanned layout
+@pytest.mark.parametrize("corner", ["tt", "ss_hot"])
 def test_single_up_pulse_reads_ten_femtocoulomb(corner):
     run = subprocess.run(["signoff", "sim", "signoff/twinpump.toml", "branch_charge", "--schematic",
                           "--corner", corner, "--at", "dn_pulse=0"],

@@ -24,14 +24,63 @@ def test_every_port_is_labelled_on_its_track(name):
 @pytest.mark.parametrize("name", ["cp_bias", "cp_branch"])
 def test_columns_never_overlap(name):
     _, result = drawn(name)
-    spans = sorted((column.x, column.x + column.width) for group in result.groups for column in group.columns)
-    for (_, right), (left, _) in zip(spans, spans[1:]):
-        assert left - right >= composite.COLUMN_SPACE
+    for row in result.rows:
+        spans = sorted((column.x, column.x + column.width) for group in row for column in group.columns)
+        for (_, right), (left, _) in zip(spans, spans[1:]):
+            assert left - right >= composite.COLUMN_SPACE
 
 
-def test_branch_groups_by_well():
+def test_bias_groups_by_well():
+    _, result = drawn("cp_bias")
+    assert len(result.rows) == 1
+    assert [group.kind for group in result.groups] == ["ntap", "ptap"] * (len(result.groups) // 2) \
+        + ["ntap"] * (len(result.groups) % 2)
+
+
+def test_branch_rows_keep_the_paths_apart():
     _, result = drawn("cp_branch")
-    assert [(group.kind, group.net) for group in result.groups] == [("ntap", "VDD"), ("ptap", "VSS"), ("ntap", "VHN")]
+    wells = [[(group.kind, group.net) for group in row] for row in result.rows]
+    assert wells == [[("ntap", "VDD"), ("ptap", "VSS"), ("ntap", "VDD")],
+                     [("ptap", "VSS"), ("ntap", "VHN"), ("ptap", "VSS"), ("ntap", "VDD")]]
+    up = {"UP", "TU", "CU", "GU", "GUB", "drive_up_T1", "drive_up_C1"}
+    down = {"DN", "TD", "CD", "GD", "GDB", "drive_down_T1", "drive_down_C1"}
+    for row, path in zip(result.rows, (up, down)):
+        landed = {net for group in row for column in group.columns for net in column.straps}
+        assert path <= landed
+    assert not (up | down) & set(result.spines)
+
+
+def floorplanned():
+    cell = load(CASES / "floorplan_rows.yaml")
+    cells = {child: load(CASES / f"{child}.yaml") for child in cell.cells}
+    return cell, composite.draw(cell, cells)
+
+
+def test_floorplan_rows_stand_from_the_top_down():
+    _, result = floorplanned()
+    top, bottom = ([group.ring.outer for group in row] for row in result.rows)
+    assert min(box[1] for box in top) > max(box[3] for box in bottom)
+    assert [(group.kind, group.net) for group in result.rows[0]] == [("ptap", "VSS")]
+    assert [(group.kind, group.net) for group in result.rows[1]] == [("ntap", "VDD"), ("ptap", "VSS")]
+
+
+def test_floorplan_places_a_row_in_its_order():
+    _, result = floorplanned()
+    x = {part.name: column.x for group in result.rows[1] for column in group.columns for part, _ in column.parts}
+    assert x["pull"] < x["tail"]
+
+
+def test_a_net_in_two_rows_takes_a_spine():
+    _, result = floorplanned()
+    assert set(result.spines) == {"IN", "OUT", "VSS"}
+    x = result.spines["OUT"]
+    spines = [rect for rect in result.layout.rects if rect.layer == "m5" and rect.x0 < x < rect.x1]
+    vias = [rect for rect in result.layout.rects if rect.layer == "via4" and rect.x0 < x < rect.x1]
+    assert len(spines) == 1 and len(vias) == 2
+    for row, via in zip(result.rows, sorted(vias, key=lambda rect: -rect.y0)):
+        low = min(group.ring.outer[1] for group in row)
+        high = max(group.ring.outer[3] for group in row)
+        assert low < via.y0 < via.y1 < high
 
 
 def test_every_capacitor_pin_sits_on_its_track():

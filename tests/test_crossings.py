@@ -67,7 +67,7 @@ def test_rows_follow_the_includes_and_leave_the_sampled_rows_out(monkeypatch):
     monkeypatch.chdir(ROOT)
     names = set(crossings.rows(Path("signoff/crossings.toml")))
     assert names == {"branch_mismatch", "branch_charge", "branch_current", "branch_mismatch_single",
-                     "pulse_fraction", "pulse_t0", "pulse_t0_skew", "pulse_slope", "bias_start", "bias_mid"}
+                     "pulse_fraction", "pulse_t0", "pulse_t0_skew", "pulse_slope", "pulse_reset", "bias_start", "bias_mid"}
 
 
 def test_verdicts_are_read_for_every_row():

@@ -11,14 +11,15 @@ from twinpump import pulse
 from twinpump.pulse import PulseError
 
 LIMITS = {"min_fraction": ("min", 0.5), "worst_t0_ps": ("max", 30), "t0_skew_ps": ("max", 10),
-          "slope_error_pct": ("max", 5)}
+          "slope_error_pct": ("max", 5), "reset_fraction": ("min", 0.8)}
 FIGURES = ["up_slope_ua", "down_slope_ua", "up_t0_ps", "down_t0_ps", "t0_difference_ps", "min_fraction",
-           "worst_t0_ps", "t0_skew_ps", "slope_error_pct"]
+           "worst_t0_ps", "t0_skew_ps", "slope_error_pct", "reset_fraction"]
 
-# straight-line fit of tests/cases/pulse_good.txt, worked apart from the module
+# figures of tests/cases/pulse_good.txt, worked apart from the module
 GOOD = {"up_slope_ua": 49.0827217391, "down_slope_ua": 46.8738747826, "up_t0_ps": 16.9957532209,
         "down_t0_ps": 24.4924603964, "t0_difference_ps": -7.4967071755, "min_fraction": 0.6089021494,
-        "worst_t0_ps": 24.4924603964, "t0_skew_ps": 7.4967071755, "slope_error_pct": 4.8613229767}
+        "worst_t0_ps": 24.4924603964, "t0_skew_ps": 7.4967071755, "slope_error_pct": 4.8613229767,
+        "reset_fraction": 0.6954758570}
 
 
 def line(slope_ua: float, t0_ps: float = 0.0) -> dict[int, float]:
@@ -67,6 +68,7 @@ def test_hand_line_is_fifty_microamps_from_zero():
     assert values["down_slope_ua"] == 50.0 and values["down_t0_ps"] == 0.0
     assert values["min_fraction"] == 1.0
     assert values["slope_error_pct"] == 0.0
+    assert values["reset_fraction"] == 1.0
 
 
 def test_down_charge_is_taken_in_its_own_sense():
@@ -77,11 +79,12 @@ def test_down_charge_is_taken_in_its_own_sense():
 def test_known_line_comes_back():
     values, sources = pulse.figures(readings(up=line(48, 12), down=line(51, -7)))
     expected = {"up_slope_ua": 48, "down_slope_ua": 51, "up_t0_ps": 12, "down_t0_ps": -7, "t0_difference_ps": 19,
-                "min_fraction": 48 * 38 / (50 * 50), "worst_t0_ps": 12, "t0_skew_ps": 19, "slope_error_pct": 4}
+                "min_fraction": 48 * 38 / (50 * 50), "worst_t0_ps": 12, "t0_skew_ps": 19, "slope_error_pct": 4,
+                "reset_fraction": 48 * 188 / (50 * 200)}
     assert list(values) == FIGURES
     for name, value in expected.items():
         assert values[name] == pytest.approx(value, abs=1e-9), name
-    assert sources == {"min_fraction": "up 50 ps", "worst_t0_ps": "up", "slope_error_pct": "up"}
+    assert sources == {"min_fraction": "up 50 ps", "worst_t0_ps": "up", "slope_error_pct": "up", "reset_fraction": "up"}
 
 
 def test_fit_alone():
@@ -101,6 +104,11 @@ def test_fit_alone():
     ("slope_error_pct", readings(up=line(52.495)), 4.99, True),
     ("slope_error_pct", readings(down=line(47.495)), 5.01, False),
     ("slope_error_pct", readings(down=line(47.505)), 4.99, True),
+    ("reset_fraction", readings(up=changed(line(50), 200, 0.799)), 0.799, False),
+    ("reset_fraction", readings(up=changed(line(50), 200, 0.8)), 0.8, True),
+    ("reset_fraction", readings(down=changed(line(50), 200, 0.799)), 0.799, False),
+    ("reset_fraction", readings(down=changed(line(50), 200, 0.801)), 0.801, True),
+    ("reset_fraction", readings(ipump_down=50 / 0.799), 0.799, False),
 ])
 def test_row_edges(name, values, figure, passes):
     value = pulse.figures(values)[0][name]
@@ -119,6 +127,12 @@ def test_row_edges(name, values, figure, passes):
     ("min_fraction", readings(down=line(50, 10)), 0.8, "down 50 ps"),
     ("min_fraction", readings(up=line(50, -5), down=line(50, -10)), 1.0125, "up 400 ps"),
     ("min_fraction", readings(down=changed(line(50), 400, 0.6)), 0.6, "down 400 ps"),
+    ("reset_fraction", readings(up=changed(line(50), 200, 0.82), down=changed(line(50), 200, 0.85)), 0.82, "up"),
+    ("reset_fraction", readings(up=changed(line(50), 200, 0.85), down=changed(line(50), 200, 0.82)), 0.82, "down"),
+    ("reset_fraction", readings(ipump_up=40, ipump_down=60), 50 / 60, "down"),
+    ("reset_fraction", readings(ipump_up=60, ipump_down=40), 50 / 60, "up"),
+    # the 50 ps UP pulse is the worst of all, but reset_fraction reads 200 ps alone
+    ("reset_fraction", readings(up=changed(line(50), 50, 0.3), down=changed(line(50), 200, 0.9)), 0.9, "down"),
 ])
 def test_worst_of_picks(name, values, figure, source):
     figures, sources = pulse.figures(values)
@@ -135,6 +149,17 @@ def test_wrong_sign_gives_negative_fraction(values, source):
     assert figures["min_fraction"] < 0
     assert not holds("min_fraction", figures["min_fraction"])
     assert sources["min_fraction"] == source
+
+
+@pytest.mark.parametrize("values, source", [
+    (readings(up={**line(50), 200: -2.0}), "up"),
+    (readings(down={**line(50), 200: -2.0}), "down"),
+])
+def test_reset_pulse_against_its_side(values, source):
+    figures, sources = pulse.figures(values)
+    assert figures["reset_fraction"] == pytest.approx(-0.2, abs=1e-12)
+    assert not holds("reset_fraction", figures["reset_fraction"])
+    assert sources["reset_fraction"] == source
 
 
 # parsing
@@ -178,6 +203,7 @@ def test_side_that_does_not_pump(charges):
     ("pulse_no_charge.txt", "down side does not pump"),
     ("pulse_unsettled.txt", "down_400ps_after_fc = -0.1002 fC, more than 0.1 fC"),
     ("pulse_after_missing.txt", "up_200ps_after_fc is missing"),
+    ("pulse_reset_missing.txt", "down_200ps_fc is missing"),
 ])
 def test_bad_run_log_fails(capsys, case, names):
     assert pulse.main([str(CASES / case)]) == 1
@@ -212,7 +238,18 @@ def test_good_run_log(capsys):
     assert "min_fraction is set by down 50 ps" in out.splitlines()
     assert "worst_t0_ps is set by down" in out.splitlines()
     assert "slope_error_pct is set by down" in out.splitlines()
+    assert "reset_fraction is set by down" in out.splitlines()
     assert "up_50ps_after_fc is the largest charge after a pulse, within 0.1 fC" in out.splitlines()
+
+
+def test_down_pulse_with_the_sign_of_up(capsys):
+    assert pulse.main([str(CASES / "pulse_reset_wrong_sign.txt")]) == 0
+    out, err = capsys.readouterr()
+    assert err == ""
+    fraction = printed(out)["reset_fraction"]
+    assert fraction == pytest.approx(-GOOD["reset_fraction"], rel=1e-9)
+    assert not holds("reset_fraction", fraction)
+    assert "reset_fraction is set by down" in out.splitlines()
 
 
 # the period after each pulse

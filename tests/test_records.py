@@ -15,6 +15,10 @@ from twinpump.records import BuildError, load
     ("three_finger_pullup", "dummy_net VHN would turn the dummies on: row 0 ends on GU"),
     ("ratio_unknown", "ratio entry small_mirror.mirror: tial is no device"),
     ("ratio_garbled", "ratio entry small_mirror.mirror must list the devices"),
+    ("floorplan_unknown", "floorplan names tial, which the cell does not place"),
+    ("floorplan_missing", "floorplan leaves out tail"),
+    ("floorplan_twice", "floorplan names pull more than once"),
+    ("floorplan_capacitor", "capacitors over a floorplanned cell are not drawn yet"),
 ])
 def test_bad_input_stops_the_build(case, message, tmp_path):
     path = CASES / f"{case}.yaml"

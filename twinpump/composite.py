@@ -4,6 +4,10 @@ across the cell. Capacitors lie over the cell on Metal5 and TopMetal1.
 
 Columns never overlap in x, so straps of different nets never meet, and Metal4 carries nothing
 but tracks, so a strap takes a Via3 only where it crosses its own net's track.
+
+A composite with a floorplan stands in rows instead, each row a run of rings in the order its
+parts are listed. A net's tracks stay inside the rows that it lands in, and a net in several rows
+joins its tracks with one vertical Metal5 spine.
 """
 
 from dataclasses import dataclass, field
@@ -28,6 +32,8 @@ GROUP_SPACE = {             # ring outer edge to ring outer edge
     frozenset({"ptap"}): 400,
 }
 RING_STRAP_OFFSET = kit.RING_WIDTH // 2
+SPINE = 300                 # Metal5 spine width
+SPINE_PITCH = SPINE + kit.M5_SPACE
 
 
 class LayoutError(ValueError):
@@ -71,9 +77,11 @@ class Drawn:
     cell: Composite
     layout: Layout
     groups: list[Group]
-    tracks: dict[str, int]                  # net: y of its Metal4 track
+    tracks: dict[str, int]                  # net: y of its Metal4 track, in the first row that it lands in
     capacitors: list[tuple[passive.Capacitor, int, int]]
     extblock: list[tuple[int, int, int, int]]
+    rows: list[list[Group]] = field(default_factory=list)
+    spines: dict[str, int] = field(default_factory=dict)     # net: x of its Metal5 spine
 
 
 def _primitive(placed, cell) -> Part:
@@ -204,7 +212,7 @@ def _order(keys):
     return ordered
 
 
-def place(groups: list[Group]) -> tuple[Layout, int]:
+def place(groups: list[Group], bottom: int = 0) -> tuple[Layout, int]:
     """Columns left to right in each group, groups left to right, every ring as tall as the tallest group."""
     layout = Layout()
     height = max(column.height for group in groups for column in group.columns)
@@ -219,6 +227,7 @@ def place(groups: list[Group]) -> tuple[Layout, int]:
             if number:
                 x += COLUMN_SPACE
             column.x = x
+            column.parts = [(part, bottom + y) for part, y in column.parts]
             for part, y in column.parts:
                 layout.extend(part.layout, x, y)
             if not column.straps:
@@ -229,7 +238,7 @@ def place(groups: list[Group]) -> tuple[Layout, int]:
             else:
                 column.straps = {net: x + strap for net, strap in column.straps.items()}
             x += column.width
-        ring_layout, group.ring = guard_ring.draw(group.kind, group.net, (left, 0, x, height))
+        ring_layout, group.ring = guard_ring.draw(group.kind, group.net, (left, bottom, x, bottom + height))
         layout.extend(ring_layout)
         group.strap = group.ring.outer[0] + RING_STRAP_OFFSET
         x = group.ring.outer[2] - inset
@@ -248,19 +257,26 @@ def _spans(groups: list[Group]) -> dict[str, list[int]]:
     return spans
 
 
-def assign(spans: dict[str, tuple[int, int]], rows: list[int], fixed: dict[str, list[int]]) -> dict[str, int]:
+def assign(spans: dict[str, tuple[int, int]], rows: list[int], fixed: dict[str, list[int]],
+           near: dict[str, int] | None = None) -> dict[str, int]:
     """y of a track for each net over its span, no two overlapping on one row; nets in `fixed`
-    must take one of the rows listed for them."""
+    must take one of the rows listed for them. With `near`, a net takes the free row nearest its
+    y there, and a row with no track beside it over the span before one with."""
     taken: dict[int, list[tuple[int, int]]] = {row: [] for row in rows}
 
     def free(row, x0, x1):
         return all(x1 + TRACK_PITCH <= a or b + TRACK_PITCH <= x0 for a, b in taken[row])
+
+    def crowded(row, x0, x1):
+        return sum(not free(beside, x0, x1) for beside in (row - TRACK_PITCH, row + TRACK_PITCH) if beside in taken)
 
     tracks = {}
     order = sorted(spans, key=lambda net: (net not in fixed, len(fixed.get(net, rows)), -(spans[net][1] - spans[net][0]), net))
     for net in order:
         x0, x1 = spans[net]
         choices = fixed.get(net, rows)
+        if near is not None and net in near:
+            choices = sorted(choices, key=lambda row: (crowded(row, x0, x1), abs(row - near[net])))
         row = next((row for row in choices if row in taken and free(row, x0, x1)), None)
         if row is None:
             raise LayoutError(f"no free Metal4 track for {net}")
@@ -269,14 +285,135 @@ def assign(spans: dict[str, tuple[int, int]], rows: list[int], fixed: dict[str, 
     return tracks
 
 
+def floorplan(cell: Composite, cells: dict) -> list[list[Group]]:
+    """The rows of `cell.floorplan`, each a list of groups: parts on one well that follow each other
+    share a ring, primitives take a column each and tiles stack in order into columns."""
+    placed = {instance.name: instance for instance in cell.instances}
+    loose = {device.name: device for device in cell.devices}
+    rows: list[list[tuple[tuple[str, str], list[Part]]]] = []
+    for names in cell.floorplan:
+        runs: list[tuple[tuple[str, str], list[Part]]] = []
+        for name in names:
+            entries = []
+            if name in placed:
+                child = cells[placed[name].cell]
+                if isinstance(child, Composite):
+                    tiles = []
+                    for device in child.devices:
+                        renamed = _renamed(device, placed[name], child)
+                        built, key = _loose(renamed)
+                        tiles.append((key, _tile(built, renamed)))
+
+                    # a placed composite joins the ring that is open, then opens one for each other well
+                    keys = list(dict.fromkeys(key for key, _ in tiles))
+                    if runs and runs[-1][0] in keys:
+                        keys.remove(runs[-1][0])
+                        keys.insert(0, runs[-1][0])
+                    entries = [(key, part) for wanted in keys for key, part in tiles if key == wanted]
+                else:
+                    mapping = dict(zip(child.ports, placed[name].nets))
+                    key = (child.ring, mapping.get(child.ring_net, child.ring_net))
+                    entries = [(key, _primitive(placed[name], child))]
+            else:
+                built, key = _loose(loose[name])
+                entries = [(key, _tile(built, loose[name]))]
+            for key, part in entries:
+                if runs and runs[-1][0] == key:
+                    runs[-1][1].append(part)
+                else:
+                    runs.append((key, [part]))
+        rows.append(runs)
+
+    tallest = max(part.height for runs in rows for _, parts in runs for part in parts)
+    result = []
+    for runs in rows:
+        groups = []
+        for key, parts in runs:
+            group = Group(*key)
+            for part in parts:
+                last = group.columns[-1] if group.columns else None
+                if part.device is None:
+                    column = Column(parts=[(part, 0)], width=part.width, height=part.height, strap=kit.STRAP)
+                    column.straps = dict(part.straps)
+                    group.columns.append(column)
+                elif last is not None and last.parts[0][0].device is not None \
+                        and last.height + tile.TILE_SPACE + part.height <= tallest:
+                    last.parts.append((part, last.height + tile.TILE_SPACE))
+                    last.height += tile.TILE_SPACE + part.height
+                else:
+                    group.columns.append(Column(parts=[(part, 0)], height=part.height))
+            for column in group.columns:
+                if column.parts[0][0].device is not None:
+                    _widen(column)
+            groups.append(group)
+        result.append(groups)
+    return result
+
+
+def stack(rows: list[list[Group]]) -> Layout:
+    """Rows from the top down, each placed by `place`, far enough apart for the wells that face each other."""
+    inset = kit.RING_CLEARANCE + kit.RING_WIDTH
+    layout = Layout()
+    bottom = 0
+    below = None
+    for groups in reversed(rows):
+        if below is not None:
+            space = max(GROUP_SPACE[frozenset({lower.kind, upper.kind})] for lower in below for upper in groups)
+            bottom = max(group.ring.outer[3] for group in below) + space + inset
+        row_layout, _ = place(groups, bottom)
+        layout.extend(row_layout)
+        below = groups
+    return layout
+
+
+def _spine_sites(bands: list[dict[str, list[int]]], box: tuple[int, int, int, int]) -> dict[str, int]:
+    """x of a Metal5 spine for every net that lands in more than one row, each as near the middle of
+    its rows' common span as the spines of overlapping rows leave free."""
+    found: dict[str, list[int]] = {}
+    for number, spans in enumerate(bands):
+        for net in spans:
+            found.setdefault(net, []).append(number)
+    sites: dict[str, int] = {}
+    reach: dict[str, tuple[int, int]] = {}
+    for net in sorted(net for net, numbers in found.items() if len(numbers) > 1):
+        numbers = found[net]
+        low = max(min(bands[number][net]) for number in numbers)
+        high = min(max(bands[number][net]) for number in numbers)
+        target = (low + high) // 2 // kit.GRID * kit.GRID
+        first, last = min(numbers), max(numbers)
+        near = [sites[other] for other, (a, b) in reach.items() if a <= last and first <= b]
+        step = 0
+        while True:
+            for x in (target + step, target - step):
+                inside = box[0] + SPINE <= x <= box[2] - SPINE
+                if inside and all(abs(x - other) >= SPINE_PITCH for other in near):
+                    break
+            else:
+                step += kit.GRID
+                if step > box[2] - box[0]:
+                    raise LayoutError(f"no free Metal5 spine for {net}")
+                continue
+            break
+        sites[net] = x
+        reach[net] = (first, last)
+    return sites
+
+
 def draw(cell: Composite, cells: dict) -> Drawn:
     capacitors = [device for device in cell.devices if device.model == "cap_cmim"]
+    if cell.floorplan and capacitors:
+        raise LayoutError("capacitors over a floorplanned cell are not drawn yet")
     built_caps = [passive.capacitor(device) for device in capacitors]
     cap_height = max([cap.height for cap in built_caps], default=0)
     inner = max(0, cap_height - 2 * (kit.RING_CLEARANCE + kit.RING_WIDTH))
-    groups = plan(cell, cells, inner)
-    layout, height = place(groups)
-    spans = _spans(groups)
+    if cell.floorplan:
+        rows = floorplan(cell, cells)
+        layout = stack(rows)
+    else:
+        rows = [plan(cell, cells, inner)]
+        layout, _ = place(rows[0])
+    groups = [group for row in rows for group in row]
+    bands = [_spans(row) for row in rows]
     box = layout.bbox()
 
     # capacitors in a row over the cell from its lower left corner
@@ -294,71 +431,104 @@ def draw(cell: Composite, cells: dict) -> Drawn:
         x += cap.width + passive.MIM_SPACE
     for net, (x0, _, x1, _) in pins.items():
         middle = (x0 + x1) // 2
-        spans.setdefault(net, []).append(middle)
+        bands[0].setdefault(net, []).append(middle)
     box = layout.bbox()
+    spines = _spine_sites(bands, box)
 
-    # rows of Metal4 tracks over the whole cell, and more above it when they run short
-    low = box[1] + TRACK // 2 + kit.GRID
-    rows = list(range(low, box[3] - TRACK // 2, TRACK_PITCH))
-    wanted = {net: xs for net, xs in spans.items() if len(set(xs)) > 1 or net in cell.ports or net in pins}
-    extent = {}
-    for net, xs in wanted.items():
-        x0, x1 = min(xs) - kit.STRAP // 2 - TRACK_END, max(xs) + kit.STRAP // 2 + TRACK_END
-        short = -(-(TRACK_LENGTH - (x1 - x0)) // 2 // kit.GRID) * kit.GRID
-        extent[net] = (x0 - short, x1 + short) if short > 0 else (x0, x1)
-    fixed = {}
-    for net, (x0, y0, x1, y1) in pins.items():
-        fixed[net] = [row for row in rows if y0 + TRACK // 2 + 100 <= row <= y1 - TRACK // 2 - 100]
-    for group in groups:
-        side = [row for row in rows if group.ring.outer[1] + kit.RING_WIDTH + 600 <= row
-                <= group.ring.outer[3] - kit.RING_WIDTH - 600]
-        if group.net in fixed:
-            side = [row for row in side if row in fixed[group.net]]
-        fixed[group.net] = side
-    while True:
-        try:
-            tracks = assign(extent, rows, fixed)
-            break
-        except LayoutError:
-            if len(rows) > 400:
-                raise
-            rows.append(rows[-1] + TRACK_PITCH)
+    # rows of Metal4 tracks in each row of parts, over the whole cell without a floorplan, and more
+    # above the top row when they run short
+    tracks_by_row: list[dict[str, int]] = []
+    extents: list[dict[str, tuple[int, int]]] = []
+    for number, (row, spans) in enumerate(zip(rows, bands)):
+        if cell.floorplan:
+            low = min(group.ring.outer[1] for group in row) + TRACK // 2 + kit.GRID
+            high = max(group.ring.outer[3] for group in row) - TRACK // 2
+        else:
+            low, high = box[1] + TRACK // 2 + kit.GRID, box[3] - TRACK // 2
+        track_rows = list(range(low, high, TRACK_PITCH))
+        wanted = {net: xs + ([spines[net]] if net in spines else []) for net, xs in spans.items()
+                  if len(set(xs)) > 1 or net in cell.ports or net in pins or net in spines}
+        extent = {}
+        for net, xs in wanted.items():
+            x0, x1 = min(xs) - kit.STRAP // 2 - TRACK_END, max(xs) + kit.STRAP // 2 + TRACK_END
+            short = -(-(TRACK_LENGTH - (x1 - x0)) // 2 // kit.GRID) * kit.GRID
+            extent[net] = (x0 - short, x1 + short) if short > 0 else (x0, x1)
+        fixed = {}
+        for net, (x0, y0, x1, y1) in pins.items():
+            fixed[net] = [y for y in track_rows if y0 + TRACK // 2 + 100 <= y <= y1 - TRACK // 2 - 100]
+        for group in row:
+            side = [y for y in track_rows if group.ring.outer[1] + kit.RING_WIDTH + 600 <= y
+                    <= group.ring.outer[3] - kit.RING_WIDTH - 600]
+            if group.net in fixed:
+                side = [y for y in side if y in fixed[group.net]]
+            fixed[group.net] = side
+        near = None
+        if cell.floorplan:
+            landings: dict[str, list[int]] = {}
+            for group in row:
+                for column in group.columns:
+                    for part, part_y in column.parts:
+                        for net, ys in part.landings.items():
+                            landings.setdefault(net, []).extend(part_y + y for y in ys)
+            near = {net: sum(ys) // len(ys) for net, ys in landings.items()}
+        while True:
+            try:
+                tracks_by_row.append(assign(extent, track_rows, fixed, near))
+                break
+            except LayoutError as error:
+                if number or len(track_rows) > 400:
+                    raise LayoutError(f"{error} in floorplan row {number + 1}") from None
+                track_rows.append(track_rows[-1] + TRACK_PITCH)
+        extents.append(extent)
 
     half = TRACK // 2
-    for net, y in tracks.items():
-        x0, x1 = extent[net]
-        layout.add("m4", x0, y - half, x1, y + half)
+    for tracks, extent in zip(tracks_by_row, extents):
+        for net, y in tracks.items():
+            x0, x1 = extent[net]
+            layout.add("m4", x0, y - half, x1, y + half)
 
     # straps, each from its lowest landing to its highest or to its track
-    for group in groups:
-        for column in group.columns:
-            for net, x in column.straps.items():
-                ys = [part_y + y for part, part_y in column.parts for y in part.landings.get(net, [])]
-                _strap(layout, x, ys, tracks.get(net), column.strap)
-        if group.net in tracks:
-            y = tracks[group.net]
-            x = group.strap
-            layout.add("via1", x - kit.VIA // 2, y - kit.VIA // 2, x + kit.VIA // 2, y + kit.VIA // 2)
-            layout.add("m2", x - 150, y - 250, x + 150, y + 250)
-            _strap(layout, x, [y], y)
+    for row, tracks in zip(rows, tracks_by_row):
+        for group in row:
+            for column in group.columns:
+                for net, x in column.straps.items():
+                    ys = [part_y + y for part, part_y in column.parts for y in part.landings.get(net, [])]
+                    _strap(layout, x, ys, tracks.get(net), column.strap)
+            if group.net in tracks:
+                y = tracks[group.net]
+                x = group.strap
+                layout.add("via1", x - kit.VIA // 2, y - kit.VIA // 2, x + kit.VIA // 2, y + kit.VIA // 2)
+                layout.add("m2", x - 150, y - 250, x + 150, y + 250)
+                _strap(layout, x, [y], y)
+
+    # spines join a net's tracks across rows
+    for net, x in spines.items():
+        ys = [tracks[net] for tracks in tracks_by_row if net in tracks]
+        layout.add("m5", x - SPINE // 2, min(ys) - SPINE // 2, x + SPINE // 2, max(ys) + SPINE // 2)
+        for y in ys:
+            region = kit.VIA4_REGION // 2
+            layout.add("via4", x - region, y - region, x + region, y + region)
 
     # capacitor pins drop onto their tracks
     for net, (x0, y0, x1, y1) in pins.items():
-        y = tracks[net]
+        y = tracks_by_row[0][net]
         for via in passive.via4_array((x0, y - half, x1, y + half)):
             layout.rects.append(via)
         layout.add("m4", x0, y - half, x1, y + half)
 
-    # ports on their tracks, or on their only strap
+    # ports on their tracks, in the first row that they land in
+    first = {}
+    for tracks, extent in zip(tracks_by_row, extents):
+        for net, y in tracks.items():
+            first.setdefault(net, (y, extent[net]))
     for net in cell.ports:
-        if net in tracks:
-            x0, x1 = extent[net]
-            y = tracks[net]
-            layout.labels.append(Label(net, "m4", x0, y - half, x0 + 2 * TRACK, y + half))
-        else:
+        if net not in first:
             raise LayoutError(f"port {net} reaches no track")
+        y, (x0, x1) = first[net]
+        layout.labels.append(Label(net, "m4", x0, y - half, x0 + 2 * TRACK, y + half))
 
-    return Drawn(cell, layout, groups, tracks, placed_caps, _extblock(groups))
+    tracks = {net: y for net, (y, _) in first.items()}
+    return Drawn(cell, layout, groups, tracks, placed_caps, _extblock(groups), rows, spines)
 
 
 def _strap(layout: Layout, x: int, landings: list[int], track: int | None, width: int = STRAP):

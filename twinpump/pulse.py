@@ -9,6 +9,7 @@ from twinpump.settle import LIMIT_FC, SettleError, largest
 
 SIDES = ("up", "down")
 WIDTHS = (50, 100, 200, 400)        # ps
+RESET_PS = 200                      # ps, the one width that reset_fraction judges
 CHARGES = tuple(f"{side}_{width}ps_fc" for side in SIDES for width in WIDTHS)
 # charge of the period after each pulse's own
 AFTER = tuple(f"{side}_{width}ps_after_fc" for side in SIDES for width in WIDTHS)
@@ -51,6 +52,8 @@ def figures(readings: dict[str, float]) -> tuple[dict[str, float], dict[str, str
             raise PulseError(f"ipump_{side}_ua = {current:g} is not a positive pump current")
         currents[side] = current
 
+        # A side that does not pump fails the run, and so pulse_reset, though reset_fraction needs no fit.
+        # A charge that is flat or falls with width means a broken pump or bench, whatever its 200 ps value.
         charges = side_charges(readings, side)
         try:
             slopes[side], offsets[side] = fit(charges)
@@ -64,6 +67,7 @@ def figures(readings: dict[str, float]) -> tuple[dict[str, float], dict[str, str
 
     errors = {side: 100 * abs(slopes[side] / currents[side] - 1) for side in SIDES}
     least = min(fractions, key=fractions.get)
+    weak = min(SIDES, key=lambda side: fractions[side, RESET_PS])
     late = max(SIDES, key=lambda side: abs(offsets[side]))
     off = max(SIDES, key=errors.get)
 
@@ -77,11 +81,14 @@ def figures(readings: dict[str, float]) -> tuple[dict[str, float], dict[str, str
         "worst_t0_ps": abs(offsets[late]),
         "t0_skew_ps": abs(offsets["up"] - offsets["down"]),
         "slope_error_pct": errors[off],
+        "reset_fraction": fractions[weak, RESET_PS],
     }
     bad = [name for name, value in values.items() if not math.isfinite(value)]
     if bad:
         raise PulseError(f"{', '.join(bad)} came out infinite from the readings")
-    return values, {"min_fraction": f"{least[0]} {least[1]} ps", "worst_t0_ps": late, "slope_error_pct": off}
+    sources = {"min_fraction": f"{least[0]} {least[1]} ps", "worst_t0_ps": late, "slope_error_pct": off,
+               "reset_fraction": weak}
+    return values, sources
 
 
 def main(arguments: list[str]) -> int:
@@ -103,6 +110,7 @@ def main(arguments: list[str]) -> int:
     print(f"min_fraction is set by {sources['min_fraction']}")
     print(f"worst_t0_ps is set by {sources['worst_t0_ps']}")
     print(f"slope_error_pct is set by {sources['slope_error_pct']}")
+    print(f"reset_fraction is set by {sources['reset_fraction']}")
     print(f"{settled} is the largest charge after a pulse, within {LIMIT_FC} fC")
     return 0
 

@@ -106,6 +106,7 @@ class Composite:
     devices: tuple[Loose, ...]
     cells: tuple[str, ...]      # every cell used below, deepest first
     ratio: tuple[Ratio, ...] = ()
+    floorplan: tuple[tuple[str, ...], ...] = ()     # rows from the top, parts from the left
 
     @property
     def nets(self) -> list[str]:
@@ -129,7 +130,7 @@ ROW_FIELDS = {
         "optional": ("rows", "bulk"),
     },
 }
-COMPOSITE_FIELDS = {"required": ("primitive", "ports"), "optional": ("instances", "devices", "ratio")}
+COMPOSITE_FIELDS = {"required": ("primitive", "ports"), "optional": ("instances", "devices", "ratio", "floorplan")}
 UNIT_FIELDS = {"required": ("device", "drain", "count"), "optional": ("gate", "source")}
 TIER_FIELDS = {"required": ("device", "gate", "l"), "optional": ()}
 PRIMITIVES = tuple(ROW_FIELDS) + ("composite",)
@@ -386,7 +387,32 @@ def _composite(path: Path, name: str, fields: dict, seen: tuple) -> Composite:
         raise _FieldError(f"ports {', '.join(missing)} are on no net of the cell")
     if "ratio" in fields:
         composite = replace(composite, ratio=_ratio(path, composite, fields["ratio"], seen))
+    if "floorplan" in fields:
+        composite = replace(composite, floorplan=_floorplan(composite, fields["floorplan"]))
     return composite
+
+
+def _floorplan(composite: Composite, rows) -> tuple[tuple[str, ...], ...]:
+    """Rows of part names that place every instance and every loose device but the capacitors exactly once."""
+    if not isinstance(rows, list) or not rows or not all(isinstance(row, list) and row for row in rows):
+        raise _FieldError("floorplan must be a list of rows, each a list of parts by name")
+    names = [name for row in rows for name in row]
+    bad = [name for name in names if not isinstance(name, str)]
+    if bad:
+        raise _FieldError(f"floorplan: {bad[0]!r} is no part name")
+    parts = [placed.name for placed in composite.instances]
+    parts += [device.name for device in composite.devices if device.model != "cap_cmim"]
+    unknown = [name for name in names if name not in parts]
+    if unknown:
+        raise _FieldError(f"floorplan names {', '.join(unknown)}, which the cell does not place"
+                          " (capacitors lie over the cell and take no place in a row)")
+    twice = [name for name in dict.fromkeys(names) if names.count(name) > 1]
+    if twice:
+        raise _FieldError(f"floorplan names {', '.join(twice)} more than once")
+    missing = [name for name in parts if name not in names]
+    if missing:
+        raise _FieldError(f"floorplan leaves out {', '.join(missing)}")
+    return tuple(tuple(row) for row in rows)
 
 
 def loose_transistors(composite: Composite) -> dict[str, Loose]:

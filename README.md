@@ -12,7 +12,7 @@ array sits in a tied guard ring.
 ## Commands
 
     make            # checks the tools and builds every cell into build/
-    make test       # pytest, the kit's KLayout LVS, the layout checks, the sign-off, then signoff/pending
+    make test       # pytest, the kit's KLayout LVS, the layout checks, the sign-off, the wiring, then signoff/pending
     make mc         # 300 Monte Carlo samples of branch_mc at ss_cold and ff_cold, outside CI
     make characterise  # the full forms of the branch benches beside the short ones, outside CI
     make crossings  # each block's shortest bench once at every crossing (doc/crossings.rst), outside CI
@@ -21,7 +21,10 @@ array sits in a tied guard ring.
 `make test` runs every stage and fails when any of them fails. It times each stage with GNU time
 into build/times/ and prints where the time went (twinpump/ci_time.py, doc/ci_time.rst). `make klvs`
 runs the KLayout LVS alone, `make check` the layout checks on what is built (doc/layout_checks.rst),
-and `make area` prints each layout's area and gate density (doc/area.rst). `.ci/run` installs what
+`make area` prints each layout's area and gate density (doc/area.rst), and `make wiring` prints the
+wiring capacitance of cp_branch's drive and gate nets and the coupling between its UP and DN paths
+from the netlist of the last sign-off (doc/branch.rst). A wiring target that is missed is printed
+and does not fail the stage, and an unreadable netlist does. `.ci/run` installs what
 both commands use and runs them.
 
 CI runs the short form of each bench, which measures what its rows judge and no more. `make

@@ -986,13 +986,80 @@ fs          -1.82 /  1.20  0.998 / 1.012  1.195 / 0.953   25.9 /  58.1  15.8 / 2
 ss_cold_hv  -1.94 /  0.50  1.006 / 1.017  1.213 / 1.029   26.6 /  53.0  16.3 / 18.1
 ==========  =============  =============  =============  =============  ============
 
+The single pulses of the extracted branch_pulse at each width, with the fitted
+slope and t0 of each side:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - UP at 50 / 100 / 200 / 400 ps (fC)
+     - DN at 50 / 100 / 200 / 400 ps (fC)
+     - slope UP / DN (uA)
+     - t0 UP / DN (ps)
+   * - tt
+     - 0.00 / 4.29 / 9.66 / 19.13
+     - 0.00 / -1.66 / -9.48 / -17.89
+     - 53.0 / 52.5
+     - 31.5 / 49.3
+   * - ss_cold
+     - 0.00 / 0.01 / 9.44 / 18.89
+     - 0.00 / 0.00 / -9.61 / -18.11
+     - 57.5 / 55.2
+     - 64.2 / 62.0
+   * - ss_hot
+     - 0.00 / 0.02 / 9.18 / 18.88
+     - 0.00 / -0.01 / -8.60 / -17.08
+     - 57.4 / 52.0
+     - 65.2 / 63.9
+   * - ff_cold
+     - 0.01 / 5.07 / 9.63 / 18.96
+     - -0.02 / -5.85 / -10.14 / -18.23
+     - 51.5 / 48.5
+     - 24.1 / 11.0
+   * - ff_hot
+     - 0.02 / 4.96 / 9.62 / 19.18
+     - -0.02 / -4.78 / -9.25 / -17.69
+     - 52.3 / 48.1
+     - 26.0 / 22.4
+   * - sf
+     - 0.00 / 3.62 / 9.44 / 18.96
+     - 0.00 / -3.12 / -9.59 / -17.80
+     - 53.3 / 50.5
+     - 37.3 / 36.5
+   * - fs
+     - 0.00 / 4.58 / 9.78 / 19.20
+     - 0.00 / -0.67 / -9.20 / -17.86
+     - 52.9 / 53.6
+     - 28.9 / 58.1
+   * - ss_cold_hv
+     - 0.00 / 3.79 / 9.71 / 19.01
+     - 0.00 / -1.06 / -9.83 / -18.07
+     - 53.3 / 53.8
+     - 35.0 / 53.0
+
 Every row of cp_branch holds after extraction at every corner: branch_mismatch
 1.25 % at ss_hot against 1.5 %, branch_sigma 0.52 % at ss_cold against 1 %,
 branch_charge 1.20 fC at fs against 2 fC, branch_current 47.01 uA at ss_cold
 against 45 uA, and pulse_reset 0.886 at ss_hot (DN) against 0.8. Each period
 after a pulse carries at most 0.04 fC. The 50 ps rows do not: no corner moves
 anything with a 50 ps pulse, and t0 reaches 65 ps. They stay on
-signoff/pending with these figures.
+signoff/pending with these figures. At ss_cold and ss_hot a 100 ps pulse moves
+nothing either, while a 200 ps pulse moves 0.89 to 1.01 of I x t. Scratch runs
+of the same extracted netlists with single pulses of 125, 150 and 175 ps
+(one cycle from rest, as branch_pulse) place the edge of that dead zone:
+
+==========  ======================  ========================
+Corner      UP at 125 / 150 / 175   DN at 125 / 150 / 175
+==========  ======================  ========================
+ss_cold     1.47 / 6.50 / 8.13      -0.04 / -3.27 / -8.08
+ss_hot      3.55 / 6.37 / 7.89      -0.26 / -5.58 / -7.47
+==========  ======================  ========================
+
+So DN turns over between 125 and 175 ps at the slow corners, and the PFD's
+reset pulse keeps about 25 ps of margin there. A PFD whose reset pulse comes
+out narrower than about 175 ps at ss would put the pump back in its dead zone,
+and pulse_reset would not see it, as it runs 200 ps only.
 
 The gate buffers are sized on the extracted layout, not on the schematic. On
 the schematic the DN pulse now moves 1.08 to 1.21 of I x 200 ps, and

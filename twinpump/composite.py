@@ -157,16 +157,8 @@ def plan(cell: Composite, cells: dict, height: int = 0) -> list[Group]:
     groups: dict[tuple[str, str], list[Part]] = {}
     primitives: dict[tuple[str, str], list[Part]] = {}
     for placed in cell.instances:
-        child = cells[placed.cell]
-        if isinstance(child, Composite):
-            for device in child.devices:
-                renamed = _renamed(device, placed, child)
-                built, key = _loose(renamed)
-                groups.setdefault(key, []).append(_tile(built, renamed))
-            continue
-        mapping = dict(zip(child.ports, placed.nets))
-        key = (child.ring, mapping.get(child.ring_net, child.ring_net))
-        primitives.setdefault(key, []).append(_primitive(placed, child))
+        for key, part in _placed_parts(placed, cells[placed.cell]):
+            (primitives if part.device is None else groups).setdefault(key, []).append(part)
     for device in cell.devices:
         if device.model == "cap_cmim":
             continue
@@ -190,6 +182,20 @@ def plan(cell: Composite, cells: dict, height: int = 0) -> list[Group]:
         group.columns += packed
         result.append(group)
     return result
+
+
+def _placed_parts(placed, child) -> list[tuple[tuple[str, str], Part]]:
+    """A placed cell as parts with the ring that each needs: a primitive whole, a composite as a tile
+    for each of its loose devices."""
+    if isinstance(child, Composite):
+        parts = []
+        for device in child.devices:
+            renamed = _renamed(device, placed, child)
+            built, key = _loose(renamed)
+            parts.append((key, _tile(built, renamed)))
+        return parts
+    mapping = dict(zip(child.ports, placed.nets))
+    return [((child.ring, mapping.get(child.ring_net, child.ring_net)), _primitive(placed, child))]
 
 
 def _renamed(device, placed, child):
@@ -294,26 +300,15 @@ def floorplan(cell: Composite, cells: dict) -> list[list[Group]]:
     for names in cell.floorplan:
         runs: list[tuple[tuple[str, str], list[Part]]] = []
         for name in names:
-            entries = []
             if name in placed:
-                child = cells[placed[name].cell]
-                if isinstance(child, Composite):
-                    tiles = []
-                    for device in child.devices:
-                        renamed = _renamed(device, placed[name], child)
-                        built, key = _loose(renamed)
-                        tiles.append((key, _tile(built, renamed)))
+                entries = _placed_parts(placed[name], cells[placed[name].cell])
 
-                    # a placed composite joins the ring that is open, then opens one for each other well
-                    keys = list(dict.fromkeys(key for key, _ in tiles))
-                    if runs and runs[-1][0] in keys:
-                        keys.remove(runs[-1][0])
-                        keys.insert(0, runs[-1][0])
-                    entries = [(key, part) for wanted in keys for key, part in tiles if key == wanted]
-                else:
-                    mapping = dict(zip(child.ports, placed[name].nets))
-                    key = (child.ring, mapping.get(child.ring_net, child.ring_net))
-                    entries = [(key, _primitive(placed[name], child))]
+                # a placed composite joins the ring that is open, then opens one for each other well
+                keys = list(dict.fromkeys(key for key, _ in entries))
+                if runs and runs[-1][0] in keys:
+                    keys.remove(runs[-1][0])
+                    keys.insert(0, runs[-1][0])
+                entries = [(key, part) for wanted in keys for key, part in entries if key == wanted]
             else:
                 built, key = _loose(loose[name])
                 entries = [(key, _tile(built, loose[name]))]

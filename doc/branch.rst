@@ -1065,7 +1065,9 @@ The gate buffers are sized on the extracted layout, not on the schematic. On
 the schematic the DN pulse now moves 1.08 to 1.21 of I x 200 ps, and
 branch_charge reads -2.04 fC at ss_cold, just past its limit. That miss is on
 a netlist that signoff does not judge, and it shows how much the wiring of the
-DN gate nets still moves the DN charge (2.3 fC at ss_cold). A redraw that
+DN gate nets still moves the DN charge (2.3 fC at ss_cold). A 50 ps pulse moves
+1.00 of I x t at ff_cold and 0.81 at ff_hot on the schematic, and at most 0.01
+at the other corners. A redraw that
 changes that wiring, such as the smaller drive of R26, must set the ratio of
 the two DN gate PMOS again.
 

@@ -74,6 +74,35 @@ and each of its 280 samples needs three fresh operating points (Levers).
 pytest fell from 409 s to 95 s, because test_slope_against_branch_dc runs the
 short branch_pulse and branch_dc on the schematic (20 s in place of 302 s).
 
+The floorplanned cp_branch of 40c8a91 added the row pulse_reset, which reads
+the figures that branch_pulse already gives, the fault reset_pulse_lost and the
+``make wiring`` stage. A clean clone of it ran on two cores (``taskset -c
+0,1``) on an otherwise quiet machine in 26 min 25 s of wall time and
+45 min 4 s of user plus system time, exit 0, with the same last line as
+above. twinpump.ci_time printed:
+
+================  =======  ============  ===================================
+Stage or bench    runs     seconds       longest run
+================  =======  ============  ===================================
+build             none     5 + 1         wall 7 s
+pytest            none     81 + 9        wall 89 s
+klvs              none     27 + 4        wall 31 s
+check             none     3 + 1         wall 4 s
+signoff           none     2542 + 26     wall 1450 s
+wiring            none     under 1       wall under 1 s
+branch_mc         280      1588          9 s (ss_cold, sample 28)
+branch_pulse      8        395           59 s (ss_cold)
+branch_dc         8        65            11 s (tt)
+branch_charge     8        48            7 s (ss_cold_hv)
+reset_pulse_lost  fault    710           364 s of wall in all
+dn_sink_cut       fault    120           73 s of wall in all
+================  =======  ============  ===================================
+
+The new fault reruns branch_pulse on the patched cells at every corner, and at
+710 run seconds it is now the second largest item after branch_mc. The branch
+stays within the 60 CPU minutes of its share, with 45 minutes, and leaves 65 of
+the 110 for cp_quad.
+
 
 Forms
 -----

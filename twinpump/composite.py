@@ -173,15 +173,18 @@ def plan(cell: Composite, cells: dict, height: int = 0) -> list[Group]:
     for key in _order(keys):
         group = Group(*key)
         for part in primitives.get(key, []):
-            column = Column(parts=[(part, 0)], width=part.width, height=part.height, strap=kit.STRAP)
-            column.straps = dict(part.straps)
-            group.columns.append(column)
+            group.columns.append(_whole(part))
         packed = _pack(groups.get(key, []), height)
         for column in packed:
             _widen(column)
         group.columns += packed
         result.append(group)
     return result
+
+
+def _whole(part: Part) -> Column:
+    """A primitive's own column, with the straps that it has when drawn alone."""
+    return Column(parts=[(part, 0)], width=part.width, height=part.height, straps=dict(part.straps), strap=kit.STRAP)
 
 
 def _placed_parts(placed, child) -> list[tuple[tuple[str, str], Part]]:
@@ -328,9 +331,7 @@ def floorplan(cell: Composite, cells: dict) -> list[list[Group]]:
             for part in parts:
                 last = group.columns[-1] if group.columns else None
                 if part.device is None:
-                    column = Column(parts=[(part, 0)], width=part.width, height=part.height, strap=kit.STRAP)
-                    column.straps = dict(part.straps)
-                    group.columns.append(column)
+                    group.columns.append(_whole(part))
                 elif last is not None and last.parts[0][0].device is not None \
                         and last.height + tile.TILE_SPACE + part.height <= tallest:
                     last.parts.append((part, last.height + tile.TILE_SPACE))
@@ -377,18 +378,11 @@ def _spine_sites(bands: list[dict[str, list[int]]], box: tuple[int, int, int, in
         target = (low + high) // 2 // kit.GRID * kit.GRID
         first, last = min(numbers), max(numbers)
         near = [sites[other] for other, (a, b) in reach.items() if a <= last and first <= b]
-        step = 0
-        while True:
-            for x in (target + step, target - step):
-                inside = box[0] + SPINE <= x <= box[2] - SPINE
-                if inside and all(abs(x - other) >= SPINE_PITCH for other in near):
-                    break
-            else:
-                step += kit.GRID
-                if step > box[2] - box[0]:
-                    raise LayoutError(f"no free Metal5 spine for {net}")
-                continue
-            break
+        candidates = (target + sign * step for step in range(0, box[2] - box[0] + 1, kit.GRID) for sign in (1, -1))
+        x = next((x for x in candidates if box[0] + SPINE <= x <= box[2] - SPINE
+                  and all(abs(x - other) >= SPINE_PITCH for other in near)), None)
+        if x is None:
+            raise LayoutError(f"no free Metal5 spine for {net}")
         sites[net] = x
         reach[net] = (first, last)
     return sites

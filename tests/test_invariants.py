@@ -535,9 +535,11 @@ def test_bias_beside_the_mirrors(tmp_path, listed, verdict):
 
 
 def test_composite_reports_shared_nets_between_the_layout_and_repeatable(composites):
+    # these composites are built without GDS, so their layout lines fail
     results = invariants.check(CASES / "ratio_declared.yaml", composites)
     assert [(result.invariant, result.verdict) for result in results] == [
-        ("centroid", "N/A"), ("dummies", "N/A"), ("guard_ring", "N/A"), ("shared_nets", "PASS"), ("repeatable", "PASS")]
+        ("centroid", "FAIL"), ("dummies", "FAIL"), ("guard_ring", "FAIL"), ("shared_nets", "PASS"), ("repeatable", "PASS")]
+    assert all("ratio_declared.gds is missing" in result.detail for result in results[:3])
     command = [sys.executable, "-m", "twinpump.invariants", "--build", str(composites), str(CASES / "ratio_undeclared.yaml")]
     failing = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert failing.returncode == 1 and "ratio_undeclared shared_nets: FAIL tail" in failing.stdout
@@ -582,3 +584,362 @@ def test_netlist_that_does_not_fit_its_yaml_fails_shared_nets(composite_copy, fi
     result = next(result for result in invariants.check(CASES / "ratio_declared.yaml", composite_copy)
                   if result.invariant == "shared_nets")
     assert result.verdict == "FAIL" and message in result.detail
+
+
+# composites judged on their own GDS
+
+PLACED = ("small_composite", "floorplan_rows")
+
+
+@pytest.fixture(scope="module")
+def placed(tmp_path_factory):
+    """small_mirror and the two composites that place it, built with their GDS."""
+    out = tmp_path_factory.mktemp("placed") / "build"
+    for case in ("small_mirror",) + PLACED:
+        draw(CASES / f"{case}.yaml", out)
+    return out
+
+
+@pytest.fixture
+def placed_copy(placed, tmp_path):
+    out = tmp_path / "build"
+    shutil.copytree(placed, out)
+    return out
+
+
+def layout_verdicts(out, case="small_composite", folder=CASES):
+    return {result.invariant: result for result in invariants.composite_layout(load(folder / f"{case}.yaml"), out)}
+
+
+def plan_of(out, case="small_composite", folder=CASES):
+    return invariants.composite_plan(load(folder / f"{case}.yaml"), out)
+
+
+def first_matched(plan):
+    """The first finger of the first member of the first matched group placed."""
+    placement = next(placement for placement in plan.placed if placement.cell.matched)
+    member = placement.cell.matched[0][1][0]
+    return next(finger for finger in plan.fingers if (finger.part, finger.device) == (placement.name, member))
+
+
+def move_gates(gds, boxes, shift):
+    """Move the poly over each of `boxes` along x, which moves those fingers along their row."""
+    def move(layout, top):
+        poly = top.shapes(layout.layer(*kit.GDS["gatpoly"]))
+        centres = [kdb.Box(*box).center() for box in boxes]
+        moving = [shape for shape in poly.each() if any(shape.bbox().contains(centre) for centre in centres)]
+        assert len(moving) == len(boxes)
+        for shape in moving:
+            shape.transform(kdb.Trans(shift, 0))
+    edit(gds, move)
+
+
+def remove_gate(gds, box):
+    def remove(layout, top):
+        poly = top.shapes(layout.layer(*kit.GDS["gatpoly"]))
+        poly.erase(next(shape for shape in poly.each() if shape.bbox().contains(kdb.Box(*box).center())))
+    edit(gds, remove)
+
+
+@pytest.mark.parametrize("case", PLACED)
+def test_placed_composites_pass(placed, case):
+    plan = plan_of(placed, case)
+    results = layout_verdicts(placed, case)
+    assert [results[name].verdict for name in invariants.INVARIANTS[:3]] == ["PASS"] * 3
+    assert "worst offset 0.0 nm (mirror.diode in mirror) over 1 matched group placed" in results["centroid"].detail
+    assert f"all {len(plan.fingers)} fingers at exactly their boxes" in results["centroid"].detail
+    rows = sum(len(placement.rows) for placement in plan.placed)
+    assert f"over {rows} placed row" in results["dummies"].detail
+    assert results["guard_ring"].detail.startswith(f"{len(plan.rings)} ring")
+
+
+def test_plan_offsets_are_held_against_the_primitives_gds(placed_copy):
+    # the primitive's own GDS one grid step off moves every finger that the plan expects of it
+    own = sum(finger.part == "mirror" for finger in plan_of(placed_copy).fingers)
+
+    def shift(layout, top):
+        top.transform(kdb.Trans(kit.GRID, 0))
+    edit(placed_copy / "gds" / "small_mirror.gds", shift)
+    results = layout_verdicts(placed_copy)
+    assert results["centroid"].verdict == "FAIL"
+    assert f"{own} fingers at no box of the plan" in results["centroid"].detail
+    assert f"{own} fingers of the plan not drawn at their box" in results["centroid"].detail
+    assert results["dummies"].verdict == "FAIL" and "row 0 of mirror: none of its fingers is drawn" \
+        in results["dummies"].detail
+
+
+@pytest.mark.parametrize("shift", [kit.GRID, 2 * kit.GRID])
+def test_moved_finger_fails_the_centroid(placed_copy, shift):
+    moved = first_matched(plan_of(placed_copy))
+    move_gates(placed_copy / "gds" / "small_composite.gds", [moved.box], shift)
+    results = layout_verdicts(placed_copy)
+    centroid = results["centroid"]
+    assert centroid.verdict == "FAIL"
+    assert "1 fingers at no box of the plan" in centroid.detail
+    assert f"1 fingers of the plan not drawn at their box, the first {moved.part}.{moved.device}" in centroid.detail
+    assert f"group mirror in {moved.part} is not judged" in centroid.detail
+    assert results["dummies"].verdict == results["guard_ring"].verdict == "PASS"
+
+
+def test_moved_finger_in_the_branch_fails_although_its_centroid_barely_moves(tmp_path):
+    out = tmp_path / "build"
+    (out / "gds").mkdir(parents=True)
+    for gds in (ROOT / "build" / "gds").glob("*.gds"):
+        shutil.copy(gds, out / "gds")
+    folder = ROOT / "cells"
+    plan = plan_of(out, "cp_branch", folder)
+    moved = first_matched(plan)
+    placement = next(placement for placement in plan.placed if placement.name == moved.part)
+    members = dict(placement.cell.matched)[next(group for group, members in placement.cell.matched
+                                                if moved.device in members)]
+
+    # the group's centroids with the finger moved by two grid steps stay well under the limit
+    def finger(expected):
+        x0, y0, x1, y1 = expected.box
+        if expected is moved:
+            x0, x1 = x0 + 2 * kit.GRID, x1 + 2 * kit.GRID
+        return Finger(expected.gate, expected.sides, (x0, y0, x1, y1), True, 0, 0)
+    chosen = {member: [finger(expected) for expected in plan.fingers
+                       if (expected.part, expected.device) == (moved.part, member)] for member in members}
+    assert max(offset for _, offset in invariants.offsets(chosen)) < kit.GRID
+
+    move_gates(out / "gds" / "cp_branch.gds", [moved.box], 2 * kit.GRID)
+    centroid = layout_verdicts(out, "cp_branch", folder)["centroid"]
+    assert centroid.verdict == "FAIL"
+    assert f"1 fingers of the plan not drawn at their box, the first {moved.part}.{moved.device}" in centroid.detail
+
+
+@pytest.mark.parametrize("shift, verdict, offset", [(10, "FAIL", "5.0 nm off"), (5, "PASS", "worst offset 2.5 nm")])
+def test_composite_centroid_limit_is_one_grid_step(placed_copy, shift, verdict, offset):
+    # the diode moved in the primitive's GDS and in the composite's alike still matches its box
+    diode = [finger.box for finger in plan_of(placed_copy).fingers if (finger.part, finger.device) == ("mirror", "diode")]
+    move_gates(placed_copy / "gds" / "small_composite.gds", diode, shift)
+    own = placed_copy / "gds" / "small_mirror.gds"
+    move_gates(own, [(box.left, box.bottom, box.right, box.top) for box in device_boxes(own, "diode")], shift)
+    result = layout_verdicts(placed_copy)["centroid"]
+    assert result.verdict == verdict and offset in result.detail
+
+
+@pytest.mark.parametrize("end", ["start", "end"])
+def test_placed_row_without_its_dummy_fails(placed_copy, end):
+    plan = plan_of(placed_copy)
+    row = plan.placed[0].rows[0]
+    dummy = plan.fingers[row[0] if end == "start" else row[-1]]
+    assert dummy.device == ""
+    remove_gate(placed_copy / "gds" / "small_composite.gds", dummy.box)
+    results = layout_verdicts(placed_copy)
+    assert results["dummies"].verdict == "FAIL"
+    assert f"row 0 of mirror {end}: 0 dummy fingers, 1 needed" in results["dummies"].detail
+    assert results["centroid"].verdict == "FAIL" and "the first a dummy of mirror" in results["centroid"].detail
+
+
+@pytest.mark.parametrize("case", PLACED)
+def test_cut_composite_ring_fails(placed_copy, case):
+    result = subprocess.run([sys.executable, str(CUT_RING), str(placed_copy / "gds" / f"{case}.gds")])
+    assert result.returncode == 0
+    ring = layout_verdicts(placed_copy, case)["guard_ring"]
+    assert ring.verdict == "FAIL"
+    assert "is not one closed loop (0 holes)" in ring.detail and "its Metal1 is not one closed loop" in ring.detail
+
+
+STRAP_LAYERS = ("via1", "metal2", "via2", "metal3")
+
+
+def test_ring_without_its_strap_fails(placed, tmp_path):
+    plan = plan_of(placed, "floorplan_rows")
+    assert len(plan.rings) > 1
+    for kind, net, box in plan.rings:
+        out = tmp_path / f"{box[0]}_{box[1]}"
+        shutil.copytree(placed, out)
+        left = kdb.Box(box[0], box[1], box[0] + kit.RING_WIDTH, box[3])
+
+        def cut(layout, top):
+            removed = 0
+            for name in STRAP_LAYERS + ("via3",):
+                shapes = top.shapes(layout.layer(*invariants.LAYERS[name]))
+                for shape in [shape for shape in shapes.each() if left.contains(shape.bbox().center())]:
+                    shapes.erase(shape)
+                    removed += 1
+            assert removed >= len(STRAP_LAYERS) + 1
+        edit(out / "gds" / "floorplan_rows.gds", cut)
+        results = layout_verdicts(out, "floorplan_rows")
+        ring = results["guard_ring"]
+        where = f"the {kind} ring on {net} at ({box[0] / 1000:.3f}, {box[1] / 1000:.3f}) um"
+        assert ring.verdict == "FAIL"
+        assert f"{where}: Metal1 on an unlabelled net, not {net}" in ring.detail
+        assert f"{where}: tap on an unlabelled net, not {net}" in ring.detail
+        assert ring.detail.count("an unlabelled net") == 2
+
+
+# a pitch of 340 nm with 180 nm between contacts: one contact out leaves 520 nm, and 680 nm is the limit
+@pytest.mark.parametrize("extra, verdict, text", [
+    (165, "FAIL", "top side has 0.685 um without a contact, over 0.680 um"),
+    (160, "PASS", "widest contact gap 0.680 um (top side of the ptap ring on VSS"),
+])
+def test_composite_ring_gap_limit(placed_copy, extra, verdict, text):
+    edit(placed_copy / "gds" / "small_composite.gds", widen("top", extra))
+    ring = layout_verdicts(placed_copy)["guard_ring"]
+    assert ring.verdict == verdict and text in ring.detail
+
+
+def unknown_layer(layout, top):
+    top.shapes(layout.layer(200, 0)).insert(kdb.Box(0, 0, 1000, 1000))
+
+
+def unlabelled_port(layout, top):
+    texts = top.shapes(layout.layer(*invariants.LAYERS["metal4_text"]))
+    texts.erase(next(shape for shape in texts.each() if shape.text.string == "VSS"))
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda out: (out / "gds" / "small_composite.gds").unlink(), "small_composite.gds is missing"),
+    (lambda out: (out / "gds" / "small_mirror.gds").unlink(), "small_mirror.gds is missing"),
+    (lambda out: shutil.copy(CASES / "garbled_gds.txt", out / "gds" / "small_composite.gds"),
+     "small_composite.gds is not a readable GDS"),
+    (lambda out: shutil.copy(CASES / "garbled_gds.txt", out / "gds" / "small_mirror.gds"),
+     "small_mirror.gds is not a readable GDS"),
+    (lambda out: edit(out / "gds" / "small_composite.gds", unknown_layer),
+     "has shapes on layer 200/0, which the checks neither read nor leave out"),
+    (lambda out: edit(out / "gds" / "small_mirror.gds", unknown_layer), "small_mirror.gds has shapes on layer 200/0"),
+    (lambda out: edit(out / "gds" / "small_composite.gds", unlabelled_port), "has no label for VSS"),
+])
+def test_missing_or_garbled_composite_input_fails(placed_copy, change, message):
+    change(placed_copy)
+    for result in invariants.composite_layout(load(CASES / "small_composite.yaml"), placed_copy):
+        assert result.verdict == "FAIL" and message in result.detail
+
+
+# composite lines on drawn records, each pick in either order
+
+MIRROR = load(CASES / "small_mirror.yaml")
+PORTS = ("IN", "OUT", "VSS")
+UNITS = {"d": ("", "VSS", ("VSS", "VSS")), "a": ("diode", "VBN", ("VSS", "VBN")), "b": ("sink", "VBN", ("VSS", "OUT"))}
+RING = ("ptap", "VSS", (-1000, -1000, 100000, 3000))
+
+
+def at(x, units):
+    """Units of small_mirror (d for a dummy, a for the diode, b for the sink) side by side from x."""
+    return [(unit, x + 1000 * number) for number, unit in enumerate(units)]
+
+
+def judged(placements, tiles=(), rings=(RING,), loops=(), drawn_nets=None, arrays=None):
+    """A plan of small_mirror rows, each (part, units, nets), and of tile fingers, drawn exactly as planned
+    except for the nets in `drawn_nets` (finger index: gate and sides) and the rings in `arrays`."""
+    fingers, placed = [], []
+    for part, units, nets in placements:
+        row = []
+        for unit, x in units:
+            device, gate, sides = UNITS[unit]
+            row.append(len(fingers))
+            fingers.append(invariants.Expected(part, device, (x, 0, x + 1000, 2000), nets.get(gate, gate),
+                                               tuple(nets.get(net, net) for net in sides), 0))
+        placed.append(invariants.Placement(part, MIRROR, {net: nets.get(net, net) for net in MIRROR.nets}, [row]))
+    rows = [placement.rows[0] for placement in placed]
+    for tile in tiles:
+        rows.append([len(fingers)])
+        fingers.append(tile)
+    plan = invariants.Plan(fingers, placed, list(rings), PORTS)
+
+    drawn_nets, arrays = drawn_nets or {}, arrays or {}
+    row_of = {index: number for number, row in enumerate(rows) for index in row}
+    drawn = [Finger(*drawn_nets.get(index, (finger.gate, finger.sides)), finger.box, True, row_of[index],
+                    arrays.get(index, 0)) for index, finger in enumerate(fingers)]
+    drawn = Drawn(drawn, rows, list(loops), (0, 0, 1, 1), frozenset(PORTS))
+    return plan, drawn, invariants.match(plan, drawn)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("far, verdict, text", [
+    (1000, "FAIL", "second.diode in mirror is 250.0 nm off its group's centroid"),
+    (10, "PASS", "worst offset 2.5 nm (second.diode in mirror) over 2 matched groups placed"),
+])
+def test_composite_worst_offset_is_picked_in_either_order(order, far, verdict, text):
+    # second's last diode stands `far` nm further out than ABBA would put it, first is ABBA
+    second = at(10000, "abb") + [("a", 13000 + far)]
+    plan, drawn, matched = judged([("first", at(0, "abba"), {}), ("second", second, {})][::order])
+    result = invariants.composite_centroid("cell", plan, drawn, matched)
+    assert result.verdict == verdict and text in result.detail
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("second, verdict, text", [
+    ("dabbdd", "PASS", "fewest dummy fingers at a row end 1 (start of row 0 of second)"),
+    ("abbdd", "FAIL", "row 0 of second start: 0 dummy fingers, 1 needed"),
+])
+def test_composite_fewest_dummies_are_picked_in_either_order(order, second, verdict, text):
+    placements = [("first", at(0, "ddabbadd"), {}), ("second", at(20000, second), {})][::order]
+    result = invariants.composite_dummies("cell", *judged(placements))
+    assert result.verdict == verdict and text in result.detail
+
+
+def ring_loop(box, top_gap):
+    x0, y0, x1, y1 = box
+    sides = (("bottom side", 180), ("right side", 180), ("top side", top_gap), ("left side", 180))
+    return Loop("ptap", 1, 1, ("VSS",), ("VSS",), sides, box, (x0 + 500, y0 + 500, x1 - 500, y1 - 500))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("gap, verdict, text", [
+    (600, "PASS", "widest contact gap 0.600 um (top side of the ptap ring on VSS at (20.000, 0.000) um)"),
+    (685, "FAIL", "the ptap ring on VSS at (20.000, 0.000) um: top side has 0.685 um without a contact"),
+])
+def test_composite_widest_gap_is_picked_in_either_order(order, gap, verdict, text):
+    narrow, wide = (0, 0, 10000, 10000), (20000, 0, 30000, 10000)
+    rings = [("ptap", "VSS", narrow), ("ptap", "VSS", wide)][::order]
+    loops = [ring_loop(narrow, 180), ring_loop(wide, gap)][::order]
+    result = invariants.composite_rings("cell", *judged([], rings=rings, loops=loops))
+    assert result.verdict == verdict and text in result.detail
+    assert "(0.000, 0.000)" not in result.detail
+
+
+def test_finger_in_another_groups_ring_fails():
+    own, other = (-1000, -1000, 10000, 3000), (20000, -1000, 30000, 3000)
+    rings = [("ptap", "VSS", own), ("ptap", "VSS", other)]
+    loops = [ring_loop(own, 180), ring_loop(other, 180)]
+    placements = [("first", at(0, "dabbad"), {})]
+    assert invariants.composite_rings("cell", *judged(placements, rings=rings, loops=loops)).verdict == "PASS"
+    result = invariants.composite_rings("cell", *judged(placements, rings=rings, loops=loops, arrays={2: 1}))
+    assert result.verdict == "FAIL"
+    assert "1 fingers lie in a ring other than their own group's, the first first.sink at (2.500, 1.000) um" \
+        in result.detail
+
+
+def tile(name, x, gate, sides):
+    return invariants.Expected(name, name, (x, 10000, x + 1000, 12000), gate, sides, 0)
+
+
+TILES = (tile("left", 0, "G", ("VSS", "A")), tile("right", 5000, "H", ("VSS", "B")))
+
+
+@pytest.mark.parametrize("drawn_nets, verdict, text", [
+    ({0: ("$1", ("VSS", "$3")), 1: ("$2", ("VSS", "$4"))}, "PASS", "all 2 fingers at exactly their boxes"),
+    ({0: ("$1", ("VSS", "$3")), 1: ("$1", ("VSS", "$4"))}, "FAIL", "with its gate on one net joining G, H, not G"),
+    ({0: ("$1", ("VSS", "$3")), 1: ("$2", ("VSS", "$3"))}, "FAIL", "on one net joining A, B, not A"),
+    ({0: ("$1", ("$5", "$3")), 1: ("$2", ("VSS", "$4"))}, "FAIL",
+     "with its left or lower diffusion on a piece of VSS that no VSS label reaches, not VSS"),
+    ({0: ("OUT", ("VSS", "$3")), 1: ("$2", ("VSS", "$4"))}, "FAIL", "with its gate on OUT, not G"),
+])
+def test_fingers_must_sit_on_their_devices_nets(drawn_nets, verdict, text):
+    result = invariants.composite_centroid("cell", *judged([], tiles=TILES, drawn_nets=drawn_nets))
+    assert result.verdict == verdict and text in result.detail
+
+
+def test_net_in_two_pieces_fails():
+    tiles = (tile("left", 0, "G", ("VSS", "A")), tile("right", 5000, "G", ("VSS", "B")))
+    result = invariants.composite_centroid("cell", *judged([], tiles=tiles, drawn_nets={
+        0: ("$1", ("VSS", "$3")), 1: ("$2", ("VSS", "$4"))}))
+    assert result.verdict == "FAIL" and "2 fingers off their device's nets" in result.detail
+    assert "with its gate on one of 2 pieces of G, not G" in result.detail
+
+
+# the pair's tail is no port, so the device fingers name it; a dummy names nothing
+@pytest.mark.parametrize("dummy_gate, verdict", [("$1", "PASS"), ("$2", "FAIL")])
+def test_dummy_cannot_name_its_own_net(dummy_gate, verdict):
+    drawn_nets = {0: (dummy_gate, ("$1", "$1")), 5: (dummy_gate, ("$1", "$1")),
+                  1: ("VBN", ("$1", "VBN")), 2: ("VBN", ("$1", "OUT")), 3: ("VBN", ("$1", "OUT")),
+                  4: ("VBN", ("$1", "VBN"))}
+    placements = [("pair", at(0, "dabbad"), {"VSS": "TAIL"})]
+    result = invariants.composite_dummies("cell", *judged(placements, drawn_nets=drawn_nets))
+    assert result.verdict == verdict
+    if verdict == "FAIL":
+        assert "row 0 of pair start: dummy gate at (0.500, 1.000) um on an unlabelled net, not TAIL" in result.detail

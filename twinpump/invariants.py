@@ -2,7 +2,8 @@
 
 We extract the drawn fingers, diffusion rows and tap loops with their nets from the labels, then
 hold them against the cell's YAML: matched centroids, dummies at every row end, closed and tied
-guard rings. A fourth check builds every YAML twice and compares the netlists byte for byte.
+guard rings. A composite's fingers are told apart by where its plan puts them, since its GDS
+labels only the ports. A fourth check builds every YAML twice and compares the netlists byte for byte.
 """
 
 import os
@@ -16,13 +17,34 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from . import kit
-from .records import LOOSE, BuildError, Composite, load
+from . import array, composite, kit
+from .records import LOOSE, BuildError, Cell, Composite, load
 
 INVARIANTS = ("centroid", "dummies", "guard_ring", "repeatable")
+
+# layers above Metal3, from the kit's libs.tech/klayout/tech/sg13g2.map
+UPPER = {
+    "via3": (49, 0),
+    "metal4": (50, 0),
+    "metal4_text": (50, 25),
+    "via4": (66, 0),
+    "metal5": (67, 0),
+    "topvia1": (125, 0),
+    "topmetal1": (126, 0),
+}
+LAYERS = {**kit.GDS, **UPPER}
+
+# Layers that Magic writes but no check needs: the pins under labels, the rppd markers, EXTBlock,
+# and the MIM plate with its Vmim cuts. A capacitor's top plate reaches its track through TopVia1
+# beside the MIM, so leaving the plate out loses no net that the checks name.
+LEFT_OUT = {(8, 2), (10, 2), (30, 2), (50, 2), (28, 0), (52, 0), (128, 0), (111, 0), (36, 0), (129, 0)}
+
 CONNECTIONS = (("diffusion", "cont"), ("poly", "cont"), ("cont", "metal1"), ("metal1", "via1"),
-               ("via1", "metal2"), ("metal2", "via2"), ("via2", "metal3"))
-TEXTS = (("metal1", "metal1_text"), ("metal2", "metal2_text"), ("metal3", "metal3_text"))
+               ("via1", "metal2"), ("metal2", "via2"), ("via2", "metal3"), ("metal3", "via3"),
+               ("via3", "metal4"), ("metal4", "via4"), ("via4", "metal5"), ("metal5", "topvia1"),
+               ("topvia1", "topmetal1"))
+TEXTS = (("metal1", "metal1_text"), ("metal2", "metal2_text"), ("metal3", "metal3_text"),
+         ("metal4", "metal4_text"))
 SIDE_DEPTH = 2000           # nm into the ring from each inner edge, where its contacts are looked for
 GAP_LIMIT = 2 * kit.RING_CONTACT_PITCH      # widest stretch of a ring side without a contact, in nm
 
@@ -71,13 +93,14 @@ class Drawn:
     rows: list[list[int]]       # finger indices of each row, in order along the channel
     loops: list[Loop]
     box: tuple[int, int, int, int]      # bounding box of the whole cell
+    labels: frozenset = frozenset()     # text of every label read
 
 
 @dataclass(frozen=True)
 class Result:
     cell: str
     invariant: str
-    verdict: str                # PASS, FAIL or N/A
+    verdict: str                # PASS or FAIL
     detail: str
 
     def line(self) -> str:
@@ -99,20 +122,28 @@ def read(gds, cell: str) -> Drawn:
     if not layout.has_cell(cell):
         raise CheckError(f"{gds} holds no cell {cell}")
     top = layout.cell(cell)
+    known = set(LAYERS.values()) | LEFT_OUT
+    unknown = sorted(f"{info.layer}/{info.datatype}" for info in layout.layer_infos()
+                     if (info.layer, info.datatype) not in known)
+    if unknown:
+        raise CheckError(f"{gds} has shapes on layer {', '.join(unknown)}, which the checks neither read nor leave out")
 
     extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
-    shapes = {name: extractor.make_layer(layout.layer(*kit.GDS[name]), name)
-              for name in ("activ", "cont", "metal1", "via1", "metal2", "via2", "metal3", "psd", "nwell")}
-    shapes["poly"] = extractor.make_layer(layout.layer(*kit.GDS["gatpoly"]), "poly")
+    layers = sorted({name for pair in CONNECTIONS for name in pair} - {"diffusion", "poly"}) + ["activ", "psd", "nwell"]
+    shapes = {name: extractor.make_layer(layout.layer(*LAYERS[name]), name) for name in layers}
+    shapes["poly"] = extractor.make_layer(layout.layer(*LAYERS["gatpoly"]), "poly")
     gate = shapes["activ"] & shapes["poly"]
     shapes["diffusion"] = shapes["activ"] - shapes["poly"]
     extractor.register(shapes["diffusion"], "diffusion")
-    for name in {name for pair in CONNECTIONS for name in pair}:
+    for name in sorted({name for pair in CONNECTIONS for name in pair}):
         extractor.connect(shapes[name])
     for first, second in CONNECTIONS:
         extractor.connect(shapes[first], shapes[second])
+    labels = set()
     for metal, text in TEXTS:
-        extractor.connect(shapes[metal], extractor.make_text_layer(layout.layer(*kit.GDS[text]), text))
+        index = layout.layer(*LAYERS[text])
+        labels |= {label.string for label in kdb.Texts(top.begin_shapes_rec(index)).each()}
+        extractor.connect(shapes[metal], extractor.make_text_layer(index, text))
     extractor.extract_netlist()
 
     def net(layer: str, point: kdb.Point) -> str:
@@ -142,7 +173,7 @@ def read(gds, cell: str) -> Drawn:
         row.sort(key=lambda index: fingers[index].box[across])
         rows.append(row)
     box = top.bbox()
-    return Drawn(fingers, rows, loops, (box.left, box.bottom, box.right, box.top))
+    return Drawn(fingers, rows, loops, (box.left, box.bottom, box.right, box.top), frozenset(labels))
 
 
 def _finger(polygon: kdb.Polygon, row: int, array: int, net) -> Finger:
@@ -540,34 +571,424 @@ def guard_ring(cell, drawn: Drawn) -> Result:
     problems = [] if drawn.loops else ["no tap diffusion found"]
     widest, where = None, ""
     for number, loop in enumerate(drawn.loops):
-        name = f"tap loop {number}"
-        if loop.holes != 1:
-            problems.append(f"{name} is not one closed loop ({loop.holes} holes)")
-        if loop.metal_loops != 1:
-            problems.append(f"{name}: its Metal1 is not one closed loop")
-        short = [side for side, gap in loop.gaps if gap is None]
-        if short:
-            problems.append(f"{name}: {', '.join(short)} too short to hold a contact")
-        measured = [(side, gap) for side, gap in loop.gaps if gap is not None]
-        if measured:
-            side, gap = max(measured, key=lambda item: item[1])
-            if gap > GAP_LIMIT:
-                problems.append(f"{name}: {side} has {gap / 1000:.3f} um without a contact,"
-                                f" over {GAP_LIMIT / 1000:.3f} um")
-            if widest is None or gap > widest:
-                widest, where = gap, f"{side} of tap loop {number}"
-        if loop.kind != cell.ring:
-            problems.append(f"{name} is {loop.kind or 'neither ptap nor ntap'}, not {cell.ring}")
-        if loop.metal_nets != (cell.ring_net,):
-            problems.append(f"{name}: Metal1 on {', '.join(loop.metal_nets) or 'no net'}, not {cell.ring_net}")
-        if loop.diffusion_nets != (cell.ring_net,):
-            problems.append(f"{name}: tap on {', '.join(loop.diffusion_nets) or 'no net'}, not {cell.ring_net}")
+        problems += ring_problems(f"tap loop {number}", loop, cell.ring, cell.ring_net)
+        side, gap = _widest(loop)
+        if gap is not None and (widest is None or gap > widest):
+            widest, where = gap, f"{side} of tap loop {number}"
     outside = [finger for finger in drawn.fingers if finger.array < 0]
     if outside:
         problems.append(f"{len(outside)} fingers lie outside every ring, the first at {_where(outside[0])}")
     return _result(cell.name, "guard_ring", problems,
                    f"{len(drawn.loops)} {cell.ring} ring on {cell.ring_net}, closed in tap and Metal1,"
                    f" widest contact gap {(widest or 0) / 1000:.3f} um ({where}), limit {GAP_LIMIT / 1000:.3f} um")
+
+
+def ring_problems(name: str, loop: Loop, kind: str, net: str) -> list[str]:
+    """What keeps one tap loop from being a closed, contacted ring of `kind` on the labelled `net`."""
+    problems = []
+    if loop.holes != 1:
+        problems.append(f"{name} is not one closed loop ({loop.holes} holes)")
+    if loop.metal_loops != 1:
+        problems.append(f"{name}: its Metal1 is not one closed loop")
+    short = [side for side, gap in loop.gaps if gap is None]
+    if short:
+        problems.append(f"{name}: {', '.join(short)} too short to hold a contact")
+    side, gap = _widest(loop)
+    if gap is not None and gap > GAP_LIMIT:
+        problems.append(f"{name}: {side} has {gap / 1000:.3f} um without a contact, over {GAP_LIMIT / 1000:.3f} um")
+    if loop.kind != kind:
+        problems.append(f"{name} is {loop.kind or 'neither ptap nor ntap'}, not {kind}")
+    if loop.metal_nets != (net,):
+        problems.append(f"{name}: Metal1 on {', '.join(map(_net_text, loop.metal_nets)) or 'no net'}, not {net}")
+    if loop.diffusion_nets != (net,):
+        problems.append(f"{name}: tap on {', '.join(map(_net_text, loop.diffusion_nets)) or 'no net'}, not {net}")
+    return problems
+
+
+def _widest(loop: Loop) -> tuple[str, int | None]:
+    measured = [(side, gap) for side, gap in loop.gaps if gap is not None]
+    return max(measured, key=lambda item: item[1]) if measured else ("", None)
+
+
+def _net_text(name: str) -> str:
+    return name if _labelled(name) else "an unlabelled net"
+
+
+def _labelled(name: str) -> bool:
+    # klayout names a net that no label reaches with a $ and its cluster number
+    return bool(name) and not name.startswith("$")
+
+
+# composites
+
+@dataclass(frozen=True)
+class Expected:
+    """A finger where the plan of a composite puts it, on the composite's nets."""
+    part: str                   # placed instance, or the device of a tile
+    device: str                 # "" for a dummy
+    box: tuple[int, int, int, int]
+    gate: str
+    sides: tuple[str, str]
+    group: int                  # well group of the plan, and so the ring, that holds it
+
+
+@dataclass
+class Placement:
+    """A primitive placed whole in a composite."""
+    name: str
+    cell: Cell
+    nets: dict[str, str]        # its nets on the composite's
+    rows: list[list[int]]       # indices into Plan.fingers, each row in order as its own GDS draws it
+
+
+@dataclass
+class Plan:
+    fingers: list[Expected]
+    placed: list[Placement]
+    rings: list[tuple[str, str, tuple[int, int, int, int]]]     # kind, net and outer box of each group's ring
+    ports: tuple[str, ...]
+    beside: tuple[str, ...] = ()        # matched groups that only the ratio entries name
+
+
+def composite_plan(cell: Composite, build) -> Plan:
+    """Every finger and ring that `cell` should hold where its GDS should hold it. A placed primitive's
+    fingers are those of its own GDS moved by its offset in the plan; the composite neither mirrors
+    nor rotates a part."""
+    folder, build = Path(cell.path).parent, Path(build)
+    try:
+        cells = {name: load(folder / f"{name}.yaml") for name in cell.cells}
+        drawn = composite.draw(cell, cells)
+    except BuildError as error:
+        raise CheckError(str(error)) from None
+    except ValueError as error:
+        raise CheckError(f"the plan of {cell.name} cannot be drawn: {error}") from None
+
+    instances = {placed.name: placed for placed in cell.instances}
+    alone: dict[str, Drawn] = {}
+    result = Plan([], [], [], cell.ports)
+    for number, group in enumerate(drawn.groups):
+        result.rings.append((group.kind, group.net, group.ring.outer))
+        for column in group.columns:
+            for part, y in column.parts:
+                if part.device is not None:
+                    result.fingers += _tile_fingers(part, column.x, y, number)
+                    continue
+                placed = instances[part.name]
+                child = cells[placed.cell]
+                if child.name not in alone:
+                    alone[child.name] = _alone(child, build)
+                try:
+                    x0, y0, _, _ = array.content(child).layout.bbox()
+                except ValueError as error:
+                    raise CheckError(f"{child.name} cannot be drawn: {error}") from None
+                result.placed.append(_placement(placed, child, alone[child.name], (column.x - x0, y - y0),
+                                                number, result.fingers))
+
+    placed_cells = {placement.cell.name for placement in result.placed}
+    result.beside = tuple(f"{ratio.cell}.{ratio.group}" for ratio in cell.ratio if ratio.cell not in placed_cells)
+    return result
+
+
+def _alone(child: Cell, build: Path) -> Drawn:
+    drawn = read(build / "gds" / f"{child.name}.gds", child.name)
+    stray = [finger for finger in drawn.fingers if identify(child, finger) is None]
+    if stray:
+        raise CheckError(f"{build}/gds/{child.name}.gds has {len(stray)} fingers that match no device of its YAML,"
+                         f" the first at {_where(stray[0])}")
+    return drawn
+
+
+def _placement(placed, child: Cell, alone: Drawn, offset: tuple[int, int], group: int,
+               fingers: list[Expected]) -> Placement:
+    mapping = dict(zip(child.ports, placed.nets))
+
+    def net(name):
+        return mapping.get(name, f"{placed.name}_{name}")
+
+    dx, dy = offset
+    first = len(fingers)
+    for finger in alone.fingers:
+        x0, y0, x1, y1 = finger.box
+        fingers.append(Expected(placed.name, identify(child, finger), (x0 + dx, y0 + dy, x1 + dx, y1 + dy),
+                                net(finger.net), (net(finger.sides[0]), net(finger.sides[1])), group))
+    rows = [[first + index for index in row] for row in alone.rows]
+    return Placement(placed.name, child, {name: net(name) for name in child.nets}, rows)
+
+
+def _tile_fingers(part, x: int, y: int, group: int) -> list[Expected]:
+    """Fingers of a MOS tile, source first from the left as tile.mos draws them."""
+    device = part.device
+    if device.model not in kit.DEVICES:
+        return []
+    drain, gate, source, _ = device.terminals
+    channel = kit.DEVICES[device.model].transistor
+    gates = sorted((rect for rect in part.layout.rects if rect.layer == channel), key=lambda rect: rect.x0)
+    return [Expected(part.name, part.name, (x + rect.x0, y + rect.y0, x + rect.x1, y + rect.y1), gate,
+                     (source, drain) if number % 2 == 0 else (drain, source), group)
+            for number, rect in enumerate(gates)]
+
+
+@dataclass
+class Matched:
+    expected: list[int | None]  # index into Plan.fingers of each drawn finger, None for a stray one
+    missing: list[int]          # expected fingers with no drawn finger at their box
+    names: dict[str, str]       # composite net of each extracted net, or what keeps it from having one
+
+    def net(self, extracted: str) -> str:
+        return self.names.get(extracted, extracted if _labelled(extracted) else "an unlabelled net")
+
+
+def match(plan: Plan, drawn: Drawn) -> Matched:
+    """Pair every drawn finger with the expected finger at exactly its box, and name the unlabelled nets."""
+    at = {finger.box: index for index, finger in enumerate(drawn.fingers)}
+    expected: list[int | None] = [None] * len(drawn.fingers)
+    missing = []
+    for index, finger in enumerate(plan.fingers):
+        found = at.get(finger.box)
+        if found is None or expected[found] is not None:
+            missing.append(index)
+        else:
+            expected[found] = index
+    return Matched(expected, missing, _names(plan, drawn, expected))
+
+
+def _names(plan: Plan, drawn: Drawn, expected: list[int | None]) -> dict[str, str]:
+    """An unlabelled net takes the one composite net that the device fingers on it ask for. Dummies
+    name nothing, so that a dummy cannot vouch for its own net, and a port is named by its label
+    only, so that a piece of a port that no label reaches stays unnamed."""
+    claims: dict[str, set[str]] = {}
+    for finger, index in zip(drawn.fingers, expected):
+        if index is None or not plan.fingers[index].device:
+            continue
+        wanted = plan.fingers[index]
+        for extracted, net in zip((finger.net, *finger.sides), (wanted.gate, *wanted.sides)):
+            claims.setdefault(extracted, set()).add(net)
+
+    pieces: dict[str, int] = {}
+    for extracted, nets in claims.items():
+        if not _labelled(extracted):
+            for net in nets:
+                pieces[net] = pieces.get(net, 0) + 1
+
+    names = {}
+    for extracted, nets in claims.items():
+        if _labelled(extracted):
+            continue
+        net = sorted(nets)[0]
+        if len(nets) > 1:
+            names[extracted] = f"one net joining {', '.join(sorted(nets))}"
+        elif net in plan.ports:
+            names[extracted] = f"a piece of {net} that no {net} label reaches"
+        elif pieces[net] > 1:
+            names[extracted] = f"one of {pieces[net]} pieces of {net}"
+        else:
+            names[extracted] = net
+    return names
+
+
+def _box_where(box: tuple[int, int, int, int]) -> str:
+    return f"({(box[0] + box[2]) / 2000:.3f}, {(box[1] + box[3]) / 2000:.3f}) um"
+
+
+def _who(finger: Expected) -> str:
+    if not finger.device:
+        return f"a dummy of {finger.part}"
+    return finger.device if finger.device == finger.part else f"{finger.part}.{finger.device}"
+
+
+def _counted(problems: list[str], items: list, what: str, describe):
+    if items:
+        problems.append(f"{len(items)} {what}, the first {describe(items[0])}")
+
+
+def _plural(count: int, noun: str) -> str:
+    return f"{count} {noun}{'s' * (count != 1)}"
+
+
+def composite_centroid(name: str, plan: Plan, drawn: Drawn, matched: Matched) -> Result:
+    problems = []
+    stray = [finger for finger, index in zip(drawn.fingers, matched.expected) if index is None]
+    _counted(problems, stray, "fingers at no box of the plan", lambda finger: f"at {_where(finger)}")
+    missing = [plan.fingers[index] for index in matched.missing]
+    _counted(problems, missing, "fingers of the plan not drawn at their box",
+             lambda finger: f"{_who(finger)} at {_box_where(finger.box)}")
+
+    off_net = []
+    for finger, index in zip(drawn.fingers, matched.expected):
+        if index is None or not plan.fingers[index].device:
+            continue
+        wanted = plan.fingers[index]
+        for what, extracted, net in (("gate", finger.net, wanted.gate), ("left or lower diffusion", finger.sides[0],
+                                     wanted.sides[0]), ("right or upper diffusion", finger.sides[1], wanted.sides[1])):
+            if matched.net(extracted) != net:
+                off_net.append(f"{_who(wanted)} at {_where(finger)} with its {what} on"
+                               f" {matched.net(extracted)}, not {net}")
+    _counted(problems, off_net, "fingers off their device's nets", str)
+
+    lost = {(plan.fingers[index].part, plan.fingers[index].device) for index in matched.missing}
+    worst, which, groups = 0.0, "", []
+    for placement in plan.placed:
+        for group, members in placement.cell.matched:
+            label = f"{group} in {placement.name}"
+            groups.append(label)
+
+            # the fingers left would give a centroid that means nothing
+            if any((placement.name, member) in lost for member in members):
+                problems.append(f"group {label} is not judged, since fingers of it are not at their boxes")
+                continue
+            chosen = {member: [finger for finger, index in zip(drawn.fingers, matched.expected)
+                               if index is not None and plan.fingers[index].part == placement.name
+                               and plan.fingers[index].device == member] for member in members}
+            absent = [member for member, fingers in chosen.items() if not fingers]
+            if absent:
+                problems.append(f"group {label}: no fingers of {', '.join(absent)}")
+                continue
+            arrays = {finger.array for fingers in chosen.values() for finger in fingers}
+            if -1 in arrays:
+                problems.append(f"group {label} has fingers outside every guard ring")
+            elif len(arrays) > 1:
+                problems.append(f"group {label} spans {len(arrays)} rings")
+            for member, offset in offsets(chosen):
+                if offset > worst or not which:
+                    worst, which = offset, f"{placement.name}.{member} in {group}"
+    if worst >= kit.GRID:
+        problems.append(f"{which} is {worst:.1f} nm off its group's centroid")
+
+    if groups:
+        summary = f"worst offset {worst:.1f} nm ({which}) over {_plural(len(groups), 'matched group')} placed," \
+                  f" limit under {kit.GRID} nm"
+    else:
+        summary = "no matched group placed"
+        if plan.beside:
+            summary += f" ({', '.join(plan.beside)} beside the cell, judged in their own cells)"
+    own = sum(finger.part in {placement.name for placement in plan.placed} for finger in plan.fingers)
+    summary += (f"; all {len(plan.fingers)} fingers at exactly their boxes from the placed primitives' own GDS"
+                f" ({own}) and the tile plans ({len(plan.fingers) - own}) and on their devices' nets. The exact boxes"
+                f" catch one finger moved by a grid step, which moves its device's centroid by far less than"
+                f" {kit.GRID} nm")
+    return _result(name, "centroid", problems, summary)
+
+
+def composite_dummies(name: str, plan: Plan, drawn: Drawn, matched: Matched) -> Result:
+    problems = []
+    at = {index: found for found, index in enumerate(matched.expected) if index is not None}
+    placed_names = {placement.name for placement in plan.placed}
+
+    tile_rows = 0
+    for row in drawn.rows:
+        parts = list(dict.fromkeys(plan.fingers[matched.expected[index]].part for index in row
+                                   if matched.expected[index] is not None))
+        if len(parts) > 1:
+            problems.append(f"the row at {_where(drawn.fingers[row[0]])} joins fingers of {' and '.join(parts)}")
+        elif parts and parts[0] not in placed_names:
+            tile_rows += 1
+
+    least, where, placed_rows, asked = None, "", 0, []
+    for placement in plan.placed:
+        cell = placement.cell
+        dummy, ring = placement.nets[cell.dummy_net], placement.nets[cell.ring_net]
+        asked.append(f"{cell.dummies} on {dummy} in {placement.name}")
+        for number, own in enumerate(placement.rows):
+            label = f"row {number} of {placement.name}"
+            placed_rows += 1
+            found = [at[index] for index in own if index in at]
+            if not found:
+                problems.append(f"{label}: none of its fingers is drawn")
+                continue
+            pieces = list(dict.fromkeys(drawn.fingers[index].row for index in found))
+            if len(pieces) > 1:
+                problems.append(f"{label} is split over {len(pieces)} pieces of diffusion")
+            row = drawn.rows[pieces[0]]
+            for end, order, outer in (("start", row, 0), ("end", row[::-1], 1)):
+                count = 0
+                for index in order:
+                    wanted = matched.expected[index]
+                    if wanted is None or plan.fingers[wanted].part != placement.name or plan.fingers[wanted].device:
+                        break
+                    finger = drawn.fingers[index]
+                    gate = matched.net(finger.net)
+                    beside, inner = matched.net(finger.sides[outer]), matched.net(finger.sides[1 - outer])
+                    if gate != dummy:
+                        problems.append(f"{label} {end}: dummy gate at {_where(finger)} on {gate}, not {dummy}")
+                    if beside != dummy:
+                        problems.append(f"{label} {end}: diffusion beside the dummy at {_where(finger)} on {beside},"
+                                        f" not {dummy}")
+                    if inner != gate and gate != ring:
+                        problems.append(f"{label} {end}: the dummy at {_where(finger)} on {gate} can conduct to"
+                                        f" {inner}, which it shares with the row, since {gate} is not the ring's"
+                                        f" net {ring}")
+                    count += 1
+                if count < cell.dummies:
+                    problems.append(f"{label} {end}: {count} dummy fingers, {cell.dummies} needed")
+                if least is None or count < least:
+                    least, where = count, f"{end} of {label}"
+
+    tiles = f"{_plural(tile_rows, 'tile row')} left without dummies by design"
+    if not plan.placed:
+        return _result(name, "dummies", problems, f"no placed primitive, so no row with dummies; {tiles}")
+    return _result(name, "dummies", problems,
+                   f"fewest dummy fingers at a row end {least} ({where}), as asked ({', '.join(asked)}),"
+                   f" over {_plural(placed_rows, 'placed row')}; {tiles}")
+
+
+def composite_rings(name: str, plan: Plan, drawn: Drawn, matched: Matched) -> Result:
+    problems = []
+    ring_of: dict[int, int] = {}
+    for number, loop in enumerate(drawn.loops):
+        ring = next((index for index, (_, _, box) in enumerate(plan.rings) if box == loop.box), None)
+        if ring is None:
+            problems.append(f"tap diffusion at {_box_where(loop.box)} is no ring of the plan")
+        else:
+            ring_of[number] = ring
+
+    widest, where = None, ""
+    for index, (kind, net, box) in enumerate(plan.rings):
+        label = f"the {kind} ring on {net} at ({box[0] / 1000:.3f}, {box[1] / 1000:.3f}) um"
+        if net not in plan.ports:
+            problems.append(f"{label}: {net} is no port, so no label names its net")
+        loops = [number for number, ring in ring_of.items() if ring == index]
+        if not loops:
+            problems.append(f"{label} is not drawn")
+            continue
+        loop = drawn.loops[loops[0]]
+        problems += ring_problems(label, loop, kind, net)
+        side, gap = _widest(loop)
+        if gap is not None and (widest is None or gap > widest):
+            widest, where = gap, f"{side} of {label}"
+
+    outside, astray = [], []
+    for finger, index in zip(drawn.fingers, matched.expected):
+        if finger.array < 0:
+            outside.append(finger)
+        elif index is not None and ring_of.get(finger.array) != plan.fingers[index].group:
+            astray.append(plan.fingers[index])
+    _counted(problems, outside, "fingers lie outside every ring", lambda finger: f"at {_where(finger)}")
+    _counted(problems, astray, "fingers lie in a ring other than their own group's",
+             lambda finger: f"{_who(finger)} at {_box_where(finger.box)}")
+
+    kinds: dict[str, int] = {}
+    for kind, net, _ in plan.rings:
+        kinds[f"{kind} on {net}"] = kinds.get(f"{kind} on {net}", 0) + 1
+    rings = ", ".join(f"{count} {kind}" for kind, count in kinds.items())
+    return _result(name, "guard_ring", problems,
+                   f"{_plural(len(plan.rings), 'ring')} ({rings}), each closed in tap and Metal1 and on its port's label"
+                   f" through its strap, every finger inside its own group's ring, widest contact gap"
+                   f" {(widest or 0) / 1000:.3f} um ({where}), limit {GAP_LIMIT / 1000:.3f} um")
+
+
+def composite_layout(cell: Composite, build) -> list[Result]:
+    """Centroid, dummies and guard ring of a composite, judged on its own GDS."""
+    try:
+        drawn = read(Path(build) / "gds" / f"{cell.name}.gds", cell.name)
+        expected = composite_plan(cell, build)
+        unlabelled = [port for port in cell.ports if port not in drawn.labels]
+        if unlabelled:
+            raise CheckError(f"{build}/gds/{cell.name}.gds has no label for {', '.join(unlabelled)}")
+    except CheckError as error:
+        return [Result(cell.name, invariant, "FAIL", str(error)) for invariant in INVARIANTS[:3]]
+    matched = match(expected, drawn)
+    judges = (composite_centroid, composite_dummies, composite_rings)
+    return [judge(cell.name, expected, drawn, matched) for judge in judges]
 
 
 # repeatability
@@ -628,9 +1049,7 @@ def check(path, build="build") -> list[Result]:
     except BuildError as error:
         return [Result(path.stem, invariant, "FAIL", str(error)) for invariant in INVARIANTS]
     if isinstance(cell, Composite):
-        results = [Result(cell.name, invariant, "N/A", "not judged on the composite's GDS yet, only on its"
-                          " primitives as each is drawn alone")
-                   for invariant in INVARIANTS[:3]]
+        results = composite_layout(cell, build)
         try:
             shared = shared_composite_nets(cell, build)
         except CheckError as error:

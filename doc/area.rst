@@ -70,19 +70,19 @@ which a shared ring in cp_quad would hold.
      - 0.5
      - 0.066
    * - cp_drive
-     - 33.56 x 4.88
-     - 163.9
-     - 100.3
-     - 10.6
+     - 14.82 x 8.98
+     - 133.1
+     - 86.1
+     - 5.0
      - 0.0
-     - 0.064
+     - 0.038
    * - cp_branch
-     - 104.38 x 24.41
-     - 2547.9
-     - 1846.6
-     - 735.7
+     - 100.21 x 24.41
+     - 2446.1
+     - 1766.2
+     - 719.1
      - 119.1
-     - 0.289
+     - 0.294
    * - cp_bias
      - 97.31 x 21.68
      - 2109.7
@@ -138,7 +138,7 @@ capacitors of cp_bias lie over the cell and cost no area of their own.
      - 46.9
      -
    * - Drives and gate buffers
-     - 278.2
+     - 132.1
      -
    * - Bias core (IREF diode and filter, the VBP amplifier, the PMOS feed)
      -
@@ -150,10 +150,10 @@ capacitors of cp_bias lie over the cell and cost no area of their own.
      -
      - 509.2
    * - Rings, spacing and routing
-     - 1065.4
+     - 1109.7
      - 525.1
    * - Total
-     - 2547.9
+     - 2446.1
      - 2109.7
    * - MIM over the cell (three capacitor boxes, plates and tabs)
      -
@@ -163,18 +163,32 @@ cp_branch is floorplanned in two rows (doc/composites.rst), which keeps the
 UP and DN paths apart but costs area: with the columns in one row it measured
 2200.4 um2, of which 690.1 um2 was rings, spacing and routing. The two rows
 need seven rings instead of three, and the drive sections are shorter than the
-arrays beside them. The drives and gate buffers hold 33 um2 of gate in
-278.2 um2. Their devices
-are 0.13 um long, so each finger takes 0.38 um of contacted diffusion beside
-it, and a tile with three Metal2 bars beside narrow fingers is 1.68 um tall.
-Each column also widens to hold one strap for each of its nets. cp_bias is
-large for another reason: its long-channel devices hold 728 um2 of gate, and
-the three MOS decoupling devices alone hold 380 um2 of it.
+arrays beside them. cp_bias is large for another reason: its long-channel
+devices hold 728 um2 of gate, and the three MOS decoupling devices alone hold
+380 um2 of it.
+
+The drives and gate buffers of a branch hold 16.52 um2 of gate in 132.1 um2,
+a density of 0.125. Their devices are 0.13 um long, so each finger takes
+0.38 um of contacted diffusion beside it, and the density is won in the
+height of the tiles and in the columns. The devices of one stage share their
+diffusion (Stages, doc/composites.rst): the four PMOS of the UP gate buffer
+stand in one row of four fingers of 2.6 um, and each output inverter of
+cp_drive shares its row with a latch device. The floorplan of cp_drive gives
+its columns, so that tiles whose nets overlap stand together, since every net
+of a column takes a 0.48 um strap pitch across it. The part figure counts a
+tile at its column's width, so the straps cost area only where a tile is
+narrower than its column. Each size that was tried is in doc/branch.rst
+(Sizing the drive). The first draw of today's devices as stages of two,
+stacked by the old rule that fills each column to the height of the arrays,
+came to 202.1 um2 (0.084), because its columns held up to ten nets.
+Standalone, cp_drive holds only 0.038 of its box as gate, since its two rings
+and the tracks above them weigh more than its tiles, which inside cp_branch
+share the rings of the buffers.
 
 cp_quad budget
 --------------
 
-The budget of the architecture (twinpump architecture, Third review round), with
+The budget of the architecture (twinpump architecture, Fifth review round), with
 each line filled from a drawn cell. The two arrays are taken inside their
 rings, since cp_quad has one ring per well group and the rings line holds it.
 The pairs, drive and bias lines come from the parts of cp_branch and cp_bias
@@ -189,24 +203,24 @@ rings line are still estimates.
      - Now (um2)
      - Source
    * - PMOS array: four sources with trims and the VBP reference, dummies
-     - 550
+     - 646
      - 646
      - drawn, quad_p inside its ring
    * - NMOS array: four sinks and the replica leg, dummies
-     - 550
+     - 549
      - 549
      - drawn, quad_n inside its ring
    * - Eight steering pairs and the replica switches
-     - 300
+     - 200
      - 188
      - drawn, four times the pairs and replica switches of cp_branch, which
        counts the replica switches four times where cp_quad has them once
    * - Eight drive stages with their gate buffers
-     - 400
-     - 1113
-     - drawn, four times the drives and gate buffers of cp_branch
+     - 550
+     - 528
+     - drawn, four times the drives and gate buffers of cp_branch (132.1 um2)
    * - cp_bias without decoupling
-     - 300
+     - 350
      - 1075
      - drawn, the bias core and rail buffers of cp_bias
    * - Decoupling on VLP, VHN and VBN that does not fit as MIM above
@@ -221,21 +235,22 @@ rings line are still estimates.
      - 400
      - 400
      - estimate: the budget's line; in cp_branch and cp_bias this share is
-       1065 and 525 um2
+       1110 and 525 um2
    * - Total
-     - 2750
-     - 4630
-     - 4080 drawn, 550 estimated
+     - 2945
+     - 4045
+     - 3495 drawn, 550 estimated
 
-The drawn parts put the pump at about 4630 um2 against the 3000 um2 of
-pump_area, and the row stays on signoff/pending. The drives and gate buffers
-(1113 against 400 um2) and cp_bias (1584 against 400 um2 with its
-decoupling) are where it is lost. The drive tiles hold a tenth of their area as
-gate, so rows of drive devices that share their diffusion and their Metal2
-bars, as standard cells do, are the first step. In cp_bias the long-channel
-devices themselves are large, and the MOS decoupling (380 um2 of gate) can move
-to MIM over the arrays once the capacitors of cp_quad are placed. No sigma,
-headroom or charge row is given up for the area.
+The drive line is met by a drawn figure: four branches' drives and gate
+buffers come to 528 um2 against 550 um2, where they came to 1113 um2 before
+the stages. The drawn parts put the pump at about 4045 um2 against the
+3000 um2 of pump_area, and the row stays on signoff/pending. cp_bias (1584
+against 450 um2 with its decoupling) is where it is lost now. Its
+long-channel devices themselves are large, and the MOS decoupling (380 um2 of
+gate) can move to MIM over the arrays once the capacitors of cp_quad are
+placed. The rings line is the other risk, since cp_branch alone spends
+1110 um2 on rings, spacing and tracks against the 400 of the whole pump. No
+sigma, headroom or charge row is given up for the area.
 
 The MIM of cp_bias comes to 1088 um2 of capacitor boxes (the VBP capacitor of
 100 um2 and the two rail capacitors of 400 um2, with their plates and tabs),

@@ -55,23 +55,26 @@ Both phases of UP come from one cp_drive cell, and both phases of DN from an
 identical one. cp_drive makes T (in phase) and C (inverted). T goes through two
 inverters. C goes through an always-on pass gate and one inverter, so both
 paths have one stage before their output inverters, and a weak cross-coupled
-latch between T and C pulls their crossing to half supply. T's output inverter
-rises more slowly than C's falls, which balances the on edges of the two pairs
-(Pulse width, below). Gate buffers then take T and C to the pairs. The PMOS
-pair gates swing between VDD and VLP and the NMOS pair gates between VSS and
-VHN, through transmission gates to the rail so that the full level is reached
-at every corner. The buffer is strong towards the level that turns a switch on
+latch between T and C pulls their crossing to half supply. The output
+inverters are skewed: T rises through 6.75 um of PMOS and falls through
+2.7 um of NMOS, and C falls through 5.4 um of NMOS and rises through 5.4 um of
+PMOS. A pair therefore enters its on state early and leaves it late, which
+makes up for the delay that the extracted wiring adds to the on edge (Sizing
+the drive, below). Gate buffers then take T and C to the pairs. The PMOS pair
+gates swing between VDD and VLP and the NMOS pair gates between VSS and VHN,
+through transmission gates to the rail so that the full level is reached at
+every corner. The buffer is strong towards the level that turns a switch on
 and weak towards the one that turns it off, so each pair makes before it
 breaks. The PMOS of the NMOS-side buffer sits in its own well on VHN, because
 with its body on VDD it could not pull GD up to VHN in time at ss_cold. Its
 gate sees at most VHN, about 0.8 V at ss_cold, so the PMOS that turns GD on is
-28 um wide against 8 um for the one that turns GDB back on, and the ratio of
-the two sets the DN charge of a pulse against UP's (After extraction).
+14 um wide against 4 um for the one that turns GDB back on, and the ratio of
+the two sets the DN charge of a pulse against UP's.
 
-UP and DN each load the input of cp_drive with the first inverter and, through
-the pass gate, the C-side output inverter, 40 um of gate in all. Whatever
-drives UP and DN (the PFD) must drive this with edges of about 20 ps, as the
-benches do.
+UP and DN each load the PFD with the first inverter (7 um of gate) and,
+through the pass gate, the C-side output inverter (10.8 um), about 51 to
+54 fF in all after extraction (Input load, below). Whatever drives UP and DN
+must drive this with edges of about 20 ps, as the benches do.
 
 The bias
 --------
@@ -358,8 +361,8 @@ Sizes
      - 2.18 um2
    * - drives and gate buffers
      - cp_branch
-     - two cp_drive (10.6 um2 each) and twelve buffer devices (12.0 um2)
-     - 35.4 um2 with the replicas
+     - two cp_drive (5.02 um2 each) and twelve buffer devices (6.47 um2)
+     - 18.70 um2 with the replicas
    * - bias
      - cp_bias
      - 691 um2 of gate, of which 380 um2 is MOS decoupling on VBN, VLP and VHN
@@ -392,7 +395,11 @@ Runs
 
 Unless named otherwise, the figures come from ``make test`` at 1ebd947, which
 ran ``signoff run signoff/twinpump.toml`` with signoff 1.6c and ngspice-45 on
-the schematics of cp_branch and cp_bias. Their netlists are unchanged since.
+the schematics of cp_branch and cp_bias. The DC figures hold for the cells of
+today, since no later change moved a DC level. The switching figures of Runs
+(branch_charge, Pulse width, Drive width and Pulse trains) are of the drive
+before the one of Sizing the drive, and After extraction gives those of today's
+drive on the schematic and after extraction.
 
 At 2bd9960 the benches took the short forms that CI runs (doc/ci_time.rst).
 branch_dc takes its operating points from DC sweeps and gives the same figures.
@@ -543,9 +550,13 @@ rest, the loss of the next section: the charge follows I x (t - t0) with t0 of
 close, as their t0 are.
 
 The hand anchor is tests/test_branch_charge.py. It runs the UP-only case at tt
-and at ss_hot and requires 10 fC with the sign of UP within 10 %. It reads
-9.19 fC at tt. ss_hot reads 8.82 fC, under the 9.0 fC edge, and stays a
-listed miss (8.97 fC in the eight-period train, 8.0 fC with 2096efe).
+and at ss_hot on the schematic and requires 10 fC with the sign of UP within
+10 %. With the drive of that time it read 9.19 fC at tt and 8.82 fC at ss_hot,
+under the 9.0 fC edge (8.97 fC in the eight-period train, 8.0 fC with
+2096efe). With today's drive it reads 11.00 fC at tt and 11.35 fC at ss_hot,
+over the 11.0 fC edge, because the skewed drive holds each pair on for longer
+than the pulse (``signoff sim signoff/twinpump.toml branch_charge
+--schematic --at dn_pulse=0``). ss_hot stays a listed miss of the test.
 
 Pulse width
 ~~~~~~~~~~~
@@ -948,25 +959,24 @@ point, and mismatch_pct agreed within 0.0003 % with a run that had converged
 without it.
 
 The extracted figures below come from a whole ``signoff run`` of the cells of
-this commit into a scratch folder. The schematic's DC figures are those of Runs,
-since the gate buffers do not move a DC level. Its switching figures come from
-``signoff sim signoff/twinpump.toml branch_pulse branch_charge --schematic`` on
-the cells of this commit. Mismatch and sigma are in %, and the pump current is
-the range over OUT of both sides:
+this commit into a scratch folder. The schematic figures come from ``signoff
+sim signoff/twinpump.toml branch_dc branch_pulse branch_charge --schematic`` on
+the same cells. Mismatch and sigma are in %, the sigma is that of the 40
+samples of branch_mc on the extracted netlist, and the pump current is the
+range over OUT of both sides:
 
 ==========  ===========  ===========  ============
 Corner      mismatch     sigma        pump (uA)
-            sch / ext    sch / ext    ext
+            sch / ext    ext          ext
 ==========  ===========  ===========  ============
-tt          0.15 / 0.21  0.54 / 0.46  48.23-48.43
-ss_cold     0.50 / 0.57  0.61 / 0.52  47.01-47.37
-ss_hot      1.11 / 1.25  0.48 / 0.44  47.56-48.58
-ff_cold     0.17 / 0.22  0.63 / 0.52  47.82-47.94
-ff_hot      0.72 / 0.84  0.47 / 0.41  48.88-49.33
-sf          0.09 / 0.14  0.52 / 0.43  48.36-48.52
-fs          0.22 / 0.28  0.57 / 0.51  48.06-48.29
-ss_cold_hv  0.07 / 0.10  none         47.71-47.78
-==========  ===========  ===========  ============
+tt          0.15 / 0.21  0.46  48.21-48.41
+ss_cold     0.50 / 0.57  0.54  47.00-47.36
+ss_hot      1.11 / 1.24  0.41  47.55-48.57
+ff_cold     0.17 / 0.22  0.54  47.81-47.92
+ff_hot      0.72 / 0.84  0.39  48.87-49.32
+sf          0.09 / 0.14  0.44  48.35-48.50
+fs          0.22 / 0.28  0.49  48.05-48.28
+ss_cold_hv  0.07 / 0.10  none  47.70-47.76
 
 The switching rows: branch_charge in fC, the charge of a single 200 ps pulse
 of each side as a fraction of I x 200 ps (pulse_reset takes the worse), and
@@ -976,15 +986,14 @@ the worst t0 and the skew of t0 in ps:
 Corner      charge (fC)    UP 200 ps      DN 200 ps      worst t0       t0 skew
             sch / ext      sch / ext      sch / ext      sch / ext      sch / ext
 ==========  =============  =============  =============  =============  ============
-tt          -1.69 /  0.79  0.992 / 0.997  1.176 / 0.979   28.7 /  49.3  17.6 / 17.7
-ss_cold     -2.04 /  0.15  0.990 / 0.996  1.213 / 1.014   31.8 /  64.2  16.3 /  2.2
-ss_hot      -1.81 /  1.01  0.951 / 0.945  1.150 / 0.886   35.6 /  65.2  21.3 /  1.2
-ff_cold     -1.42 /  0.12  1.002 / 1.004  1.157 / 1.058   30.8 /  24.1  28.9 / 13.2
-ff_hot      -0.87 /  1.12  0.976 / 0.975  1.075 / 0.938   18.7 /  26.0  26.1 /  3.6
-sf          -1.61 /  0.48  0.973 / 0.973  1.149 / 0.989   30.3 /  37.3  17.1 /  0.8
-fs          -1.82 /  1.20  0.998 / 1.012  1.195 / 0.953   25.9 /  58.1  15.8 / 29.3
-ss_cold_hv  -1.94 /  0.50  1.006 / 1.017  1.213 / 1.029   26.6 /  53.0  16.3 / 18.1
-==========  =============  =============  =============  =============  ============
+tt          -1.01 / -0.30  1.106 / 1.032  1.216 / 1.091   13.9 /  32.0  22.8 /  8.8
+ss_cold     -1.35 / -0.14  1.179 / 1.115  1.327 / 1.150   14.7 /  61.7   7.3 /  1.3
+ss_hot      -0.42 /  0.63  1.145 / 1.108  1.198 / 1.064   18.5 /  61.3   5.8 /  4.9
+ff_cold     -0.90 / -1.02  1.086 / 0.976  1.184 / 1.101   32.9 /  25.0  16.4 / 18.5
+ff_hot      -0.10 /  0.03  1.056 / 0.985  1.074 / 1.007   17.0 /  24.9   7.8 /  7.0
+sf          -0.91 / -0.10  1.099 / 1.014  1.199 / 1.052    8.7 /  25.9  16.7 /  6.8
+fs          -1.05 / -0.49  1.107 / 1.043  1.221 / 1.118   16.0 /  46.7  26.3 / 24.9
+ss_cold_hv  -1.20 / -0.36  1.130 / 1.018  1.258 / 1.085   18.7 /  39.9  23.6 / 16.3
 
 The single pulses of the extracted branch_pulse at each width, with the fitted
 slope and t0 of each side:
@@ -998,78 +1007,113 @@ slope and t0 of each side:
      - slope UP / DN (uA)
      - t0 UP / DN (ps)
    * - tt
-     - 0.00 / 4.29 / 9.66 / 19.13
-     - 0.00 / -1.66 / -9.48 / -17.89
-     - 53.0 / 52.5
-     - 31.5 / 49.3
+     - 0.00 / 5.27 / 9.99 / 19.44
+     - -0.01 / -3.89 / -10.56 / -19.39
+     - 52.8 / 54.4
+     - 23.2 / 32.0
    * - ss_cold
-     - 0.00 / 0.01 / 9.44 / 18.89
-     - 0.00 / 0.00 / -9.61 / -18.11
-     - 57.5 / 55.2
-     - 64.2 / 62.0
+     - 0.00 / 0.02 / 10.56 / 19.84
+     - 0.00 / -0.03 / -10.89 / -19.79
+     - 60.5 / 60.4
+     - 61.7 / 60.4
    * - ss_hot
-     - 0.00 / 0.02 / 9.18 / 18.88
-     - 0.00 / -0.01 / -8.60 / -17.08
-     - 57.4 / 52.0
-     - 65.2 / 63.9
+     - 0.00 / 0.87 / 10.76 / 20.38
+     - 0.00 / -0.04 / -10.33 / -19.25
+     - 61.1 / 58.7
+     - 56.4 / 61.3
    * - ff_cold
-     - 0.01 / 5.07 / 9.63 / 18.96
-     - -0.02 / -5.85 / -10.14 / -18.23
-     - 51.5 / 48.5
-     - 24.1 / 11.0
+     - 0.03 / 4.94 / 9.36 / 18.68
+     - -0.04 / -6.64 / -10.55 / -19.12
+     - 50.8 / 50.2
+     - 25.0 / 6.5
    * - ff_hot
-     - 0.02 / 4.96 / 9.62 / 19.18
-     - -0.02 / -4.78 / -9.25 / -17.69
-     - 52.3 / 48.1
-     - 26.0 / 22.4
+     - 0.06 / 5.08 / 9.71 / 19.33
+     - -0.04 / -5.52 / -9.93 / -18.82
+     - 52.6 / 50.6
+     - 24.9 / 17.9
    * - sf
-     - 0.00 / 3.62 / 9.44 / 18.96
-     - 0.00 / -3.12 / -9.59 / -17.80
-     - 53.3 / 50.5
-     - 37.3 / 36.5
+     - 0.00 / 4.97 / 9.84 / 19.35
+     - 0.00 / -5.34 / -10.20 / -18.90
+     - 52.9 / 51.2
+     - 25.9 / 19.2
    * - fs
-     - 0.00 / 4.58 / 9.78 / 19.20
-     - 0.00 / -0.67 / -9.20 / -17.86
-     - 52.9 / 53.6
-     - 28.9 / 58.1
+     - 0.00 / 5.41 / 10.07 / 19.46
+     - -0.01 / -2.03 / -10.79 / -19.80
+     - 52.7 / 57.9
+     - 21.8 / 46.7
    * - ss_cold_hv
-     - 0.00 / 3.79 / 9.71 / 19.01
-     - 0.00 / -1.06 / -9.83 / -18.07
-     - 53.3 / 53.8
-     - 35.0 / 53.0
+     - 0.00 / 5.11 / 9.72 / 18.95
+     - -0.01 / -2.88 / -10.36 / -19.12
+     - 51.5 / 54.8
+     - 23.6 / 39.9
 
 Every row of cp_branch holds after extraction at every corner: branch_mismatch
-1.25 % at ss_hot against 1.5 %, branch_sigma 0.52 % at ss_cold against 1 %,
-branch_charge 1.20 fC at fs against 2 fC, branch_current 47.01 uA at ss_cold
-against 45 uA, and pulse_reset 0.886 at ss_hot (DN) against 0.8. Each period
-after a pulse carries at most 0.04 fC. The 50 ps rows do not: no corner moves
-anything with a 50 ps pulse, and t0 reaches 65 ps. They stay on
-signoff/pending with these figures. At ss_cold and ss_hot a 100 ps pulse moves
-nothing either, while a 200 ps pulse moves 0.89 to 1.01 of I x t. Scratch runs
-of the same extracted netlists with single pulses of 125, 150 and 175 ps
-(one cycle from rest, as branch_pulse) place the edge of that dead zone:
+1.24 % at ss_hot against 1.5 %, branch_sigma 0.54 % at ss_cold against 1 %,
+branch_charge -1.02 fC at ff_cold against 2 fC, branch_current 47.00 uA at
+ss_cold against 45 uA, and pulse_reset 0.976 at ff_cold (UP) against 0.8. Each
+period after a pulse carries at most 0.03 fC. The 50 ps rows do not: no corner
+moves more than 0.016 of I x t with a 50 ps pulse, and t0 reaches 62 ps. They
+stay on signoff/pending with these figures. At ss_cold and ss_hot a 100 ps
+pulse moves nothing either, while a 200 ps pulse moves 1.06 to 1.15 of I x t.
+Scratch runs of the same extracted netlists with single pulses of 100, 125,
+150 and 175 ps (one cycle from rest, as branch_pulse, with /tmp scripts that
+are not committed) place the edge of that dead zone:
 
-==========  ======================  ========================
-Corner      UP at 125 / 150 / 175   DN at 125 / 150 / 175
-==========  ======================  ========================
-ss_cold     1.47 / 6.50 / 8.13      -0.04 / -3.27 / -8.08
-ss_hot      3.55 / 6.37 / 7.89      -0.26 / -5.58 / -7.47
-==========  ======================  ========================
+==========  ============================  ==============================
+Corner      UP at 100 / 125 / 150 / 175   DN at 100 / 125 / 150 / 175
+==========  ============================  ==============================
+ss_cold     0.02 / 6.47 / 8.13 / 9.40     -0.03 / -0.08 / -6.47 / -9.55
+ss_hot      0.87 / 6.59 / 8.21 / 9.54     -0.04 / -2.85 / -7.67 / -9.19
+ss_cold_hv  5.11 / 6.40 / 7.52 / 8.62     -2.88 / -7.07 / -8.46 / -9.41
+==========  ============================  ==============================
 
-So DN turns over between 125 and 175 ps at the slow corners, and the PFD's
-reset pulse keeps about 25 ps of margin there. A PFD whose reset pulse comes
-out narrower than about 175 ps at ss would put the pump back in its dead zone,
-and pulse_reset would not see it, as it runs 200 ps only.
+So DN turns over between 125 and 150 ps at the slow corners, and the PFD's
+reset pulse keeps about 50 ps of margin there, against 25 ps with the drive of
+40c8a91. A PFD whose reset pulse comes out narrower than about 150 ps at ss
+would put the pump back in its dead zone, and pulse_reset would not see it, as
+it runs 200 ps only.
 
-The gate buffers are sized on the extracted layout, not on the schematic. On
-the schematic the DN pulse now moves 1.08 to 1.21 of I x 200 ps, and
-branch_charge reads -2.04 fC at ss_cold, just past its limit. That miss is on
-a netlist that signoff does not judge, and it shows how much the wiring of the
-DN gate nets still moves the DN charge (2.3 fC at ss_cold). A 50 ps pulse moves
-1.00 of I x t at ff_cold and 0.81 at ff_hot on the schematic, and at most 0.01
-at the other corners. A redraw that
-changes that wiring, such as the smaller drive of R26, must set the ratio of
-the two DN gate PMOS again.
+The drive is sized on the extracted layout, not on the schematic. On the
+schematic a 200 ps pulse moves 1.06 to 1.33 of I x 200 ps, since the skewed
+drive holds each pair on for longer than the pulse and nothing slows its
+edges, and branch_charge reads -1.35 fC at ss_cold. That is within the limit,
+but the schematic hand anchor of branch_charge now reads 11.35 fC at ss_hot,
+past its 11 fC edge (branch_charge, above). A 50 ps pulse moves up to 1.04 of
+I x t on the schematic (pulse_fraction passes at two corners there) and
+nothing after extraction.
+
+Input load
+~~~~~~~~~~
+
+benches/branch_input.sp drives UP and then DN with a 1 ns pulse of 20 ps edges
+and takes the charge that each source delivers over 300 ps from the start of
+each edge, divided by VDD. It is our own bench with printed figures and no
+row, so ``signoff run`` does not run it. ``signoff sim signoff/twinpump.toml
+branch_input`` on the extracted cells of this commit gives, in fF:
+
+==========  ===============  ===============
+Corner      UP rise / fall   DN rise / fall
+==========  ===============  ===============
+tt          51.6 / 51.5      52.4 / 52.4
+ss_cold     50.4 / 50.3      51.3 / 51.1
+ss_hot      50.5 / 50.4      51.4 / 51.2
+ff_cold     52.8 / 52.8      53.7 / 53.7
+ff_hot      52.7 / 52.7      53.6 / 53.6
+sf          51.5 / 51.5      52.4 / 52.4
+fs          51.6 / 51.6      52.5 / 52.5
+ss_cold_hv  51.0 / 51.0      51.9 / 51.9
+==========  ===============  ===============
+
+The PFD must therefore drive about 54 fF on each of UP and DN. By hand, from
+the kit's oxide (toxo 2.24 nm NMOS and 1.97 nm PMOS, about 15.4 and
+17.5 fF/um2) and overlap (0.31 fF/um a side), the gates of the first inverter
+give 19.5 fF and those of the C-side inverter 29.8 fF when fully inverted, the
+pass gate's channel about 6.6 fF, and the extracted wiring of UP and of the
+node behind the pass gate 9.5 and 8.8 fF. That is 74 fF if every gate were
+inverted over the whole swing and about 58 fF if each inverter's gates count
+at two thirds, as an inverter's NMOS and PMOS are each on for part of it. The
+bench's 51 to 54 fF is within 12 % of the second figure, so a doubled or
+missing part would show.
 
 How the layout lost the reset pulse
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1127,19 +1171,22 @@ one row, tracks across the cell (14b7c36)       68.2  76.0  75.7  58.5  58.9  58
 two rows, tracks from the bottom of each row    29.0  30.7  30.7  35.9  23.3  20.8  18.7  14.2  under 0.05
 tracks nearest the landings                     25.0  22.5  25.0  26.3  15.3  14.5  16.0  13.7  0.11
 NMOS gate buffers beside the ring's edge        24.5  23.4  25.1  26.3  12.6  12.3  16.0  13.7  0.07
-gate buffers resized (this commit)              23.4  24.7  23.9  25.8  12.9  11.3  17.8  11.6  0.06
+gate buffers resized (40c8a91)                  23.4  24.7  23.9  25.8  12.9  11.3  17.8  11.6  0.06
+stages and the smaller drive (this commit)      17.2  16.0  17.0  17.6  9.5   9.1   11.4  9.4   0.05
 ==============================================  ====  ====  ====  ====  ====  ====  ====  ====  ==========
 
-No net of one path couples more than 0.06 fF to a net of the other (GU to GDB),
-against the 1 fF aimed at. The wiring of the drive and gate nets fell to 11 to
-26 fF, but not to the 10 fF aimed at, and GD carries 1.58 times GUB's against
-1.2. These two targets are missed after the three attempts above, and the
-miss is written in R26's row of signoff/pending. Most of what is left lies in
-the tiles themselves. cp_drive extracted on its own carries 18.3 fF on T and
-18.9 fF on C, and a single tile of 16 um in 8 fingers carries 3.6 fF from its
-drain to its source, about 0.2 fF per um of width, in the Metal1 of its
-fingers and the Metal2 bars across them. So the drive nets reach 10 fF only
-with smaller devices, which is the drive of R26.
+No net of one path couples more than 0.05 fF to a net of the other (GU to GDB),
+against the 1 fF aimed at. With the stages and the smaller drive of this
+commit, GU, GUB and GDB carry 9.1 to 9.5 fF of wiring and meet the 10 fF aimed
+at, but GD carries 11.4 fF and the four drive outputs 16.0 to 17.6 fF, and GD
+carries 1.25 times GUB's against 1.2. These two targets are still missed, and
+the miss is written in R26's row of signoff/pending. With the drive of 40c8a91
+most of the wiring lay in the tiles themselves (cp_drive extracted on its own
+carried 18.3 fF on T, and a tile of 16 um in 8 fingers 3.6 fF from its drain
+to its source). With the smaller tiles the drive outputs still cross four
+columns and the Metal4 tracks between them, and T and C run side by side in
+every stage of cp_drive, so their coupling (about 4 fF) counts twice as they
+swing apart.
 
 The wiring figures were held once against a hand count of net MID, which
 runs from the replica PMOS up a Metal5 spine of 12.86 x 0.30 um to the replica
@@ -1175,7 +1222,100 @@ that turns GD on went from 16 to 28 um, the one that turns GDB back on from
 checked on a fresh extraction at eight corners: with 24 and 12 um on the DN
 side, branch_charge read up to 2.32 fC (fs), with 30 and 8 um on the DN side
 and 10 um on the UP side it read down to -1.47 fC (ss_cold) with UP at 0.866
-(ss_hot), and the sizes of this commit centre it at 0.12 to 1.20 fC.
+(ss_hot), and the sizes of 40c8a91 centred it at 0.12 to 1.20 fC.
+
+Sizing the drive
+~~~~~~~~~~~~~~~~
+
+The drive and gate buffers of 40c8a91 held 33 um2 of gate a branch in
+278.2 um2 of parts, four times over the 550 um2 line of cp_quad. The devices of
+one stage now share their diffusion and the columns of cp_drive are given in
+its floorplan (doc/composites.rst), and the sizes were found on the extracted
+layout. Scratch runs scaled the widths of the extracted devices of the
+netlist of 40c8a91, and later of each new draw, one group at a time, with the
+wiring left as drawn (scripts in /tmp, not committed). Halving every drive
+and buffer device held a 200 ps pulse only where the wiring was halved as
+well: UP moved 7.98 fC and DN -4.50 fC at ss_cold with the old wiring, and
+9.22 and -9.70 fC with half of it. The stages did not halve the wiring (the
+table of Floorplan), so each size below was drawn, extracted by ``signoff run
+--only drc,lvs,pex`` and run as a single 200 ps pulse of each side at every
+corner. The fractions are of I x 200 ps with each corner's pump current, and
+both is one cycle of identical UP and DN pulses:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Draw
+     - Gate (um2)
+     - Parts (um2)
+     - Density
+     - UP, worst (corner)
+     - DN, worst (corner)
+     - both (fC)
+   * - every device about halved, stages of two, columns stacked as before
+     - 16.89
+     - 202.1
+     - 0.084
+     - not run
+     - not run
+     - not run
+   * - the same devices, buffers of one well in one stage, cp_drive's columns given
+     - 16.89
+     - 142.7
+     - 0.118
+     - 0.65 (ss_cold)
+     - 0.76 (ss_cold)
+     - -1.77 to -0.50
+   * - the UP level PMOS at 7.65 um instead of 2.55
+     - 18.21
+     - 148.5
+     - 0.123
+     - 0.53 (ss_cold)
+     - 0.75 (ss_cold)
+     - -2.58 to -1.07
+   * - output inverters skewed, first inverter 3 and 4 um, level PMOS back at 2.55 um, the NMOS that turns GU on 9.5 um
+     - 17.12
+     - 149.5
+     - 0.115
+     - 0.99 (ff_hot)
+     - 1.02 (ff_hot)
+     - -0.60 to 0.86
+   * - first PMOS and pass PMOS in 1 um fingers, true PMOS 6.75 um
+     - 16.77
+     - 133.9
+     - 0.125
+     - 1.03 (ff_hot)
+     - 1.01 (ff_hot)
+     - 0.11 to 1.26
+   * - the NMOS that turns GU on 6.6 um, its partner 4.4 um (2.55 um fingers)
+     - 16.47
+     - 131.8
+     - 0.125
+     - 0.98 (ff_cold)
+     - 1.01 (ff_hot)
+     - -0.86 to 0.64
+   * - the same with 2.6 um fingers in the four-device stages (this commit)
+     - 16.52
+     - 132.1
+     - 0.125
+     - 0.98 (ff_cold)
+     - 1.01 (ff_hot)
+     - -1.02 to 0.63
+
+The first rows lost the pulse at ss_cold (0.65 of I x 200 ps for UP), and a
+wider PMOS to VLP made it worse. Scaling one group of extracted devices at a
+time in the second draw showed why: at ss_cold, doubling the NMOS that turns GU
+on took UP from 5.04 to 6.69 fC, doubling T's PMOS to 6.42 fC and the first
+NMOS to 6.24 fC, while doubling T's NMOS took it to 3.46 fC and C's PMOS to
+4.03 fC, and halving the latch moved nothing. The charge of a pulse is set by
+the difference between the delay of its on edge and that of its off edge, not
+by the speed of either, and every device on the on path of both sides (T
+rising, C falling) speeds the on edge while its partner slows the off edge. So
+the output inverters were skewed rather than enlarged, and the drive now
+stretches a pulse instead of eating it. The last steps took area and centred
+branch_charge. With 2.6 um fingers, the four-device stages keep the 240 nm of
+M2.e between their bars and the buses of their gate strips. The full benches of
+the last draw are those of After extraction, above.
 
 Not run
 -------

@@ -84,13 +84,50 @@ Via4s there. rppd is written by Magic without EXTBlock, so the boxes that the
 kit's deck needs are listed in build/magic/CELL.extblock and added to the GDS
 after Magic (twinpump/extblock.py).
 
+Stages
+------
+
+Loose transistors of one well that follow each other in a netlist can share
+their diffusion. The YAML's ``stages`` lists them by name, and each stage is
+drawn as one tile (twinpump/tile.py): the devices stand left to right in one
+row, each joins the next on the diffusion net that they share, and each gate
+net is contacted in a strip at one end of the fingers, so a stage holds at
+most two gate nets. Every diffusion net takes one Metal2 bar over the
+fingers, 240 nm from the next bar and from the buses of the gate strips
+(M2.e), so the fingers must be at least 1.31 um wide for two bars, 1.95 um for
+three and 2.59 um for four with two gate strips. The devices of a stage must
+have the same model, bulk, length and finger width, and the build stops with
+one line when they do not, when a device is in two stages, or when two
+neighbours share no diffusion. A device with an odd number of fingers ends on
+its other net, so the order of the list and the finger counts decide which
+nets meet. The four gate buffer devices of the UP pair, for example, run VDD,
+GU, VLP, GUB, VDD, one finger each. The netlist does not change: a stage is a
+way of drawing its devices.
+
+A stage tile takes the place of its devices in a floorplan, under the stage's
+name. In cp_drive each output inverter's NMOS shares its diffusion with the
+latch NMOS on the same output, since both sit between that output and VSS.
+
+Columns
+-------
+
+A floorplan row may give a list of names in place of a name. Those parts
+stand in one column of their own, from the bottom up in the order given, and
+the next part starts a new column. A part given by name alone stacks onto the
+column before it where it fits, as before. A column given this way must hold
+parts of one well, and a placed cell cannot stand in one. Each net of a column
+takes a strap across it, so a column whose tiles share their nets stays
+narrow: cp_drive stacks its two output stages with the first inverter, whose
+drain is the gate of one of them, and puts the pass gate beside them. A placed
+composite keeps the columns of its own floorplan, which must be one row.
+
 Checks
 ------
 
 signoff's drc and lvs judge the drawn cells, and `make klvs` runs the kit's
 KLayout deck on them with an LVS netlist that holds every cell below the
 composite. tests/test_composite.py holds the labels, the track rows, the
-column spacing and the rows and spines of a floorplan. The centroid, dummy and ring checks of `make check` read the
-primitives as they are drawn on their own, since a composite places them
-unchanged apart from the ring; the composite's own ring is not checked by
-`make check` yet.
+column spacing, the rows and spines of a floorplan and the columns that a
+floorplan gives, and tests/test_tile.py the stages of the shipped cells. `make
+check` reads each composite's own GDS: its rings, and every finger at exactly
+the place that the plan gives it (doc/layout_checks.rst).

@@ -148,8 +148,9 @@ there.
        mirror_p, 1165.4 um2 for mirror_n, 98.0 um2 for steer_p and 87.5 um2
        for steer_n, and doc/area.rst gives their gate densities. An estimate from these densities puts cp_quad near
        7800 um2 (doc/branch.rst), so the sizes that meet R1 and R4 do not fit
-       as drawn. The row pump_area stays open until cp_quad is drawn, and no
-       sigma or headroom is given up for it. Pending rows
+       as drawn. The drawn parts of cp_branch and cp_bias now put it at about
+       4045 um2 (doc/area.rst). The row pump_area stays open until cp_quad is
+       drawn, and no sigma or headroom is given up for it. Pending rows
        ``unbuilt:review:R6`` and ``twinpump:spec:pump_area``.
    * - R7
      - At ss_cold and ff_hot the systematic charge errors of the four phases
@@ -337,9 +338,13 @@ there.
        not met (doc/branch.rst). cp_branch and cp_bias are now drawn: the
        drives and gate buffers take 298.5 um2 a branch, about 1194 um2 for
        four, and cp_bias 1075 um2 without its decoupling, which puts the
-       cp_quad budget at about 4740 um2 (doc/area.rst). cp_quad is not
-       drawn. Pending rows ``unbuilt:review:R16`` and
-       ``twinpump:spec:pump_area``.
+       cp_quad budget at about 4740 um2 (doc/area.rst). With the devices of
+       each stage sharing their diffusion and the drive sized on the
+       extracted layout, the drives and gate buffers take 132.1 um2 a branch
+       (16.5 um2 of gate, density 0.125), 528 um2 for four against the
+       550 um2 line of the fifth review round, and the budget comes to about
+       4045 um2, mostly over in cp_bias and the rings. cp_quad is not drawn.
+       Pending rows ``unbuilt:review:R16`` and ``twinpump:spec:pump_area``.
    * - R17
      - At the sizes of doc/branch.rst the 40 fixed seeds of CI read 0.63 %
        at ss_cold and 0.65 % at ff_cold, while 300 samples read 0.48 % and
@@ -410,9 +415,11 @@ there.
        the outputs. A composite with an undeclared device on the group's
        nets (tests/cases/ratio_undeclared.yaml, ratio_beside.yaml) and one
        with a stale declaration (ratio_stale.yaml) fail in
-       tests/test_invariants.py. cp_quad is not built, and the drawn
-       composites are not read by the centroid check yet. Pending rows
-       ``unbuilt:review:R19`` and ``unbuilt:invariant:ratio_devices``.
+       tests/test_invariants.py. ``make check`` also reads the drawn
+       cp_drive, cp_bias and cp_branch: their rings, and every finger at
+       exactly its place in the plan, so that each matched group's centroid
+       is judged as placed (doc/layout_checks.rst). cp_quad is not built.
+       Pending row ``unbuilt:review:R19``.
    * - R20
      - A cp_quad model with 1 pF a side and UP[0:3] held high for 5 ns (a
        start-up or a large step) moves 200 uA into OUTP when it holds only
@@ -527,13 +534,15 @@ there.
      - The drive line is 550 um2 at a density of about 0.11, so gate area
        is the lever, which the shorter wiring of a floorplan must allow.
        The arrays are the margin.
-     - Partly built. cp_branch is floorplanned in two rows (doc/composites.rst),
-       and after extraction pulse_reset holds at every corner, 0.886 at
-       worst (DN at ss_hot), with the drives and gate buffers at 33 um2
-       of gate a branch (doc/branch.rst, After extraction). The drive at
-       about 16 um2 is not built, and the drive and gate nets still carry
-       11.3 to 25.8 fF of wiring against the 10 fF the floorplan aims at.
-       Pending row ``unbuilt:review:R26``.
+     - Partly built. cp_branch is floorplanned in two rows (doc/composites.rst).
+       Its drives and gate buffers hold 16.5 um2 of gate a branch in
+       132.1 um2 of parts (density 0.125, ``make area``), and after
+       extraction pulse_reset holds at every corner, 0.976 at worst (UP at
+       ff_cold), in the extracted branch_pulse at ss_cold and ss_hot as at
+       the other corners (doc/branch.rst, After extraction and Sizing the
+       drive). GU, GUB and GDB carry 9.1 to 9.5 fF of wiring, but the four
+       drive outputs 16.0 to 17.6 fF and GD 11.4 fF against the 10 fF the
+       floorplan aims at. Pending row ``unbuilt:review:R26``.
    * - R27
      - cp_quad extracted at ss_cold with its drives cut for area and its
        rails decoupled for eight edges a period: a 200 ps pulse that

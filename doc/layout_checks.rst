@@ -129,7 +129,9 @@ builds the list of fingers that the GDS must hold:
   neither mirrors nor rotates a part, so the move is a plain shift.
 * A tile's fingers are the channel rectangles of the tile in the plan, moved
   to its column and height. A tile draws its source on the left, so its
-  fingers alternate source-drain and drain-source from the left.
+  fingers alternate source-drain and drain-source from the left. A stage's
+  fingers take their device, gate and diffusion nets from the stage's plan
+  (records.stage_plan), which is what tile.stage draws (doc/composites.rst).
 
 A drawn finger is identified only where its box equals an expected box
 exactly. A drawn finger at no expected box and an expected finger that is not
@@ -249,10 +251,10 @@ prints these figures for them:
      - dummies
      - guard_ring
    * - cp_drive
-     - no matched group placed; 43 fingers at exactly their boxes, all from
+     - no matched group placed; 32 fingers at exactly their boxes, all from
        the tile plans
-     - no placed primitive; 12 tile rows
-     - 2 rings (ntap on VDD, ptap on VSS), widest contact gap 0.180 um
+     - no placed primitive; 8 tile rows
+     - 2 rings (ptap on VSS, ntap on VDD), widest contact gap 0.180 um
    * - cp_bias
      - no matched group placed (mirror_n.sink and mirror_p.source sit beside
        it); 65 fingers at exactly their boxes, all from the tile plans
@@ -260,11 +262,11 @@ prints these figures for them:
      - 2 rings (ntap on VDD, ptap on VSS), widest contact gap 0.180 um
    * - cp_branch
      - worst offset 0.0 nm (sources.reference in source) over 4 matched
-       groups placed; 226 fingers at exactly their boxes, 92 from the placed
-       primitives' own GDS and 134 from the tile plans
+       groups placed; 186 fingers at exactly their boxes, 92 from the placed
+       primitives' own GDS and 94 from the tile plans
      - fewest dummy fingers at a row end 1, as each YAML asks (VDD in
        sources, SP in steer_up, VSS in sinks, SN in steer_down), over 6
-       placed rows; 38 tile rows
+       placed rows; 22 tile rows
      - 7 rings (3 ntap on VDD, 3 ptap on VSS, 1 ntap on VHN), widest contact
        gap 0.180 um
 

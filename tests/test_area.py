@@ -27,9 +27,9 @@ def test_garbled_gds_fails(tmp_path):
 
 
 def test_composite_gate_area_against_hand_count():
-    # cp_drive: twelve devices of 0.13 um with 81.25 um of gate width between them
+    # cp_drive: twelve devices of 0.13 um with 38.65 um of gate width between them
     row = area.measure(ROOT / "cells" / "cp_drive.yaml", ROOT / "build")
-    assert row["gate_um2"] == pytest.approx(81.25 * 0.13)
+    assert row["gate_um2"] == pytest.approx(38.65 * 0.13)
     assert row["dummy_gate_um2"] == 0
     assert sum(row["parts"].values()) == pytest.approx(row["area_um2"])
 

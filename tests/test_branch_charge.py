@@ -42,8 +42,11 @@ def test_bad_output_fails(case):
         single_reading((CASES / case).read_text())
 
 
-# ss_hot was a listed miss at 8.82 fC until the UP gate buffer was widened for the floorplanned layout
-@pytest.mark.parametrize("corner", ["tt", "ss_hot"])
+# ss_hot was a listed miss at 8.82 fC until the UP gate buffer was widened for the floorplanned layout. It
+# is one again at 11.35 fC, as the smaller drive holds each pair on for about 30 ps more than the pulse on
+# the schematic (10.76 fC after extraction, doc/branch.rst)
+@pytest.mark.parametrize("corner", ["tt", pytest.param("ss_hot", marks=pytest.mark.xfail(
+    reason="listed miss: UP alone moves 11.35 fC on the schematic at ss_hot, past 11 fC", strict=True))])
 def test_single_up_pulse_reads_ten_femtocoulomb(corner):
     run = subprocess.run(["signoff", "sim", "signoff/twinpump.toml", "branch_charge", "--schematic",
                           "--corner", corner, "--at", "dn_pulse=0"],

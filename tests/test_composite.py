@@ -1,7 +1,7 @@
 import pytest
 
 from conftest import CASES, ROOT
-from twinpump import composite, kit
+from twinpump import composite, kit, tile
 from twinpump.records import load
 
 
@@ -134,3 +134,24 @@ def test_unknown_device_has_no_tile():
     bad = type(cell.devices[0])("odd", "nokit_res", ("A", "B"), 1000, 1000, 1)
     with pytest.raises(composite.LayoutError, match="no tile"):
         composite._loose(bad)
+
+
+def test_a_floorplan_column_stands_in_its_order():
+    cell = load(CASES / "floorplan_columns.yaml")
+    result = composite.draw(cell, {})
+    columns = [column for group in result.groups for column in group.columns]
+    assert [[part.name for part, _ in column.parts] for column in columns] == [["pair", "tie"], ["latch"]]
+    first, second = columns
+    assert first.fixed and not second.fixed
+    (_, bottom), (_, top) = first.parts
+    assert top == bottom + first.parts[0][0].height + tile.TILE_SPACE
+
+
+def test_a_placed_cell_keeps_its_own_columns():
+    _, result = drawn("cp_branch")
+    drive = load(ROOT / "cells" / "cp_drive.yaml")
+    wanted = [entry for entry in drive.floorplan[0] if not isinstance(entry, str)]
+    found = [[part.name for part, _ in column.parts] for group in result.groups for column in group.columns]
+    for path in ("drive_up", "drive_down"):
+        for column in wanted:
+            assert [f"{path}_{name}" for name in column] in found

@@ -1,7 +1,7 @@
 import pytest
 
 from conftest import CASES, ROOT, pair, run_build
-from twinpump.records import BuildError, load
+from twinpump.records import BuildError, Loose, load, stage_plan
 
 
 @pytest.mark.parametrize("case, message", [
@@ -19,6 +19,12 @@ from twinpump.records import BuildError, load
     ("floorplan_missing", "floorplan leaves out tail"),
     ("floorplan_twice", "floorplan names pull more than once"),
     ("floorplan_capacitor", "capacitors over a floorplanned cell are not drawn yet"),
+    ("floorplan_column_wells", "floorplan: the column of tail holds parts of two wells"),
+    ("stage_unknown", "stage pair: tial is no loose transistor of the cell"),
+    ("stage_twice", "stage second: sink is in a stage already"),
+    ("stage_unlike", "stage pair: sink differs from tail in model, bulk, length or finger width"),
+    ("stage_apart", "stage pair: tail cannot end on a diffusion of cascode"),
+    ("stage_three_gates", "stage all: 3 gate nets (A, B, C); a row contacts two at most"),
 ])
 def test_bad_input_stops_the_build(case, message, tmp_path):
     path = CASES / f"{case}.yaml"
@@ -208,3 +214,37 @@ def test_ratio_device_of_a_placed_composite_is_named_by_its_path(variant, tmp_pa
     assert cell.ratio[0].devices == ("bias.tail", "bias.spare")
     with pytest.raises(BuildError, match="tail is no device"):
         load(variant("ratio_declared", "outer", ratio={"small_mirror.mirror": ["tail"]}, **fields))
+
+
+def mos(name, drain, gate, source, ng=1):
+    return Loose(name, "sg13_lv_nmos", (drain, gate, source, "VSS"), 1000 * ng, 130, ng)
+
+
+@pytest.mark.parametrize("devices, diffusions", [
+    # an even first device starts and ends on the net that it shares
+    ([mos("a", "X", "G", "S", 2), mos("b", "Y", "H", "S", 1)], ["S", "X", "S", "Y"]),
+    # an odd one starts on its other net
+    ([mos("a", "X", "G", "S", 1), mos("b", "Y", "H", "X", 2)], ["S", "X", "Y", "X"]),
+    ([mos("a", "S", "G", "X", 3), mos("b", "X", "H", "Y", 1)], ["S", "X", "S", "X", "Y"]),
+])
+def test_stage_plan_joins_neighbours_on_their_shared_net(devices, diffusions):
+    found, fingers = stage_plan(devices)
+    assert found == diffusions
+    assert [name for name, _ in fingers] == [device.name for device in devices for _ in range(device.ng)]
+
+
+def test_stage_plan_refuses_a_third_device_that_shares_nothing():
+    devices = [mos("a", "X", "G", "S", 2), mos("b", "Y", "H", "S", 1), mos("c", "Z", "G", "W", 1)]
+    with pytest.raises(ValueError, match="b and c share no diffusion"):
+        stage_plan(devices)
+
+
+def test_stage_plan_refuses_a_gate_on_its_own_diffusion():
+    with pytest.raises(ValueError, match="a has its gate on its own diffusion"):
+        stage_plan([mos("a", "X", "X", "S", 2), mos("b", "Y", "H", "S", 1)])
+
+
+def test_floorplan_columns_are_read_as_tuples():
+    cell = load(CASES / "floorplan_columns.yaml")
+    assert cell.floorplan == ((("pair", "tie"), "latch"),)
+    assert [part.name for part in cell.parts] == ["pair", "latch", "tie"]

@@ -3,7 +3,7 @@ from dataclasses import replace
 import pytest
 
 from twinpump import kit, tile
-from twinpump.records import Loose, load
+from twinpump.records import Loose, Stage, load, stage_plan
 
 from conftest import ROOT
 
@@ -11,6 +11,9 @@ COMPOSITES = ("cp_bias", "cp_drive", "cp_branch")
 DEVICES = [device for name in COMPOSITES for device in load(ROOT / "cells" / f"{name}.yaml").devices
            if device.model in kit.DEVICES]
 ALLOWED = {"ndiff", "pdiff", "nfet", "pfet", "poly", "ndc", "pdc", "pc", "m1", "via1", "m2"}
+
+
+STAGES = [stage for name in COMPOSITES for stage in load(ROOT / "cells" / f"{name}.yaml").stages]
 
 
 def by_name(name: str) -> Loose:
@@ -122,3 +125,69 @@ def test_a_wider_tile_stretches_its_bars():
 def test_a_garbled_device_is_refused(changes, message):
     with pytest.raises(tile.TileError, match=message):
         tile.mos(replace(by_name("latch_tn"), **changes))
+
+
+@pytest.fixture(params=STAGES, ids=lambda stage: stage.name)
+def staged(request):
+    return request.param, tile.stage(request.param)
+
+
+def test_every_stage_builds_its_fingers_in_plan_order(staged):
+    part, drawn = staged
+    kind = kit.DEVICES[part.model]
+    assert drawn.name == part.name and drawn.polarity == kind.polarity
+    assert {rect.layer for rect in drawn.layout.rects} <= ALLOWED
+    gates = sorted((rect for rect in drawn.layout.rects if rect.layer == kind.transistor), key=lambda rect: rect.x0)
+    _, fingers = stage_plan(part.devices)
+    assert len(gates) == len(fingers) == sum(device.ng for device in part.devices)
+    area = sum((rect.x1 - rect.x0) * (rect.y1 - rect.y0) for rect in gates)
+    assert area == pytest.approx(sum(device.w * device.l for device in part.devices), rel=1e-3)
+    # one diffusion between neighbours, so every finger pitch is the same
+    pitches = {high.x0 - low.x0 for low, high in zip(gates, gates[1:])}
+    assert pitches == {part.devices[0].l + kit.SD_WIDTH}
+
+
+def test_a_stage_has_one_bar_for_each_net(staged):
+    part, drawn = staged
+    nets = {net for device in part.devices for net in device.terminals[:3]}
+    assert sorted(bar.net for bar in drawn.bars) == sorted(nets)
+    ordered = sorted(drawn.bars, key=lambda bar: bar.y0)
+    for low, high in zip(ordered, ordered[1:]):
+        assert high.y0 - low.y1 >= kit.WIDE_M2_SPACE
+    x0, y0, x1, y1 = drawn.layout.bbox()
+    assert (x0, y0) == (0, 0) and x1 == drawn.width and y1 <= drawn.height
+
+
+def test_a_pmos_stage_runs_its_end_diffusions_the_full_height():
+    part = next(stage for stage in STAGES if stage.model == "sg13_lv_pmos")
+    drawn = tile.stage(part)
+    full = [rect for rect in drawn.layout.rects if rect.layer == "pdiff" and (rect.y0, rect.y1) == (0, drawn.height)]
+    assert {rect.x0 for rect in full} >= {0} and {rect.x1 for rect in full} >= {drawn.width}
+
+
+def test_a_wider_stage_stretches_its_bars():
+    part = STAGES[0]
+    own = tile.stage(part)
+    wide = tile.stage(part, own.width + 1000)
+    assert (wide.width, wide.height) == (own.width + 1000, own.height)
+    assert all((rect.x0, rect.x1) == (0, wide.width) for rect in wide.layout.rects if rect.layer == "m2")
+
+
+def narrow_pair(finger: int) -> Stage:
+    first = Loose("a", "sg13_lv_nmos", ("X", "G", "S", "VSS"), 2 * finger, 130, 2)
+    second = Loose("b", "sg13_lv_nmos", ("Y", "H", "S", "VSS"), finger, 130, 1)
+    return Stage("pair", (first, second))
+
+
+def test_stage_fingers_just_wide_enough_for_three_bars():
+    # three bars of 400 nm with two 240 nm spaces, 135 nm in from each end of the fingers
+    tile.stage(narrow_pair(1950))
+    with pytest.raises(tile.TileError, match="need to be at least 1.950 um"):
+        tile.stage(narrow_pair(1945))
+
+
+def test_a_stage_with_three_gate_nets_is_refused():
+    devices = tuple(Loose(name, "sg13_lv_nmos", ("X", gate, "S", "VSS"), 4000, 130, 2)
+                    for name, gate in (("a", "G"), ("b", "H"), ("c", "K")))
+    with pytest.raises(tile.TileError, match="3 gate nets"):
+        tile.stage(Stage("three", devices))

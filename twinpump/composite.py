@@ -14,7 +14,7 @@ from dataclasses import dataclass, field
 
 from . import array, kit, passive, ring as guard_ring, tile
 from .geometry import Label, Layout
-from .records import Composite
+from .records import Composite, Stage
 
 STRAP = 260                 # Metal3 strap width in a column of tiles
 STRAP_PITCH = 480
@@ -34,6 +34,9 @@ GROUP_SPACE = {             # ring outer edge to ring outer edge
 RING_STRAP_OFFSET = kit.RING_WIDTH // 2
 SPINE = 300                 # Metal5 spine width
 SPINE_PITCH = SPINE + kit.M5_SPACE
+
+
+AUTO, FIRST, MORE = "auto", "first", "more"
 
 
 class LayoutError(ValueError):
@@ -61,6 +64,7 @@ class Column:
     x: int = 0
     straps: dict[str, int] = field(default_factory=dict)            # net: x, in the cell
     strap: int = STRAP                                              # their width
+    fixed: bool = False                                             # given as a column in the floorplan
 
 
 @dataclass
@@ -108,6 +112,8 @@ def _tile(built: tile.Tile, device) -> Part:
 
 
 def _loose(device, width=0) -> tuple[tile.Tile, tuple[str, str]]:
+    if isinstance(device, Stage):
+        return tile.stage(device, width), (kit.DEVICES[device.model].ring, device.bulk)
     if device.model in kit.DEVICES:
         kind = kit.DEVICES[device.model]
         built = tile.mos(device, width)
@@ -157,11 +163,9 @@ def plan(cell: Composite, cells: dict, height: int = 0) -> list[Group]:
     groups: dict[tuple[str, str], list[Part]] = {}
     primitives: dict[tuple[str, str], list[Part]] = {}
     for placed in cell.instances:
-        for key, part in _placed_parts(placed, cells[placed.cell]):
+        for key, part, _ in _placed_parts(placed, cells[placed.cell]):
             (primitives if part.device is None else groups).setdefault(key, []).append(part)
-    for device in cell.devices:
-        if device.model == "cap_cmim":
-            continue
+    for device in cell.parts:
         built, key = _loose(device)
         groups.setdefault(key, []).append(_tile(built, device))
 
@@ -187,22 +191,45 @@ def _whole(part: Part) -> Column:
     return Column(parts=[(part, 0)], width=part.width, height=part.height, straps=dict(part.straps), strap=kit.STRAP)
 
 
-def _placed_parts(placed, child) -> list[tuple[tuple[str, str], Part]]:
-    """A placed cell as parts with the ring that each needs: a primitive whole, a composite as a tile
-    for each of its loose devices."""
-    if isinstance(child, Composite):
-        parts = []
-        for device in child.devices:
-            renamed = _renamed(device, placed, child)
-            built, key = _loose(renamed)
-            parts.append((key, _tile(built, renamed)))
-        return parts
-    mapping = dict(zip(child.ports, placed.nets))
-    return [((child.ring, mapping.get(child.ring_net, child.ring_net)), _primitive(placed, child))]
+def _placed_parts(placed, child) -> list[tuple[tuple[str, str], Part, str]]:
+    """A placed cell as parts with the ring that each needs and how it stacks: a primitive whole, a
+    composite as a tile for each of its stages and loose devices, in the order of its floorplan."""
+    if not isinstance(child, Composite):
+        mapping = dict(zip(child.ports, placed.nets))
+        return [((child.ring, mapping.get(child.ring_net, child.ring_net)), _primitive(placed, child), AUTO)]
+    by_name = {part.name: part for part in child.parts}
+    if child.floorplan:
+        if len(child.floorplan) > 1:
+            raise LayoutError(f"{placed.name}: {child.name} is placed with a floorplan of one row only")
+        order = list(_modes(child.floorplan[0]))
+    else:
+        order = [(part.name, AUTO) for part in child.parts]
+    parts = []
+    for name, mode in order:
+        renamed = _renamed(by_name[name], placed, child)
+        built, key = _loose(renamed)
+        if mode == MORE and parts[-1][0] != key:
+            raise LayoutError(f"{placed.name}: the column of {name} in {child.name} holds parts of two wells")
+        parts.append((key, _tile(built, renamed), mode))
+    return parts
+
+
+def _modes(row):
+    """Each name of a floorplan row, and whether it stacks where it fits (AUTO), opens a column of
+    its own (FIRST) or stands on the part before it (MORE)."""
+    for entry in row:
+        if isinstance(entry, str):
+            yield entry, AUTO
+        else:
+            yield entry[0], FIRST
+            for name in entry[1:]:
+                yield name, MORE
 
 
 def _renamed(device, placed, child):
     """A loose device of a composite placed inside another, on the nets of the level above."""
+    if isinstance(device, Stage):
+        return Stage(f"{placed.name}_{device.name}", tuple(_renamed(member, placed, child) for member in device.devices))
     mapping = dict(zip(child.ports, placed.nets))
     terminals = tuple(mapping.get(net, f"{placed.name}_{net}") for net in device.terminals)
     return type(device)(f"{placed.name}_{device.name}", device.model, terminals, device.w, device.l, device.ng)
@@ -298,46 +325,53 @@ def floorplan(cell: Composite, cells: dict) -> list[list[Group]]:
     """The rows of `cell.floorplan`, each a list of groups: parts on one well that follow each other
     share a ring, primitives take a column each and tiles stack in order into columns."""
     placed = {instance.name: instance for instance in cell.instances}
-    loose = {device.name: device for device in cell.devices}
-    rows: list[list[tuple[tuple[str, str], list[Part]]]] = []
+    loose = {part.name: part for part in cell.parts}
+    rows: list[list[tuple[tuple[str, str], list[tuple[Part, str]]]]] = []
     for names in cell.floorplan:
-        runs: list[tuple[tuple[str, str], list[Part]]] = []
-        for name in names:
+        runs: list[tuple[tuple[str, str], list[tuple[Part, str]]]] = []
+        for name, mode in _modes(names):
             if name in placed:
+                if mode != AUTO:
+                    raise LayoutError(f"floorplan: {name} is a placed cell and stands in no column of parts")
                 entries = _placed_parts(placed[name], cells[placed[name].cell])
 
                 # a placed composite joins the ring that is open, then opens one for each other well
-                keys = list(dict.fromkeys(key for key, _ in entries))
+                keys = list(dict.fromkeys(key for key, _, _ in entries))
                 if runs and runs[-1][0] in keys:
                     keys.remove(runs[-1][0])
                     keys.insert(0, runs[-1][0])
-                entries = [(key, part) for wanted in keys for key, part in entries if key == wanted]
+                entries = [entry for wanted in keys for entry in entries if entry[0] == wanted]
             else:
                 built, key = _loose(loose[name])
-                entries = [(key, _tile(built, loose[name]))]
-            for key, part in entries:
+                entries = [(key, _tile(built, loose[name]), mode)]
+            for key, part, part_mode in entries:
                 if runs and runs[-1][0] == key:
-                    runs[-1][1].append(part)
+                    runs[-1][1].append((part, part_mode))
+                elif part_mode == MORE:
+                    raise LayoutError(f"floorplan: the column of {part.name} holds parts of two wells")
                 else:
-                    runs.append((key, [part]))
+                    runs.append((key, [(part, part_mode)]))
         rows.append(runs)
 
-    tallest = max(part.height for runs in rows for _, parts in runs for part in parts)
+    tallest = max(part.height for runs in rows for _, parts in runs for part, _ in parts)
     result = []
     for runs in rows:
         groups = []
         for key, parts in runs:
             group = Group(*key)
-            for part in parts:
+            for part, mode in parts:
                 last = group.columns[-1] if group.columns else None
                 if part.device is None:
                     group.columns.append(_whole(part))
-                elif last is not None and last.parts[0][0].device is not None \
+                elif mode == MORE:
+                    last.parts.append((part, last.height + tile.TILE_SPACE))
+                    last.height += tile.TILE_SPACE + part.height
+                elif mode == AUTO and last is not None and not last.fixed and last.parts[0][0].device is not None \
                         and last.height + tile.TILE_SPACE + part.height <= tallest:
                     last.parts.append((part, last.height + tile.TILE_SPACE))
                     last.height += tile.TILE_SPACE + part.height
                 else:
-                    group.columns.append(Column(parts=[(part, 0)], height=part.height))
+                    group.columns.append(Column(parts=[(part, 0)], height=part.height, fixed=mode == FIRST))
             for column in group.columns:
                 if column.parts[0][0].device is not None:
                     _widen(column)

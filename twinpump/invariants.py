@@ -18,7 +18,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from . import array, composite, kit
-from .records import LOOSE, BuildError, Cell, Composite, load
+from .records import LOOSE, BuildError, Cell, Composite, Stage, load, stage_plan
 
 INVARIANTS = ("centroid", "dummies", "guard_ring", "repeatable")
 
@@ -716,13 +716,19 @@ def _placement(placed, child: Cell, alone: Drawn, offset: tuple[int, int], group
 
 
 def _tile_fingers(part, x: int, y: int, group: int) -> list[Expected]:
-    """Fingers of a MOS tile, source first from the left as tile.mos draws them."""
+    """Fingers of a MOS tile from the left, a device's source first as tile.mos draws them, and a
+    stage's in the order of its plan."""
     device = part.device
     if device.model not in kit.DEVICES:
         return []
-    drain, gate, source, _ = device.terminals
     channel = kit.DEVICES[device.model].transistor
     gates = sorted((rect for rect in part.layout.rects if rect.layer == channel), key=lambda rect: rect.x0)
+    if isinstance(device, Stage):
+        diffusions, owners = stage_plan(device.devices)
+        return [Expected(part.name, owner, (x + rect.x0, y + rect.y0, x + rect.x1, y + rect.y1), gate,
+                         (diffusions[number], diffusions[number + 1]), group)
+                for number, (rect, (owner, gate)) in enumerate(zip(gates, owners))]
+    drain, gate, source, _ = device.terminals
     return [Expected(part.name, part.name, (x + rect.x0, y + rect.y0, x + rect.x1, y + rect.y1), gate,
                      (source, drain) if number % 2 == 0 else (drain, source), group)
             for number, rect in enumerate(gates)]

@@ -89,6 +89,21 @@ class Loose:
 
 
 @dataclass(frozen=True)
+class Stage:
+    """Loose transistors on one well drawn as one row, each joining the next on a shared diffusion."""
+    name: str
+    devices: tuple[Loose, ...]
+
+    @property
+    def model(self) -> str:
+        return self.devices[0].model
+
+    @property
+    def bulk(self) -> str:
+        return self.devices[0].terminals[3]
+
+
+@dataclass(frozen=True)
 class Ratio:
     """Transistors of a composite on the gate and source of a matched group, at a size that fits no unit of it."""
     cell: str                   # primitive that holds the group, placed below or beside the composite
@@ -106,7 +121,21 @@ class Composite:
     devices: tuple[Loose, ...]
     cells: tuple[str, ...]      # every cell used below, deepest first
     ratio: tuple[Ratio, ...] = ()
-    floorplan: tuple[tuple[str, ...], ...] = ()     # rows from the top, parts from the left
+    floorplan: tuple[tuple, ...] = ()     # rows from the top, parts from the left, a tuple of names a column
+    stages: tuple[Stage, ...] = ()
+
+    @property
+    def parts(self) -> list:
+        """Stages and the loose devices outside them, capacitors left out, each stage where its first device is."""
+        staged = {device.name: stage for stage in self.stages for device in stage.devices}
+        found = []
+        for device in self.devices:
+            if device.model == "cap_cmim":
+                continue
+            part = staged.get(device.name, device)
+            if part not in found:
+                found.append(part)
+        return found
 
     @property
     def nets(self) -> list[str]:
@@ -130,7 +159,7 @@ ROW_FIELDS = {
         "optional": ("rows", "bulk"),
     },
 }
-COMPOSITE_FIELDS = {"required": ("primitive", "ports"), "optional": ("instances", "devices", "ratio", "floorplan")}
+COMPOSITE_FIELDS = {"required": ("primitive", "ports"), "optional": ("instances", "devices", "ratio", "stages", "floorplan")}
 UNIT_FIELDS = {"required": ("device", "drain", "count"), "optional": ("gate", "source")}
 TIER_FIELDS = {"required": ("device", "gate", "l"), "optional": ()}
 PRIMITIVES = tuple(ROW_FIELDS) + ("composite",)
@@ -387,21 +416,93 @@ def _composite(path: Path, name: str, fields: dict, seen: tuple) -> Composite:
         raise _FieldError(f"ports {', '.join(missing)} are on no net of the cell")
     if "ratio" in fields:
         composite = replace(composite, ratio=_ratio(path, composite, fields["ratio"], seen))
+    if "stages" in fields:
+        composite = replace(composite, stages=_stages(composite, fields["stages"]))
     if "floorplan" in fields:
         composite = replace(composite, floorplan=_floorplan(composite, fields["floorplan"]))
     return composite
 
 
-def _floorplan(composite: Composite, rows) -> tuple[tuple[str, ...], ...]:
-    """Rows of part names that place every instance and every loose device but the capacitors exactly once."""
+def _stages(composite: Composite, entries) -> tuple[Stage, ...]:
+    if not isinstance(entries, dict) or not entries:
+        raise _FieldError("stages must map each stage name to a list of two or more loose transistors")
+    loose = {device.name: device for device in composite.devices if device.model in kit.DEVICES}
+    taken = {placed.name for placed in composite.instances} | {device.name for device in composite.devices}
+    stages, seen = [], set()
+    for name, members in entries.items():
+        name = _text({"stage": name}, "stage")
+        if name in taken:
+            raise _FieldError(f"stage {name} has the name of an instance, a device or another stage")
+        taken.add(name)
+        if not isinstance(members, list) or len(members) < 2 or not all(isinstance(m, str) for m in members):
+            raise _FieldError(f"stage {name} must list two or more loose transistors by name")
+        unknown = [member for member in members if member not in loose]
+        if unknown:
+            raise _FieldError(f"stage {name}: {', '.join(unknown)} is no loose transistor of the cell")
+        twice = [member for member in members if member in seen or members.count(member) > 1]
+        if twice:
+            raise _FieldError(f"stage {name}: {twice[0]} is in a stage already")
+        seen.update(members)
+        devices = tuple(loose[member] for member in members)
+        first = devices[0]
+        for device in devices[1:]:
+            if (device.model, device.terminals[3], device.l, device.w // device.ng) != \
+                    (first.model, first.terminals[3], first.l, first.w // first.ng):
+                raise _FieldError(f"stage {name}: {device.name} differs from {first.name} in model, bulk,"
+                                  " length or finger width")
+        try:
+            stage_plan(devices)
+        except ValueError as error:
+            raise _FieldError(f"stage {name}: {error}") from None
+        stages.append(Stage(name, devices))
+    return tuple(stages)
+
+
+def stage_plan(devices) -> tuple[list[str], list[tuple[str, str]]]:
+    """Net of every diffusion of a stage from left to right, and the device and gate net of every
+    finger; ValueError when two neighbours share no diffusion or the stage has over two gate nets."""
+    gates = list(dict.fromkeys(device.terminals[1] for device in devices))
+    if len(gates) > 2:
+        raise ValueError(f"{len(gates)} gate nets ({', '.join(gates)}); a row contacts two at most")
+    diffusions, fingers = [], []
+    for number, device in enumerate(devices):
+        drain, gate, source, _ = device.terminals
+        if gate in (drain, source):
+            raise ValueError(f"{device.name} has its gate on its own diffusion")
+        if number == 0:
+            after = devices[1].terminals
+            ends = [(source, drain), (drain, source)]
+            fitting = [(start, other) for start, other in ends
+                       if (start if device.ng % 2 == 0 else other) in (after[0], after[2])]
+            if not fitting:
+                raise ValueError(f"{device.name} cannot end on a diffusion of {devices[1].name}")
+            start, other = fitting[0]
+        else:
+            start = diffusions[-1]
+            if start not in (drain, source):
+                raise ValueError(f"{devices[number - 1].name} and {device.name} share no diffusion")
+            other = drain if start == source else source
+            diffusions.pop()
+        for place in range(device.ng + 1):
+            diffusions.append(start if place % 2 == 0 else other)
+        fingers += [(device.name, gate)] * device.ng
+    return diffusions, fingers
+
+
+def _floorplan(composite: Composite, rows) -> tuple[tuple, ...]:
+    """Rows of parts that place every instance, stage and loose device but the capacitors exactly
+    once; a part is a name, or a list of names that stand in one column from the bottom up."""
     if not isinstance(rows, list) or not rows or not all(isinstance(row, list) and row for row in rows):
         raise _FieldError("floorplan must be a list of rows, each a list of parts by name")
-    names = [name for row in rows for name in row]
-    bad = [name for name in names if not isinstance(name, str)]
-    if bad:
-        raise _FieldError(f"floorplan: {bad[0]!r} is no part name")
+    names = []
+    for entry in (entry for row in rows for entry in row):
+        column = entry if isinstance(entry, list) else [entry]
+        bad = [name for name in column if not isinstance(name, str)]
+        if bad or not column:
+            raise _FieldError(f"floorplan: {(bad or [entry])[0]!r} is no part name")
+        names += column
     parts = [placed.name for placed in composite.instances]
-    parts += [device.name for device in composite.devices if device.model != "cap_cmim"]
+    parts += [part.name for part in composite.parts]
     unknown = [name for name in names if name not in parts]
     if unknown:
         raise _FieldError(f"floorplan names {', '.join(unknown)}, which the cell does not place"
@@ -412,7 +513,7 @@ def _floorplan(composite: Composite, rows) -> tuple[tuple[str, ...], ...]:
     missing = [name for name in parts if name not in names]
     if missing:
         raise _FieldError(f"floorplan leaves out {', '.join(missing)}")
-    return tuple(tuple(row) for row in rows)
+    return tuple(tuple(tuple(entry) if isinstance(entry, list) else entry for entry in row) for row in rows)
 
 
 def loose_transistors(composite: Composite) -> dict[str, Loose]:

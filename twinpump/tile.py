@@ -10,11 +10,12 @@ from dataclasses import dataclass, field
 
 from . import kit
 from .geometry import Layout
-from .records import Loose
+from .records import Loose, Stage, stage_plan
 from .rows import Finger, strip
 
 BAR_SPACE = kit.WIDE_M2_SPACE
 TILE_SPACE = kit.WIDE_M2_SPACE
+STAGE_MARGIN = BAR_SPACE - (kit.STRIP_MIDDLE - kit.BUS // 2)     # a stage's bars start this far inside its fingers
 
 
 class TileError(ValueError):
@@ -193,3 +194,95 @@ def mos(device: Loose, width: int = 0) -> Tile:
         placed.append(Bar(net, y0 - bottom, y1 - bottom))
     return Tile(name=device.name, layout=layout, width=total, height=top - bottom, bars=placed,
                 polarity=kind.polarity)
+
+
+def stage(part: Stage, width: int = 0) -> Tile:
+    """The devices of `part` in one row, each gate net contacted in a strip at one end of the
+    fingers, one Metal2 bus for each diffusion net over the fingers; bars stretched to max(own width, width)."""
+    kind, finger = _checked(part.devices[0], width)
+    for device in part.devices[1:]:
+        _checked(device, width)
+    try:
+        diffusions, gates = stage_plan(part.devices)
+    except ValueError as error:
+        raise TileError(f"{part.name}: {error}") from None
+    strips = list(dict.fromkeys(gate for _, gate in gates))
+    stacked = list(dict.fromkeys(diffusions))
+    length = part.devices[0].l
+
+    # vertical plan: first gate strip, diffusion under the buses, second gate strip
+    diffusion_y0 = kit.STRIP_DEPTH
+    diffusion_y1 = diffusion_y0 + finger
+    # the bars keep BAR_SPACE (M2.e) from the buses of the gate strips as well as from each other
+    low = diffusion_y0 + STAGE_MARGIN
+    high = diffusion_y1 - (STAGE_MARGIN if len(strips) > 1 else 0)
+    needed = len(stacked) * kit.BUS + (len(stacked) - 1) * BAR_SPACE
+    if needed > high - low:
+        raise TileError(f"{part.name}: fingers {finger / 1000:.3f} um wide cannot carry the Metal2 bars of"
+                        f" {', '.join(stacked)}; they need to be at least {(needed + finger - (high - low)) / 1000:.3f} um")
+    bars = {}
+    y = low + (high - low - needed) // 2 // kit.GRID * kit.GRID
+    for net in stacked:
+        bars[net] = (y, y + kit.BUS)
+        y += kit.BUS + BAR_SPACE
+    for number, net in enumerate(strips):
+        middle = diffusion_y1 + kit.STRIP_MIDDLE if number else diffusion_y0 - kit.STRIP_MIDDLE
+        bars[net] = (middle - kit.BUS // 2, middle + kit.BUS // 2)
+    top = diffusion_y1 + (kit.STRIP_DEPTH if len(strips) > 1 else kit.GATE_ENDCAP)
+
+    # horizontal plan, an end diffusion as narrow as its contact allows
+    outer = kit.CONT_IN_DIFF + kit.CONT + kit.CONT_TO_GATE
+    edges = []
+    x = outer
+    for _ in gates:
+        edges.append((x, x + length))
+        x += length + kit.SD_WIDTH
+    own = x - kit.SD_WIDTH + outer
+    centres = [kit.CONT_IN_DIFF + kit.CONT // 2] + [x1 + kit.CONT_TO_GATE + kit.CONT // 2 for _, x1 in edges]
+    total = max(own, width)
+    dx = (total - own) // 2 // kit.GRID * kit.GRID
+
+    local = Layout()
+    local.add(kind.diffusion, 0, diffusion_y0, own, diffusion_y1)
+    fingers = []
+    for (device, net), (x0, x1) in zip(gates, edges):
+        local.add(kind.transistor, x0, diffusion_y0, x1, diffusion_y1)
+        contact = x0 + (length - kit.CONT) // 2 // kit.GRID * kit.GRID + kit.CONT // 2
+        fingers.append(Finger(device, net, x0, x1, contact))
+    for number in range(len(strips)):
+        edge = diffusion_y1 if number else diffusion_y0
+        strip(local, [finger for finger in fingers if strips.index(finger.gate) == number], edge, not number)
+    for finger in fingers:
+        if strips.index(finger.gate):
+            local.add("poly", finger.x0, diffusion_y0 - kit.GATE_ENDCAP, finger.x1, diffusion_y0)
+        else:
+            local.add("poly", finger.x0, diffusion_y1, finger.x1, diffusion_y1 + kit.GATE_ENDCAP)
+
+    # Stacked PMOS tiles need their pSD merged over the full width (see mos), so the end
+    # diffusions of a PMOS stage run the tile's full height.
+    if kind.polarity == "p":
+        poly = [rect for rect in local.rects if rect.layer == "poly"]
+        cuts = [rect for rect in local.rects if rect.layer == "pc"]
+        left = min(min(rect.x0 for rect in poly) - kit.POLY_TO_DIFF, min(rect.x0 for rect in cuts) - kit.POLY_CONT_TO_DIFF)
+        right = max(max(rect.x1 for rect in poly) + kit.POLY_TO_DIFF, max(rect.x1 for rect in cuts) + kit.POLY_CONT_TO_DIFF)
+        local.add(kind.diffusion, 0, 0, left, top)
+        local.add(kind.diffusion, right, 0, own, top)
+
+    # contacted diffusion under a Metal1 strip, with a Via1 where it crosses its own bar
+    half = kit.M1_STRIP // 2
+    for net, centre in zip(diffusions, centres):
+        local.add(kind.diffusion_contact, centre - kit.CONT // 2, diffusion_y0 + kit.CONT_IN_DIFF,
+                  centre + kit.CONT // 2, diffusion_y1 - kit.CONT_IN_DIFF)
+        local.add("m1", centre - half, diffusion_y0 + kit.CONT_IN_DIFF - kit.M1_CONT_END, centre + half,
+                  diffusion_y1 - kit.CONT_IN_DIFF + kit.M1_CONT_END)
+        bar_y0, bar_y1 = bars[net]
+        middle = (bar_y0 + bar_y1) // 2
+        local.add("via1", centre - kit.VIA // 2, middle - kit.VIA // 2, centre + kit.VIA // 2, middle + kit.VIA // 2)
+
+    layout = Layout()
+    layout.extend(local, dx, 0)
+    placed = []
+    for net, (y0, y1) in sorted(bars.items(), key=lambda item: item[1]):
+        layout.add("m2", 0, y0, total, y1)
+        placed.append(Bar(net, y0, y1))
+    return Tile(name=part.name, layout=layout, width=total, height=top, bars=placed, polarity=kind.polarity)

@@ -1,0 +1,9 @@
+# a stage that names a device the cell does not hold
+stage_unknown:
+  primitive: composite
+  ports: [IN, OUT, VSS]
+  devices:
+    tail: {device: sg13_lv_nmos, d: OUT, g: IN, s: VSS, b: VSS, w: 2.0, l: 0.13, ng: 2}
+    sink: {device: sg13_lv_nmos, d: OUT, g: OUT, s: VSS, b: VSS, w: 2.0, l: 0.13, ng: 2}
+  stages:
+    pair: [tail, tial]

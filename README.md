@@ -115,6 +115,17 @@ declared, and every declared device that shares neither:
     mirror_p.source: [vlp_source]
 ```
 
+Loose transistors of one well that meet on a diffusion net can be drawn as one row, a stage, and a
+floorplan gives the rows of a composite from the top and their parts from the left, a list of names
+standing in one column (doc/composites.rst):
+
+```yaml
+  stages:
+    true_n_latch: [true_n, latch_cn]
+  floorplan:
+    - [[true_n_latch, comp_n_latch, first_n], pass_n]
+```
+
 Rows are drawn exactly as written, with their Metal2 buses over the fingers and each gate
 contacted at one end (doc/mirrors.rst). A bad entry stops the build with one line that names the file
 and the entry, and leaves none of that cell's views in `build/`. One such entry is a dummy net that

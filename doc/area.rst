@@ -28,12 +28,12 @@ which a shared ring in cp_quad would hold.
      - Dummy gate (um2)
      - Gate density
    * - mirror_p
-     - 64.36 x 11.33
-     - 729.2
-     - 610.7
+     - 64.36 x 11.36
+     - 731.1
+     - 612.5
      - 336.0
      - 28.0
-     - 0.461
+     - 0.460
    * - mirror_n
      - 65.74 x 10.64
      - 699.5
@@ -42,12 +42,12 @@ which a shared ring in cp_quad would hold.
      - 90.0
      - 0.515
    * - quad_p
-     - 56.24 x 13.43
-     - 755.3
-     - 646.4
+     - 56.24 x 13.46
+     - 757.0
+     - 648.0
      - 354.9
      - 23.7
-     - 0.470
+     - 0.469
    * - quad_n
      - 50.18 x 12.24
      - 614.2
@@ -77,9 +77,9 @@ which a shared ring in cp_quad would hold.
      - 0.0
      - 0.038
    * - cp_branch
-     - 100.21 x 24.41
-     - 2446.1
-     - 1766.2
+     - 100.21 x 24.44
+     - 2449.1
+     - 1768.9
      - 719.1
      - 119.1
      - 0.294
@@ -132,7 +132,7 @@ capacitors of cp_bias lie over the cell and cost no area of their own.
      - cp_branch (um2)
      - cp_bias (um2)
    * - Arrays (mirror_p and mirror_n with their dummies)
-     - 1157.4
+     - 1159.3
      -
    * - Steering pairs and the replica switches
      - 46.9
@@ -150,10 +150,10 @@ capacitors of cp_bias lie over the cell and cost no area of their own.
      -
      - 509.2
    * - Rings, spacing and routing
-     - 1109.7
+     - 1110.9
      - 525.1
    * - Total
-     - 2446.1
+     - 2449.1
      - 2109.7
    * - MIM over the cell (three capacitor boxes, plates and tabs)
      -
@@ -204,7 +204,7 @@ rings line are still estimates.
      - Source
    * - PMOS array: four sources with trims and the VBP reference, dummies
      - 646
-     - 646
+     - 648
      - drawn, quad_p inside its ring
    * - NMOS array: four sinks and the replica leg, dummies
      - 549
@@ -235,21 +235,21 @@ rings line are still estimates.
      - 400
      - 400
      - estimate: the budget's line; in cp_branch and cp_bias this share is
-       1110 and 525 um2
+       1111 and 525 um2
    * - Total
      - 2945
-     - 4045
-     - 3495 drawn, 550 estimated
+     - 4047
+     - 3497 drawn, 550 estimated
 
 The drive line is met by a drawn figure: four branches' drives and gate
 buffers come to 528 um2 against 550 um2, where they came to 1113 um2 before
-the stages. The drawn parts put the pump at about 4045 um2 against the
+the stages. The drawn parts put the pump at about 4047 um2 against the
 3000 um2 of pump_area, and the row stays on signoff/pending. cp_bias (1584
 against 450 um2 with its decoupling) is where it is lost now. Its
 long-channel devices themselves are large, and the MOS decoupling (380 um2 of
 gate) can move to MIM over the arrays once the capacitors of cp_quad are
 placed. The rings line is the other risk, since cp_branch alone spends
-1110 um2 on rings, spacing and tracks against the 400 of the whole pump. No
+1111 um2 on rings, spacing and tracks against the 400 of the whole pump. No
 sigma, headroom or charge row is given up for the area.
 
 The MIM of cp_bias comes to 1088 um2 of capacitor boxes (the VBP capacitor of

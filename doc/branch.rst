@@ -385,7 +385,7 @@ Area
 
 The drawn areas and gate densities of the arrays and pairs are kept in
 doc/area.rst, with the cp_quad budget line by line. With dense rows mirror_p
-measures 729.2 um2 and mirror_n 699.5 um2, against 1234.8 and 1165.4 um2 when
+measures 731.1 um2 and mirror_n 699.5 um2, against 1234.8 and 1165.4 um2 when
 the buses ran beside the fingers. cp_branch has no area row, so its arrays keep
 their sizes and their sigma (below). The pump's area is set by cp_quad, whose
 shared arrays quad_p and quad_n are drawn at smaller units (doc/mirrors.rst).

@@ -149,7 +149,7 @@ there.
        for steer_n, and doc/area.rst gives their gate densities. An estimate from these densities puts cp_quad near
        7800 um2 (doc/branch.rst), so the sizes that meet R1 and R4 do not fit
        as drawn. The drawn parts of cp_branch and cp_bias now put it at about
-       4045 um2 (doc/area.rst). The row pump_area stays open until cp_quad is
+       4047 um2 (doc/area.rst). The row pump_area stays open until cp_quad is
        drawn, and no sigma or headroom is given up for it. Pending rows
        ``unbuilt:review:R6`` and ``twinpump:spec:pump_area``.
    * - R7
@@ -324,8 +324,8 @@ there.
        each line is replaced by the drawn figure as its part is drawn. No
        sigma, headroom or charge row is given up for the area.
      - Partly built. Rows are drawn with their buses over the fingers, and
-       the two arrays of cp_quad are drawn: quad_p in 755.3 um2 at a gate
-       density of 0.470 and quad_n in 614.2 um2 at 0.539. doc/area.rst gives
+       the two arrays of cp_quad are drawn: quad_p in 757.0 um2 at a gate
+       density of 0.469 and quad_n in 614.2 um2 at 0.539. doc/area.rst gives
        the drawn area of every laid-out cell (from ``make area``) and the
        cp_quad budget line by line, at about 2740 um2 with the arrays and
        pairs drawn and the other lines estimated. The steering switches are
@@ -343,7 +343,7 @@ there.
        extracted layout, the drives and gate buffers take 132.1 um2 a branch
        (16.5 um2 of gate, density 0.125), 528 um2 for four against the
        550 um2 line of the fifth review round, and the budget comes to about
-       4045 um2, mostly over in cp_bias and the rings. cp_quad is not drawn.
+       4047 um2, mostly over in cp_bias and the rings. cp_quad is not drawn.
        Pending rows ``unbuilt:review:R16`` and ``twinpump:spec:pump_area``.
    * - R17
      - At the sizes of doc/branch.rst the 40 fixed seeds of CI read 0.63 %
@@ -656,7 +656,7 @@ show it, and all four hold for the plan.
        rail decoupling above the arrays.
      - The first drawn mirrors showed the same trend, with mirror_p at
        336 um2 of gate in 1234.8 um2 and the buses beside the fingers. The
-       rows now carry their buses over the fingers (mirror_p 729.2 um2), the
+       rows now carry their buses over the fingers (mirror_p 731.1 um2), the
        shared arrays quad_p and quad_n are drawn at smaller units, and the
        budget in doc/area.rst comes to about 2740 um2 with the drives at their
        budget line and about 2980 um2 with the drives and switches sized for

@@ -95,6 +95,11 @@ The invariants
        device shares the group's nets. A group may sit in a placed cell or
        beside the composite (mirror_n beside cp_bias). The line lists the
        ratio devices that it left out.
+   * - wide_space
+     - Every cell. No two metal lines, of which at least one is wider than
+       0.30 um on Metal1 or 0.39 um on Metal2 to Metal5, stand closer than
+       0.22 um (M1.e) or 0.24 um (Mn.e) over more than 1 um of parallel run
+       (twinpump/widespace.py).
    * - repeatable
      - Two fresh builds of the YAML, under the Python hash seeds 1 and 2, give
        byte-identical SPICE and CDL netlists and Magic Tcl, and the netlists
@@ -277,6 +282,19 @@ of mirror_p's. ``signoff run`` catches both layout faults. The whole of
 ``make check`` takes about 6 s on two cores, of which reading the three
 composites takes under 1 s.
 
+wide_space stands in for part of signoff's drc. The kit's KLayout deck,
+which signoff's drc runs, checks M2.e as a separation between all Metal2 and
+its wide part, and that separation does not report two wide lines that face
+each other. mirror_p and quad_p passed it with the 0.40 um bus of a gate strip
+0.21 um from the first bus over the fingers, and with the top strip's bus of
+one row 0.21 um from the bottom strip's bus of the next, over the whole row,
+where Magic's full DRC style reports M2.e. The first run of wide_space found
+one such space in mirror_p, five in quad_p and one in cp_branch (its
+mirror_p). The rows now keep 0.24 um there (doc/mirrors.rst), which added
+30 nm to the height of mirror_p and quad_p, and ``make check`` passes
+wide_space on every cell. The gap in signoff's check stays on
+signoff/pending as a tool row.
+
 The first run of the check found steer_p and steer_n drawn interdigitated in
 one row (ABAB), which leaves each switch 510 nm (one finger pitch) off the
 pair's centroid, although the YAML names the pair as a matched group. Both
@@ -285,6 +303,13 @@ source.
 
 Tests
 -----
+
+tests/test_widespace.py draws pairs of lines into a GDS: two 0.40 um lines
+0.235 um apart fail and 0.240 um apart pass, two 0.39 um lines pass at
+0.21 um, one wide line fails with the narrow one below or above it, a parallel
+run of exactly 1.000 um passes and one of 1.005 um fails, Metal1 lines over
+0.30 um fail at 0.215 um and pass at 0.220 um, and a missing, garbled or
+foreign GDS fails. The built mirror_p, quad_p and cp_branch must pass.
 
 tests/test_invariants.py builds small_mirror and explicit_aabb from
 tests/cases through Magic and edits copies of their GDS. It holds each limit

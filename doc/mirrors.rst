@@ -15,10 +15,15 @@ row, run over the fingers, and each contacted diffusion carries a Metal1 strip
 over the whole finger width with a Via1 where it crosses its own bus. Gates are
 contacted at one end, in a strip that carries the gate net's own bus. A row
 with a second gate net (VTP in mirror_p and quad_p) has its second strip at the
-other end. The fingers must be at least as wide as the buses over them plus
-0.105 um at each strip, so a row with six diffusion nets (quad_p) needs
-4.51 um fingers. The build stops with one line naming the cell when a row's
-fingers are too narrow. Metal3 straps join each net across the rows.
+other end. The buses over the fingers are 0.39 um wide and 0.3 um apart, the
+rail 0.8 um, and the strips' buses 0.4 um. A line over 0.39 um wide must keep
+0.24 um from its neighbours where they run side by side for over 1 um (M2.e),
+so the stack starts 0.135 um inside the fingers at each strip, and a row whose
+top is a strip's bus stands 0.24 um below the next row. The fingers must be at
+least as wide as the buses over them plus 0.135 um at each strip, so a row
+with six diffusion nets (quad_p) needs 4.52 um fingers. The build stops with
+one line naming the cell when a row's fingers are too narrow. Metal3 straps
+join each net across the rows.
 
 quad_p uses units of a single finger. Two fingers around one drain then form a
 pair, and a trim finger shares its drain with a finger of its own source (the

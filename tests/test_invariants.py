@@ -53,7 +53,7 @@ def device_boxes(gds, device):
 
 def test_small_mirror_passes_every_invariant(built):
     results = verdicts(built)
-    assert [results[name].verdict for name in invariants.INVARIANTS] == ["PASS"] * 4
+    assert [results[name].verdict for name in invariants.INVARIANTS] == ["PASS"] * 5
     assert "worst offset 0.0 nm" in results["centroid"].detail
 
 
@@ -398,7 +398,7 @@ def test_command_exit_codes(built):
     command = [sys.executable, "-m", "twinpump.invariants", "--build", str(built)]
     assert subprocess.run(command, cwd=ROOT, capture_output=True).returncode == 2
     passing = subprocess.run(command + [str(CASES / "small_mirror.yaml")], cwd=ROOT, capture_output=True, text=True)
-    assert passing.returncode == 0 and passing.stdout.count(": PASS") == 4
+    assert passing.returncode == 0 and passing.stdout.count(": PASS") == 5
     failing = subprocess.run(command + [str(CASES / "explicit_aabb.yaml")], cwd=ROOT, capture_output=True, text=True)
     assert failing.returncode == 1 and "explicit_aabb centroid: FAIL" in failing.stdout
 
@@ -538,8 +538,9 @@ def test_composite_reports_shared_nets_between_the_layout_and_repeatable(composi
     # these composites are built without GDS, so their layout lines fail
     results = invariants.check(CASES / "ratio_declared.yaml", composites)
     assert [(result.invariant, result.verdict) for result in results] == [
-        ("centroid", "FAIL"), ("dummies", "FAIL"), ("guard_ring", "FAIL"), ("shared_nets", "PASS"), ("repeatable", "PASS")]
-    assert all("ratio_declared.gds is missing" in result.detail for result in results[:3])
+        ("centroid", "FAIL"), ("dummies", "FAIL"), ("guard_ring", "FAIL"), ("wide_space", "FAIL"), ("shared_nets", "PASS"),
+        ("repeatable", "PASS")]
+    assert all("ratio_declared.gds is missing" in result.detail for result in results[:4])
     command = [sys.executable, "-m", "twinpump.invariants", "--build", str(composites), str(CASES / "ratio_undeclared.yaml")]
     failing = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert failing.returncode == 1 and "ratio_undeclared shared_nets: FAIL tail" in failing.stdout

@@ -28,14 +28,14 @@ def test_second_gate_net_is_contacted_on_top(variant):
     assert [net for net, y0, y1 in row.buses if y0 >= high] == ["TRIM"]
 
 
-@pytest.mark.parametrize("w, fits", [(2.3, False), (2.305, True)])
+@pytest.mark.parametrize("w, fits", [(2.31, False), (2.315, True)])
 def test_fingers_must_carry_the_bus_stack(variant, tmp_path, w, fits):
-    # VSS rail 0.8 um, VBN and OUT 0.4 um, two 0.3 um spaces, and 0.105 um clear of the gate strip's bus
+    # VSS rail 0.8 um, VBN and OUT 0.39 um, two 0.3 um spaces, and 0.135 um clear of the gate strip's bus (M2.e)
     path = variant("small_mirror", "narrow", w=w)
     if fits:
         assert views(path, tmp_path)
     else:
-        with pytest.raises(BuildError, match="fingers 2.300 um wide cannot carry the 2.200 um of Metal2 buses"):
+        with pytest.raises(BuildError, match="fingers 2.310 um wide cannot carry the 2.180 um of Metal2 buses"):
             views(path, tmp_path)
 
 

@@ -45,7 +45,8 @@ def content(cell: Cell) -> Content:
              for index, sequence in enumerate(cell.rows)]
     widest = max(row.width for row in drawn)
 
-    # rows from the bottom up, each centred on the widest
+    # rows from the bottom up, each centred on the widest; a row that ends in a gate strip's bus keeps
+    # M2.e's space from the bus at the foot of the next row
     layout = Layout()
     offsets = []
     y = 0
@@ -53,7 +54,8 @@ def content(cell: Cell) -> Content:
         dx = ((widest - row.width) // 2 // kit.GRID) * kit.GRID
         offsets.append((dx, y))
         layout.extend(row.layout, dx, y)
-        y += row.height + kit.M2_SPACE
+        on_top = any(bus_y1 == row.height for _, _, bus_y1 in row.buses)
+        y += row.height + (kit.WIDE_M2_SPACE if on_top else kit.M2_SPACE)
     rows_box = layout.bbox()
 
     # one Metal3 strap for each net, centred on the rows

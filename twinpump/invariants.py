@@ -17,10 +17,10 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from . import array, composite, kit
+from . import array, composite, kit, widespace
 from .records import LOOSE, BuildError, Cell, Composite, Stage, load, stage_plan
 
-INVARIANTS = ("centroid", "dummies", "guard_ring", "repeatable")
+INVARIANTS = ("centroid", "dummies", "guard_ring", "wide_space", "repeatable")
 
 # layers above Metal3, from the kit's libs.tech/klayout/tech/sg13g2.map
 UPPER = {
@@ -1060,7 +1060,7 @@ def check(path, build="build") -> list[Result]:
             shared = shared_composite_nets(cell, build)
         except CheckError as error:
             shared = Result(cell.name, "shared_nets", "FAIL", str(error))
-        return results + [shared, repeatable(path, build)]
+        return results + [wide_space(cell.name, build), shared, repeatable(path, build)]
 
     try:
         drawn = read(Path(build) / "gds" / f"{cell.name}.gds", cell.name)
@@ -1070,7 +1070,26 @@ def check(path, build="build") -> list[Result]:
         results = [_guarded(centroid, cell, drawn, netlist.read_text()), dummies(cell, drawn), guard_ring(cell, drawn)]
     except CheckError as error:
         results = [Result(cell.name, invariant, "FAIL", str(error)) for invariant in INVARIANTS[:3]]
-    return results + [repeatable(path, build)]
+    return results + [wide_space(cell.name, build), repeatable(path, build)]
+
+
+def wide_space(name: str, build) -> Result:
+    """M1.e and Mn.e on the built GDS, which stand in for the kit deck's check (twinpump.widespace)."""
+    try:
+        found = widespace.check(Path(build) / "gds" / f"{name}.gds", name)
+    except widespace.SpaceError as error:
+        return Result(name, "wide_space", "FAIL", str(error))
+    problems = []
+    for layer, count, first in found:
+        if count:
+            a, b = first.first.bbox().center(), first.second.bbox().center()
+            problems.append(f"{layer}: {count} spaces under its limit beside a wide line, the first between"
+                            f" ({a.x / 1000:.3f}, {a.y / 1000:.3f}) and ({b.x / 1000:.3f}, {b.y / 1000:.3f}) um")
+    limits = ", ".join(f"{layer} {space / 1000:.2f} um beside lines over {wide / 1000:.2f} um"
+                       for layer, _, wide, space in widespace.RULES[:2])
+    return _result(name, "wide_space", problems,
+                   f"no space under the limit over more than {widespace.RUN / 1000:.1f} um of run on Metal1 to Metal5"
+                   f" ({limits}, and as Metal2 on Metal3 to Metal5)")
 
 
 def _guarded(check_one, cell, *arguments) -> Result:

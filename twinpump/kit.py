@@ -61,7 +61,7 @@ BUS = 400
 RAIL_BUS = 800
 BUS_SPACE = 300
 M2_SPACE = 210              # M2.b, between rows
-STACK_MARGIN = 105          # a strip's bus stops 105 nm short of the diffusion, so the stack starts 105 nm inside it
+STACK_MARGIN = 135          # a strip's bus stops 105 nm short of the diffusion, so the stack keeps M2.e's 240 nm from it
 STRAP = 400                 # Metal3 straps across rows
 STRAP_PITCH = 1000
 

@@ -50,8 +50,13 @@ class RowError(ValueError):
     pass
 
 
+# Buses over the fingers are 390 nm, no wide lines under M2.e (over 0.39 um), while the gate strips'
+# buses are 400 nm and keep M2.e's 0.24 um from the stack (kit.STACK_MARGIN).
+ROW_BUS = 390
+
+
 def bus_height(net: str, rail: str) -> int:
-    return kit.RAIL_BUS if net == rail else kit.BUS
+    return kit.RAIL_BUS if net == rail else ROW_BUS
 
 
 def stack_height(nets: list[str], rail: str) -> int:
@@ -191,7 +196,7 @@ def draw(cell: Cell, index: int, sequence: str, gate_nets: list[str], diffusion_
         strip_y0 = diffusion_y0 - kit.STRIP_M1_FAR if outer else diffusion_y0 + kit.CONT_IN_DIFF - kit.M1_CONT_END
         layout.add("m1", centre - half, strip_y0, centre + half, diffusion_y1 - kit.CONT_IN_DIFF + kit.M1_CONT_END)
         bus_y0, bus_y1 = diffusion_bus[net]
-        via_y0, via_y1 = bus_y0 + (kit.BUS - kit.VIA) // 2, bus_y1 - (kit.BUS - kit.VIA) // 2
+        via_y0, via_y1 = bus_y0 + (ROW_BUS - kit.VIA) // 2, bus_y1 - (ROW_BUS - kit.VIA) // 2
         layout.add("via1", centre - kit.VIA // 2, via_y0, centre + kit.VIA // 2, via_y1)
 
     # dummy gates tied to the outer strip at each end, in the first gate strip

@@ -15,7 +15,6 @@ from .rows import Finger, strip
 
 BAR_SPACE = kit.WIDE_M2_SPACE
 TILE_SPACE = kit.WIDE_M2_SPACE
-STAGE_MARGIN = BAR_SPACE - (kit.STRIP_MIDDLE - kit.BUS // 2)     # a stage's bars start this far inside its fingers
 
 
 class TileError(ValueError):
@@ -213,9 +212,8 @@ def stage(part: Stage, width: int = 0) -> Tile:
     # vertical plan: first gate strip, diffusion under the buses, second gate strip
     diffusion_y0 = kit.STRIP_DEPTH
     diffusion_y1 = diffusion_y0 + finger
-    # the bars keep BAR_SPACE (M2.e) from the buses of the gate strips as well as from each other
-    low = diffusion_y0 + STAGE_MARGIN
-    high = diffusion_y1 - (STAGE_MARGIN if len(strips) > 1 else 0)
+    low = diffusion_y0 + kit.STACK_MARGIN
+    high = diffusion_y1 - (kit.STACK_MARGIN if len(strips) > 1 else 0)
     needed = len(stacked) * kit.BUS + (len(stacked) - 1) * BAR_SPACE
     if needed > high - low:
         raise TileError(f"{part.name}: fingers {finger / 1000:.3f} um wide cannot carry the Metal2 bars of"

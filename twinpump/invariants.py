@@ -313,16 +313,9 @@ def centroid(cell, drawn: Drawn, netlist: str) -> Result:
     for group, members in cell.matched:
         chosen = {member: [finger for finger, name in zip(drawn.fingers, names) if name == member]
                   for member in members}
-        absent = [member for member, fingers in chosen.items() if not fingers]
-        if absent:
-            problems.append(f"group {group}: no fingers of {', '.join(absent)}")
-            continue
-        arrays = {finger.array for fingers in chosen.values() for finger in fingers}
-        if -1 in arrays:
-            problems.append(f"group {group} has fingers outside every guard ring")
-        elif len(arrays) > 1:
-            problems.append(f"group {group} spans {len(arrays)} arrays")
-        for member, offset in offsets(chosen):
+        found, measured = _group_offsets(group, chosen, "arrays")
+        problems += found
+        for member, offset in measured:
             if offset > worst or not which:
                 worst, which = offset, f"{member} in {group}"
     if worst >= kit.GRID:
@@ -332,6 +325,20 @@ def centroid(cell, drawn: Drawn, netlist: str) -> Result:
     return _result(cell.name, "centroid", problems,
                    f"worst offset {worst:.1f} nm ({which}) over {groups} matched group{'s' * (groups > 1)},"
                    f" limit under {kit.GRID} nm")
+
+
+def _group_offsets(label: str, chosen: dict[str, list[Finger]], apart: str) -> tuple[list[str], list[tuple[str, float]]]:
+    """What is wrong with one matched group's fingers, and each member's offset from the group's centroid."""
+    absent = [member for member, fingers in chosen.items() if not fingers]
+    if absent:
+        return [f"group {label}: no fingers of {', '.join(absent)}"], []
+    problems = []
+    arrays = {finger.array for fingers in chosen.values() for finger in fingers}
+    if -1 in arrays:
+        problems.append(f"group {label} has fingers outside every guard ring")
+    elif len(arrays) > 1:
+        problems.append(f"group {label} spans {len(arrays)} {apart}")
+    return problems, offsets(chosen)
 
 
 DEVICE_LINE = re.compile(r"X(\S+) (\S+) (\S+) (\S+) (\S+) (\S+) w=([0-9.]+)u l=([0-9.]+)u ng=(\d+)")
@@ -845,16 +852,9 @@ def composite_centroid(name: str, plan: Plan, drawn: Drawn, matched: Matched) ->
             chosen = {member: [finger for finger, index in zip(drawn.fingers, matched.expected)
                                if index is not None and plan.fingers[index].part == placement.name
                                and plan.fingers[index].device == member] for member in members}
-            absent = [member for member, fingers in chosen.items() if not fingers]
-            if absent:
-                problems.append(f"group {label}: no fingers of {', '.join(absent)}")
-                continue
-            arrays = {finger.array for fingers in chosen.values() for finger in fingers}
-            if -1 in arrays:
-                problems.append(f"group {label} has fingers outside every guard ring")
-            elif len(arrays) > 1:
-                problems.append(f"group {label} spans {len(arrays)} rings")
-            for member, offset in offsets(chosen):
+            found, measured = _group_offsets(label, chosen, "rings")
+            problems += found
+            for member, offset in measured:
                 if offset > worst or not which:
                     worst, which = offset, f"{placement.name}.{member} in {group}"
     if worst >= kit.GRID:

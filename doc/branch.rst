@@ -969,14 +969,14 @@ range over OUT of both sides:
 Corner      mismatch     sigma        pump (uA)
             sch / ext    ext          ext
 ==========  ===========  ===========  ============
-tt          0.15 / 0.21  0.46  48.21-48.41
-ss_cold     0.50 / 0.57  0.54  47.00-47.36
-ss_hot      1.11 / 1.24  0.41  47.55-48.57
-ff_cold     0.17 / 0.22  0.54  47.81-47.92
-ff_hot      0.72 / 0.84  0.39  48.87-49.32
-sf          0.09 / 0.14  0.44  48.35-48.50
-fs          0.22 / 0.28  0.49  48.05-48.28
-ss_cold_hv  0.07 / 0.10  none  47.70-47.76
+tt          0.15 / 0.21  0.53  48.23-48.43
+ss_cold     0.50 / 0.56  0.60  47.02-47.38
+ss_hot      1.11 / 1.24  0.48  47.57-48.59
+ff_cold     0.17 / 0.22  0.61  47.83-47.94
+ff_hot      0.72 / 0.84  0.46  48.88-49.33
+sf          0.09 / 0.14  0.51  48.37-48.53
+fs          0.22 / 0.29  0.56  48.07-48.30
+ss_cold_hv  0.07 / 0.11  none  47.72-47.78
 
 The switching rows: branch_charge in fC, the charge of a single 200 ps pulse
 of each side as a fraction of I x 200 ps (pulse_reset takes the worse), and
@@ -986,14 +986,14 @@ the worst t0 and the skew of t0 in ps:
 Corner      charge (fC)    UP 200 ps      DN 200 ps      worst t0       t0 skew
             sch / ext      sch / ext      sch / ext      sch / ext      sch / ext
 ==========  =============  =============  =============  =============  ============
-tt          -1.01 / -0.30  1.106 / 1.032  1.216 / 1.091   13.9 /  32.0  22.8 /  8.8
-ss_cold     -1.35 / -0.14  1.179 / 1.115  1.327 / 1.150   14.7 /  61.7   7.3 /  1.3
-ss_hot      -0.42 /  0.63  1.145 / 1.108  1.198 / 1.064   18.5 /  61.3   5.8 /  4.9
-ff_cold     -0.90 / -1.02  1.086 / 0.976  1.184 / 1.101   32.9 /  25.0  16.4 / 18.5
-ff_hot      -0.10 /  0.03  1.056 / 0.985  1.074 / 1.007   17.0 /  24.9   7.8 /  7.0
-sf          -0.91 / -0.10  1.099 / 1.014  1.199 / 1.052    8.7 /  25.9  16.7 /  6.8
-fs          -1.05 / -0.49  1.107 / 1.043  1.221 / 1.118   16.0 /  46.7  26.3 / 24.9
-ss_cold_hv  -1.20 / -0.36  1.130 / 1.018  1.258 / 1.085   18.7 /  39.9  23.6 / 16.3
+tt          -1.01 / -0.17  1.106 / 1.039  1.216 / 1.094   13.9 /  31.6  22.8 /  8.8
+ss_cold     -1.35 / -0.09  1.179 / 1.120  1.327 / 1.154   14.7 /  61.6   7.3 /  1.3
+ss_hot      -0.42 /  0.70  1.145 / 1.113  1.198 / 1.067   18.5 /  61.3   5.8 /  5.0
+ff_cold     -0.90 / -0.80  1.086 / 0.985  1.184 / 1.104   32.9 /  24.3  16.4 / 18.0
+ff_hot      -0.10 /  0.22  1.056 / 0.993  1.074 / 1.010   17.0 /  24.3   7.8 /  6.5
+sf          -0.91 /  0.04  1.099 / 1.021  1.199 / 1.055    8.7 /  25.5  16.7 /  6.7
+fs          -1.05 / -0.36  1.107 / 1.049  1.221 / 1.120   16.0 /  46.4  26.3 / 25.0
+ss_cold_hv  -1.20 / -0.22  1.130 / 1.025  1.258 / 1.089   18.7 /  39.3  23.6 / 16.2
 
 The single pulses of the extracted branch_pulse at each width, with the fitted
 slope and t0 of each side:
@@ -1007,64 +1007,64 @@ slope and t0 of each side:
      - slope UP / DN (uA)
      - t0 UP / DN (ps)
    * - tt
-     - 0.00 / 5.27 / 9.99 / 19.44
-     - -0.01 / -3.89 / -10.56 / -19.39
-     - 52.8 / 54.4
-     - 23.2 / 32.0
+     - 0.00 / 5.32 / 10.06 / 19.52
+     - 0.00 / -3.95 / -10.59 / -19.43
+     - 53.0 / 54.5
+     - 22.8 / 31.6
    * - ss_cold
-     - 0.00 / 0.02 / 10.56 / 19.84
-     - 0.00 / -0.03 / -10.89 / -19.79
-     - 60.5 / 60.4
-     - 61.7 / 60.4
+     - 0.00 / 0.02 / 10.62 / 19.91
+     - 0.00 / -0.03 / -10.94 / -19.85
+     - 60.7 / 60.6
+     - 61.6 / 60.3
    * - ss_hot
-     - 0.00 / 0.87 / 10.76 / 20.38
-     - 0.00 / -0.04 / -10.33 / -19.25
-     - 61.1 / 58.7
-     - 56.4 / 61.3
+     - 0.00 / 0.89 / 10.82 / 20.44
+     - 0.00 / -0.04 / -10.36 / -19.29
+     - 61.2 / 58.8
+     - 56.3 / 61.3
    * - ff_cold
-     - 0.03 / 4.94 / 9.36 / 18.68
-     - -0.04 / -6.64 / -10.55 / -19.12
-     - 50.8 / 50.2
-     - 25.0 / 6.5
+     - 0.03 / 5.02 / 9.44 / 18.77
+     - -0.04 / -6.67 / -10.59 / -19.18
+     - 51.0 / 50.3
+     - 24.3 / 6.4
    * - ff_hot
-     - 0.06 / 5.08 / 9.71 / 19.33
-     - -0.04 / -5.52 / -9.93 / -18.82
-     - 52.6 / 50.6
-     - 24.9 / 17.9
+     - 0.06 / 5.15 / 9.80 / 19.42
+     - -0.04 / -5.54 / -9.96 / -18.87
+     - 52.8 / 50.7
+     - 24.3 / 17.8
    * - sf
-     - 0.00 / 4.97 / 9.84 / 19.35
-     - 0.00 / -5.34 / -10.20 / -18.90
-     - 52.9 / 51.2
-     - 25.9 / 19.2
+     - 0.00 / 5.03 / 9.90 / 19.43
+     - 0.00 / -5.38 / -10.24 / -18.96
+     - 53.0 / 51.3
+     - 25.5 / 18.9
    * - fs
-     - 0.00 / 5.41 / 10.07 / 19.46
-     - -0.01 / -2.03 / -10.79 / -19.80
-     - 52.7 / 57.9
-     - 21.8 / 46.7
+     - 0.00 / 5.46 / 10.14 / 19.54
+     - -0.01 / -2.07 / -10.82 / -19.84
+     - 52.9 / 58.0
+     - 21.4 / 46.4
    * - ss_cold_hv
-     - 0.00 / 5.11 / 9.72 / 18.95
-     - -0.01 / -2.88 / -10.36 / -19.12
-     - 51.5 / 54.8
-     - 23.6 / 39.9
+     - 0.00 / 5.16 / 9.80 / 19.04
+     - -0.01 / -2.95 / -10.40 / -19.18
+     - 51.7 / 54.9
+     - 23.1 / 39.3
 
 Every row of cp_branch holds after extraction at every corner: branch_mismatch
-1.24 % at ss_hot against 1.5 %, branch_sigma 0.54 % at ss_cold against 1 %,
-branch_charge -1.02 fC at ff_cold against 2 fC, branch_current 47.00 uA at
-ss_cold against 45 uA, and pulse_reset 0.976 at ff_cold (UP) against 0.8. Each
+1.24 % at ss_hot against 1.5 %, branch_sigma 0.61 % at ff_cold against 1 %,
+branch_charge -0.80 fC at ff_cold against 2 fC, branch_current 47.02 uA at
+ss_cold against 45 uA, and pulse_reset 0.985 at ff_cold (UP) against 0.8. Each
 period after a pulse carries at most 0.03 fC. The 50 ps rows do not: no corner
 moves more than 0.016 of I x t with a 50 ps pulse, and t0 reaches 62 ps. They
 stay on signoff/pending with these figures. At ss_cold and ss_hot a 100 ps
-pulse moves nothing either, while a 200 ps pulse moves 1.06 to 1.15 of I x t.
+pulse moves nothing either, while a 200 ps pulse moves 1.07 to 1.15 of I x t.
 Scratch runs of the same extracted netlists with single pulses of 100, 125,
-150 and 175 ps (one cycle from rest, as branch_pulse, with /tmp scripts that
-are not committed) place the edge of that dead zone:
+150 and 175 ps (one cycle from rest, as branch_pulse, from scratch scripts
+that are not committed) place the edge of that dead zone:
 
 ==========  ============================  ==============================
 Corner      UP at 100 / 125 / 150 / 175   DN at 100 / 125 / 150 / 175
 ==========  ============================  ==============================
-ss_cold     0.02 / 6.47 / 8.13 / 9.40     -0.03 / -0.08 / -6.47 / -9.55
-ss_hot      0.87 / 6.59 / 8.21 / 9.54     -0.04 / -2.85 / -7.67 / -9.19
-ss_cold_hv  5.11 / 6.40 / 7.52 / 8.62     -2.88 / -7.07 / -8.46 / -9.41
+ss_cold     0.02 / 6.51 / 8.17 / 9.45     -0.03 / -0.09 / -6.56 / -9.60
+ss_hot      0.89 / 6.63 / 8.26 / 9.59     -0.04 / -2.90 / -7.71 / -9.23
+ss_cold_hv  5.16 / 6.47 / 7.59 / 8.69     -2.95 / -7.12 / -8.50 / -9.45
 ==========  ============================  ==============================
 
 So DN turns over between 125 and 150 ps at the slow corners, and the PFD's
@@ -1104,9 +1104,9 @@ fs          51.6 / 51.6      52.5 / 52.5
 ss_cold_hv  51.0 / 51.0      51.9 / 51.9
 ==========  ===============  ===============
 
-The PFD must therefore drive about 54 fF on each of UP and DN. By hand, from
-the kit's oxide (toxo 2.24 nm NMOS and 1.97 nm PMOS, about 15.4 and
-17.5 fF/um2) and overlap (0.31 fF/um a side), the gates of the first inverter
+The PFD must therefore drive about 54 fF on each of UP and DN. A hand
+calculation takes the kit's oxide (toxo 2.24 nm NMOS and 1.97 nm PMOS, about 15.4 and
+17.5 fF/um2) and overlap (0.31 fF/um a side). The gates of the first inverter
 give 19.5 fF and those of the C-side inverter 29.8 fF when fully inverted, the
 pass gate's channel about 6.6 fF, and the extracted wiring of UP and of the
 node behind the pass gate 9.5 and 8.8 fF. That is 74 fF if every gate were
@@ -1172,12 +1172,12 @@ two rows, tracks from the bottom of each row    29.0  30.7  30.7  35.9  23.3  20
 tracks nearest the landings                     25.0  22.5  25.0  26.3  15.3  14.5  16.0  13.7  0.11
 NMOS gate buffers beside the ring's edge        24.5  23.4  25.1  26.3  12.6  12.3  16.0  13.7  0.07
 gate buffers resized (40c8a91)                  23.4  24.7  23.9  25.8  12.9  11.3  17.8  11.6  0.06
-stages and the smaller drive (this commit)      17.2  16.0  17.0  17.6  9.5   9.1   11.4  9.4   0.05
+stages and the smaller drive (this commit)      17.2  16.0  17.0  17.6  9.4   9.1   11.4  9.4   0.05
 ==============================================  ====  ====  ====  ====  ====  ====  ====  ====  ==========
 
 No net of one path couples more than 0.05 fF to a net of the other (GU to GDB),
 against the 1 fF aimed at. With the stages and the smaller drive of this
-commit, GU, GUB and GDB carry 9.1 to 9.5 fF of wiring and meet the 10 fF aimed
+commit, GU, GUB and GDB carry 9.1 to 9.4 fF of wiring and meet the 10 fF aimed
 at, but GD carries 11.4 fF and the four drive outputs 16.0 to 17.6 fF, and GD
 carries 1.25 times GUB's against 1.2. These two targets are still missed, and
 the miss is written in R26's row of signoff/pending. With the drive of 40c8a91
@@ -1233,7 +1233,7 @@ one stage now share their diffusion and the columns of cp_drive are given in
 its floorplan (doc/composites.rst), and the sizes were found on the extracted
 layout. Scratch runs scaled the widths of the extracted devices of the
 netlist of 40c8a91, and later of each new draw, one group at a time, with the
-wiring left as drawn (scripts in /tmp, not committed). Halving every drive
+wiring left as drawn (scratch scripts, not committed). Halving every drive
 and buffer device held a 200 ps pulse only where the wiring was halved as
 well: UP moved 7.98 fC and DN -4.50 fC at ss_cold with the old wiring, and
 9.22 and -9.70 fC with half of it. The stages did not halve the wiring (the
@@ -1294,13 +1294,20 @@ both is one cycle of identical UP and DN pulses:
      - 0.98 (ff_cold)
      - 1.01 (ff_hot)
      - -0.86 to 0.64
-   * - the same with 2.6 um fingers in the four-device stages (this commit)
+   * - the same with 2.6 um fingers in the four-device stages (e74206a)
      - 16.52
      - 132.1
      - 0.125
      - 0.98 (ff_cold)
      - 1.01 (ff_hot)
      - -1.02 to 0.63
+   * - the same with the arrays' rows at M2.e's spaces (this commit)
+     - 16.52
+     - 132.1
+     - 0.125
+     - 0.99 (ff_cold)
+     - 1.01 (ff_hot)
+     - -0.80 to 0.70
 
 The first rows lost the pulse at ss_cold (0.65 of I x 200 ps for UP), and a
 wider PMOS to VLP made it worse. Scaling one group of extracted devices at a
@@ -1314,8 +1321,9 @@ rising, C falling) speeds the on edge while its partner slows the off edge. So
 the output inverters were skewed rather than enlarged, and the drive now
 stretches a pulse instead of eating it. The last steps took area and centred
 branch_charge. With 2.6 um fingers, the four-device stages keep the 240 nm of
-M2.e between their bars and the buses of their gate strips. The full benches of
-the last draw are those of After extraction, above.
+M2.e between their bars and the buses of their gate strips. The last row
+moved only the buses of the arrays (doc/layout_checks.rst, wide_space), and
+its full benches are those of After extraction, above.
 
 Not run
 -------

@@ -170,8 +170,13 @@ there.
        0.23 fC and inside the budget at every corner (2096efe: 6.8 to
        11.0 ps). branch_charge/schematic gates CI and holds at every corner
        with at most 0.17 fC, and the t0 of single UP and DN pulses agree
-       within 7.6 ps (pulse_t0_skew/schematic). quad_charge is not built yet.
-       Pending row ``unbuilt:review:R7``.
+       within 7.6 ps (pulse_t0_skew/schematic). With the skewed drive of
+       Sizing the drive (doc/branch.rst), ``signoff sim signoff/twinpump.toml
+       drive_width`` at the seven corners gives a DN pair 0.5 to 9.3 ps wider
+       than the UP pair on the schematic (0.46 fC at ss_cold), and after
+       extraction the two differ by -3.9 to +3.7 ps (0.19 fC), inside the
+       budget. quad_charge is not built yet. Pending row
+       ``unbuilt:review:R7``.
    * - R8
      - The AABB fault, written as a YAML patch, hits a YAML check that knows
        only abba and interdigitated. The build crashes instead of the centroid
@@ -537,10 +542,10 @@ there.
      - Partly built. cp_branch is floorplanned in two rows (doc/composites.rst).
        Its drives and gate buffers hold 16.5 um2 of gate a branch in
        132.1 um2 of parts (density 0.125, ``make area``), and after
-       extraction pulse_reset holds at every corner, 0.976 at worst (UP at
+       extraction pulse_reset holds at every corner, 0.985 at worst (UP at
        ff_cold), in the extracted branch_pulse at ss_cold and ss_hot as at
        the other corners (doc/branch.rst, After extraction and Sizing the
-       drive). GU, GUB and GDB carry 9.1 to 9.5 fF of wiring, but the four
+       drive). GU, GUB and GDB carry 9.1 to 9.4 fF of wiring, but the four
        drive outputs 16.0 to 17.6 fF and GD 11.4 fF against the 10 fF the
        floorplan aims at. Pending row ``unbuilt:review:R26``.
    * - R27

@@ -103,6 +103,34 @@ The new fault reruns branch_pulse on the patched cells at every corner, and at
 stays within the 60 CPU minutes of its share, with 45 minutes, and leaves 65 of
 the 110 for cp_quad.
 
+The smaller drive of f4cf1fc added the wide_space line of ``make check`` and
+changed no bench. A clean clone of it ran on two cores (``taskset -c 2,3``) in
+30 min 48 s of wall time and 52 min 40 s of user plus system time, exit 0, with
+the same last line, while another clean clone ran CI on two other cores and a
+characterisation on four more. twinpump.ci_time printed:
+
+================  =======  ============  ===================================
+Stage or bench    runs     seconds       longest run
+================  =======  ============  ===================================
+build             none     6 + 2         wall 8 s
+pytest            none     105 + 11      wall 117 s
+klvs              none     31 + 4        wall 35 s
+check             none     6 + 1         wall 7 s
+signoff           none     2953 + 34     wall 1674 s
+wiring            none     under 1       wall under 1 s
+branch_mc         280      1909          14 s (ss_cold, sample 37)
+branch_pulse      8        418           67 s (ss_cold_hv)
+branch_dc         8        69            14 s (ss_cold)
+branch_charge     8        52            8 s (ss_cold)
+reset_pulse_lost  fault    779           402 s of wall in all
+dn_sink_cut       fault    123           79 s of wall in all
+================  =======  ============  ===================================
+
+The benches took within 10 % of their run seconds at 40c8a91, and branch_mc
+20 % more, on a machine that was busier than for that run, so the 7 more CPU
+minutes are not shown to come from the cells. The branch stays within the 60
+CPU minutes of its share, with 53, and leaves 57 of the 110 for cp_quad.
+
 
 Forms
 -----
@@ -123,6 +151,11 @@ branch_pulse   0 uA of pump current                           0.01 uA
 branch_pulse   0.064 fC (sf, UP 50 ps)                        0.1 fC
 branch_charge  0.043 fC (ff_hot)                              0.1 fC
 =============  =============================================  ===============
+
+The same command on the cells of f4cf1fc, with the smaller drive, printed
+agreement within 0.00019 % of mismatch (ff_hot, 0.6 V) and 0.0001 uA for
+branch_dc, 0 uA and 0.039 fC (ss_cold_hv, DN 100 ps) for branch_pulse, and
+0.031 fC (ff_cold) for branch_charge.
 
 The full form of branch_dc is the deck that CI ran before 2bd9960, with a fresh
 operating point at each of seven output voltages and the trim null searched in

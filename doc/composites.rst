@@ -87,8 +87,8 @@ after Magic (twinpump/extblock.py).
 Stages
 ------
 
-Loose transistors of one well that follow each other in a netlist can share
-their diffusion. The YAML's ``stages`` lists them by name, and each stage is
+Loose transistors of one well that meet on a diffusion net can share that
+diffusion. The YAML's ``stages`` lists them by name, and each stage is
 drawn as one tile (twinpump/tile.py): the devices stand left to right in one
 row, each joins the next on the diffusion net that they share, and each gate
 net is contacted in a strip at one end of the fingers, so a stage holds at
@@ -100,13 +100,14 @@ have the same model, bulk, length and finger width, and the build stops with
 one line when they do not, when a device is in two stages, or when two
 neighbours share no diffusion. A device with an odd number of fingers ends on
 its other net, so the order of the list and the finger counts decide which
-nets meet. The four gate buffer devices of the UP pair, for example, run VDD,
+nets meet. The four PMOS of the UP pair's gate buffer, for example, run VDD,
 GU, VLP, GUB, VDD, one finger each. The netlist does not change: a stage is a
 way of drawing its devices.
 
 A stage tile takes the place of its devices in a floorplan, under the stage's
-name. In cp_drive each output inverter's NMOS shares its diffusion with the
-latch NMOS on the same output, since both sit between that output and VSS.
+name. In cp_drive each device of an output inverter shares its diffusion with
+the latch device of its own polarity on the same output, since both sit between
+that output and the same rail.
 
 Columns
 -------
@@ -117,8 +118,8 @@ the next part starts a new column. A part given by name alone stacks onto the
 column before it where it fits, as before. A column given this way must hold
 parts of one well, and a placed cell cannot stand in one. Each net of a column
 takes a strap across it, so a column whose tiles share their nets stays
-narrow: cp_drive stacks its two output stages with the first inverter, whose
-drain is the gate of one of them, and puts the pass gate beside them. A placed
+narrow: cp_drive stacks its two NMOS output stages with the first NMOS, whose
+drain is the gate of one of them, and stands the pass NMOS beside them. A placed
 composite keeps the columns of its own floorplan, which must be one row.
 
 Checks

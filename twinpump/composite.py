@@ -361,13 +361,11 @@ def floorplan(cell: Composite, cells: dict) -> list[list[Group]]:
             group = Group(*key)
             for part, mode in parts:
                 last = group.columns[-1] if group.columns else None
+                fits = last is not None and not last.fixed and last.parts[0][0].device is not None \
+                    and last.height + tile.TILE_SPACE + part.height <= tallest
                 if part.device is None:
                     group.columns.append(_whole(part))
-                elif mode == MORE:
-                    last.parts.append((part, last.height + tile.TILE_SPACE))
-                    last.height += tile.TILE_SPACE + part.height
-                elif mode == AUTO and last is not None and not last.fixed and last.parts[0][0].device is not None \
-                        and last.height + tile.TILE_SPACE + part.height <= tallest:
+                elif mode == MORE or (mode == AUTO and fits):
                     last.parts.append((part, last.height + tile.TILE_SPACE))
                     last.height += tile.TILE_SPACE + part.height
                 else:

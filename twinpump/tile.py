@@ -68,6 +68,16 @@ def _checked(device: Loose, width: int) -> tuple[kit.DeviceKind, int]:
     return kind, finger
 
 
+def _clear_of_poly(local: Layout) -> tuple[int, int]:
+    """x up to which diffusion may run at the left end and from which at the right end, kept off the
+    poly (Gat.d) and the poly contacts (Cnt.e)."""
+    poly = [rect for rect in local.rects if rect.layer == "poly"]
+    cuts = [rect for rect in local.rects if rect.layer == "pc"]
+    left = min(min(rect.x0 for rect in poly) - kit.POLY_TO_DIFF, min(rect.x0 for rect in cuts) - kit.POLY_CONT_TO_DIFF)
+    right = max(max(rect.x1 for rect in poly) + kit.POLY_TO_DIFF, max(rect.x1 for rect in cuts) + kit.POLY_CONT_TO_DIFF)
+    return left, right
+
+
 def mos(device: Loose, width: int = 0) -> Tile:
     """`device` drawn with all its fingers, no dummies; bars stretched to max(own width, width)."""
     kind, finger = _checked(device, width)
@@ -146,12 +156,7 @@ def mos(device: Loose, width: int = 0) -> Tile:
         if raised and long_gate:
             top = max(top, shoulder + kit.DIFF_WIDTH)
 
-        poly = [rect for rect in local.rects if rect.layer == "poly"]
-        cuts = [rect for rect in local.rects if rect.layer == "pc"]
-        left = min(min(rect.x0 for rect in poly) - kit.POLY_TO_DIFF,
-                   min(rect.x0 for rect in cuts) - kit.POLY_CONT_TO_DIFF)
-        right = max(max(rect.x1 for rect in poly) + kit.POLY_TO_DIFF,
-                    max(rect.x1 for rect in cuts) + kit.POLY_CONT_TO_DIFF)
+        left, right = _clear_of_poly(local)
         local.add(kind.diffusion, 0, bottom, left, top)
         local.add(kind.diffusion, right, bottom, own, top)
         if raised:
@@ -259,10 +264,7 @@ def stage(part: Stage, width: int = 0) -> Tile:
     # Stacked PMOS tiles need their pSD merged over the full width (see mos), so the end
     # diffusions of a PMOS stage run the tile's full height.
     if kind.polarity == "p":
-        poly = [rect for rect in local.rects if rect.layer == "poly"]
-        cuts = [rect for rect in local.rects if rect.layer == "pc"]
-        left = min(min(rect.x0 for rect in poly) - kit.POLY_TO_DIFF, min(rect.x0 for rect in cuts) - kit.POLY_CONT_TO_DIFF)
-        right = max(max(rect.x1 for rect in poly) + kit.POLY_TO_DIFF, max(rect.x1 for rect in cuts) + kit.POLY_CONT_TO_DIFF)
+        left, right = _clear_of_poly(local)
         local.add(kind.diffusion, 0, 0, left, top)
         local.add(kind.diffusion, right, 0, own, top)
 
